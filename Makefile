@@ -1,0 +1,41 @@
+# ==============================================================================
+# Makefile -- apus-pump build, benches and sign-off
+# ==============================================================================
+
+SIGNOFF  ?= signoff
+TCLSH    ?= tclsh
+CONFIGS  := $(wildcard signoff/*.toml)
+RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all function test unit signoff gmid crossings clean
+
+# ------------------------------------------------------------------------------
+# Main job: the whole pump at typical
+# ------------------------------------------------------------------------------
+all: function
+
+function:
+	$(SIGNOFF) sim signoff/cp.toml function --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: signoff unit
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+signoff:
+	@cat signoff/pending
+	@status=0; for config in $(RUNS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Sizing charts and corner crossings
+# ------------------------------------------------------------------------------
+gmid:
+	$(TCLSH) meas/gmid.tcl
+
+clean:
+	rm -rf build

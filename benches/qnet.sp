@@ -1,0 +1,96 @@
+qnet bench: net charge per cycle with equal and leading pulses
+* ==============================================================================
+* qnet.sp -- net charge per cycle at three window points
+* ==============================================================================
+* At each window point three runs: equal 200 ps pulses, UP leading by 40 ps
+* and DN leading by 40 ps. The leading pulse starts early and both end
+* together. Ten cycles settle, ten are measured by meas/qnet.tcl.
+
+.include harness.spice
+.include ../cells/cp_top.spice
+
+.param period=6.4n edge=40p start=1n width=0.2n
+.param vset=0.55 uplead=0 dnlead=0
+
+vupsrc upsrc 0 pulse(0 {vdd} {start-uplead} {edge} {edge} {width+uplead-edge} {period})
+vdnsrc dnsrc 0 pulse(0 {vdd} {start-dnlead} {edge} {edge} {width+dnlead-edge} {period})
+vensrc ensrc 0 {vdd}
+
+xtop   vdda 0 en iref up dn out cp_top
+xlf    out lfgnd cp_lf
+xvco   out lfgnd cap_cmim w=11.5u l=11.5u
+vlf    lfgnd 0 0
+.ic v(out)={vset} v(xlf.mid)={vset}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vlf)
+
+* ------------------------------------------------------------------------------
+* OUT at 0.40 V
+* ------------------------------------------------------------------------------
+alterparam vset=0.40
+alterparam uplead=0
+alterparam dnlead=0
+reset
+tran 10p 130n
+let ilf = i(vlf)
+wrdata qnet_eq_0p40.txt ilf
+alterparam uplead=40p
+reset
+tran 10p 130n
+let ilf = i(vlf)
+wrdata qnet_up_0p40.txt ilf
+alterparam uplead=0
+alterparam dnlead=40p
+reset
+tran 10p 130n
+let ilf = i(vlf)
+wrdata qnet_dn_0p40.txt ilf
+
+* ------------------------------------------------------------------------------
+* OUT at 0.55 V
+* ------------------------------------------------------------------------------
+alterparam vset=0.55
+alterparam uplead=0
+alterparam dnlead=0
+reset
+tran 10p 130n
+let ilf = i(vlf)
+wrdata qnet_eq_0p55.txt ilf
+alterparam uplead=40p
+reset
+tran 10p 130n
+let ilf = i(vlf)
+wrdata qnet_up_0p55.txt ilf
+alterparam uplead=0
+alterparam dnlead=40p
+reset
+tran 10p 130n
+let ilf = i(vlf)
+wrdata qnet_dn_0p55.txt ilf
+
+* ------------------------------------------------------------------------------
+* OUT at 0.70 V
+* ------------------------------------------------------------------------------
+alterparam vset=0.70
+alterparam uplead=0
+alterparam dnlead=0
+reset
+tran 10p 130n
+let ilf = i(vlf)
+wrdata qnet_eq_0p70.txt ilf
+alterparam uplead=40p
+reset
+tran 10p 130n
+let ilf = i(vlf)
+wrdata qnet_up_0p70.txt ilf
+alterparam uplead=0
+alterparam dnlead=40p
+reset
+tran 10p 130n
+let ilf = i(vlf)
+wrdata qnet_dn_0p70.txt ilf
+.endc
+.end

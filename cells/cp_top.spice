@@ -1,0 +1,24 @@
+* ==============================================================================
+* cp_top.spice -- charge pump top level
+* ==============================================================================
+* The loop filter is not part of the top level: it is placed beside the VCO
+* and connects to OUT.
+
+.subckt cp_top VDD VSS EN IREF UP DN OUT
+
+xbias  VDD VSS EN IREF VBN VCN VCP VPB VNB                    cp_bias
+xdrv   VDD VSS EN UP DN UPN UPD DNO DND                       cp_drv
+xcore  VDD VSS VBP VBN VCP VCN UPN UPD DNO DND OUT DUM REP   cp_core
+xota   VDD VSS EN REP OUT VBP VPB VNB                         cp_ota
+xbuf   VDD VSS EN OUT DUM DUM VPB VNB                         cp_buf
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* Bias lines run the length of the core, about 300 um each.
+xwvcn  VCN VSS cparasitic c=30f
+xwvcp  VCP VSS cparasitic c=30f
+xwvpb  VPB VSS cparasitic c=20f
+xwvnb  VNB VSS cparasitic c=20f
+
+.ends cp_top

@@ -1,0 +1,153 @@
+# ==============================================================================
+# qnet.test -- net charge per cycle at three window points
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root meas qnet.tcl]
+source [file join $cases signals.tcl]
+set scratch [signals::scratch qnet]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# Pump file with a net charge of q fC a cycle (100 uA, 10 ps per fC)
+proc pump_fc {path q} {
+    if {$q >= 0} {
+        signals::pump $path [expr {200e-12 + $q * 10e-12}] 200e-12
+    } else {
+        signals::pump $path 200e-12 [expr {200e-12 - $q * 10e-12}]
+    }
+}
+
+# Writes the nine bench files into a new folder. eq, up and dn are lists of
+# charges in fC at 0p40, 0p55 and 0p70.
+proc bench {name eq up dn} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    foreach kind {eq up dn} {
+        foreach point {0p40 0p55 0p70} q [set $kind] {
+            pump_fc [file join $folder qnet_${kind}_$point.txt] $q
+        }
+    }
+    return $folder
+}
+
+proc figures {folder} {
+    return [qnet::figures [qnet::measure $folder 6.4e-9 64e-9 10]]
+}
+
+proc figure {folder name} {
+    return [dict get [figures $folder] $name]
+}
+
+# Worst charge at 0p55 and worst lead in DN, then at 0p40 and in UP
+set first  [bench first  {0.3 -0.9 0.5}  {4.5 3.1 4.4}  {-4.0 -5.0 -3.1}]
+set second [bench second {-1.1 0.2 0.7}  {2.9 4.68 4.7} {-5.3 -3.8 -3.3}]
+set dead   [bench dead   {0.2 0.2 0.2}   {0.2 0.2 0.2}  {0.2 0.2 0.2}]
+set swap   [bench swap   {0.0 0.0 0.0}   {-4.0 -4.0 -4.0} {4.0 4.0 4.0}]
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+test qnet-1.1 {charge per cycle at every point and kind} -body {
+    set got [figures $first]
+    set expected {q_eq_0p40_fc 0.3 q_up_0p40_fc 4.5 q_dn_0p40_fc -4.0
+                  q_eq_0p55_fc -0.9 q_up_0p55_fc 3.1 q_dn_0p55_fc -5.0
+                  q_eq_0p70_fc 0.5 q_up_0p70_fc 4.4 q_dn_0p70_fc -3.1}
+    set misses {}
+    dict for {name value} $expected {
+        if {![near [dict get $got $name] $value 1e-6]} {
+            lappend misses $name [dict get $got $name]
+        }
+    }
+    set misses
+} -result {}
+
+test qnet-1.2 {worst is the largest |q_eq|, here negative at 0p55} -body {
+    near [figure $first worst_fc] 0.9 1e-6
+} -result 1
+
+test qnet-1.3 {worst in the other order, at 0p40} -body {
+    near [figure $second worst_fc] 1.1 1e-6
+} -result 1
+
+test qnet-1.4 {lead error, worst in a DN lead at 0p70} -body {
+    # UP leads miss by 5, 0 and 2.5%, DN leads by 7.5, 2.5 and 10%
+    near [figure $first lead_err_pct] 10.0 1e-4
+} -result 1
+
+test qnet-1.5 {lead error, worst in an UP lead at 0p55} -body {
+    # UP leads miss by 0, 12 and 0%, DN leads by 5, 0 and 0%
+    near [figure $second lead_err_pct] 12.0 1e-4
+} -result 1
+
+test qnet-1.6 {dead zone gives 100%} -body {
+    near [figure $dead lead_err_pct] 100.0 1e-4
+} -result 1
+
+test qnet-1.7 {wrong sign gives 200%} -body {
+    near [figure $swap lead_err_pct] 200.0 1e-4
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+proc broken {name} {
+    set folder [file join $::scratch $name]
+    file copy -force $::first $folder
+    return $folder
+}
+
+test qnet-2.1 {missing file fails} -body {
+    set folder [broken missing]
+    file delete [file join $folder qnet_dn_0p70.txt]
+    qnet::measure $folder 6.4e-9 64e-9 10
+} -returnCodes error -match glob -result {*qnet_dn_0p70.txt: no such file}
+
+test qnet-2.2 {missing column fails} -body {
+    set folder [broken column]
+    set path [file join $folder qnet_up_0p55.txt]
+    signals::rename_column $path $path ilf iout
+    qnet::measure $folder 6.4e-9 64e-9 10
+} -returnCodes error -match glob -result {*qnet_up_0p55.txt: no column 'ilf'*}
+
+test qnet-2.3 {garbled line fails} -body {
+    set folder [broken garbled]
+    set path [file join $folder qnet_eq_0p40.txt]
+    signals::replace_line $path $path 40 " 1.0e-9 --- "
+    qnet::measure $folder 6.4e-9 64e-9 10
+} -returnCodes error -match glob -result {*qnet_eq_0p40.txt:40: *}
+
+test qnet-2.4 {window past the data fails} -body {
+    qnet::measure $first 6.4e-9 64e-9 12
+} -returnCodes error -match glob -result {*outside the data*}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+test qnet-3.1 {command line in the run folder} -body {
+    lassign [signals::run [file join $root meas qnet.tcl] $second] status output errors
+    list $status [lrange [split $output \n] end-2 end] $errors
+} -result {0 {{q_dn_0p70_fc = -3.3} {worst_fc = 1.1} {lead_err_pct = 12}} {}}
+
+test qnet-3.2 {command line with a folder and window} -body {
+    lassign [signals::run [file join $root meas qnet.tcl] $scratch \
+        --dir $first --start 70.4e-9 --cycles 9] status output errors
+    list $status [lindex [split $output \n] end-1]
+} -result {0 {worst_fc = 0.9}}
+
+test qnet-3.3 {command line fails on a missing file and prints no figure} -body {
+    lassign [signals::run [file join $root meas qnet.tcl] $scratch] status output errors
+    list $status $output [string match {qnet.tcl: *no such file} $errors]
+} -result {1 {} 1}
+
+file delete -force $scratch
+cleanupTests
