@@ -13,12 +13,13 @@ XinvP  enb   EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Reference leg
 * ------------------------------------------------------------------------------
-* Unit copies of the core N source and cascode. The reference cascode is in
+* Unit copies of the core N source and cascode, with the same finger width,
+* because the sg13_lv threshold depends strongly on it. The reference cascode is in
 * triode except at ss_cold, because its drain sits at one VGS of the source.
 * Its source then sits 5 to 35 mV below the core sources, and the 10-unit
 * stack carries 1 to 4% more than ten times IREF.
-XrefS  nref  IREF  VSS   VSS  sg13_lv_nmos w=12u  l=2.5u  ng=1  ; N source unit, gm/ID 14.5 at 10 uA
-XrefC  IREF  VCN   nref  VSS  sg13_lv_nmos w=6u   l=0.5u  ng=1  ; N cascode unit
+XrefS  nref  IREF  VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; N source unit, gm/ID 18 at 10 uA
+XrefC  IREF  VCN   nref  VSS  sg13_lv_nmos w=20u  l=0.5u  ng=2  ; N cascode unit
 
 * VBN line pass switch
 XpassN VBN   EN    IREF  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1  ; 230 to 580 Ohm over corners
@@ -28,7 +29,7 @@ XpassN VBN   EN    IREF  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1  ; 230 to 580 Ohm
 * ------------------------------------------------------------------------------
 * The sink is left without a cascode so that the bias starts from VBN alone,
 * at the cost of a VDS of 0.6 to 0.9 V against 0.2 V in the core.
-XpbS   VPB   VBN   VSS   VSS  sg13_lv_nmos w=12u  l=2.5u  ng=1  ; N source unit, 10 uA
+XpbS   VPB   VBN   VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; N source unit, 10 uA
 XpbD   VPB   VPB   VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=1  ; VPB reference diode, gm/ID 13.4
 
 * ------------------------------------------------------------------------------
@@ -45,15 +46,15 @@ XnbD   VNB   VNB   VSS   VSS  sg13_lv_nmos w=4u   l=1u    ng=1  ; VNB reference 
 * kept near constant over corners on purpose. VDSAT of source and cascode both
 * rise when hot, and a split that tracked one of them would starve the other.
 XcnP   VCN   VPB   VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=1  ; VPB unit, 10 uA
-XcnC   VCN   VCN   ncn   VSS  sg13_lv_nmos w=6u   l=0.5u  ng=1  ; N cascode unit
-XcnR   ncn   VSS   VSS        rppd         w=1u   l=64u   b=0   ; 64 squares, N source VDS 0.20 V at tt
+XcnC   VCN   VCN   ncn   VSS  sg13_lv_nmos w=20u  l=0.5u  ng=2  ; N cascode unit
+XcnR   ncn   VSS   VSS        rppd         w=1u   l=56u   b=0   ; 56 squares, N source VDS 0.19 to 0.20 V
 
 * ------------------------------------------------------------------------------
 * P cascode bias VCP
 * ------------------------------------------------------------------------------
-XcpR   VDD   pcp   VSS        rppd         w=1u   l=68u   b=0   ; 68 squares, P source VSD 0.20 V at tt
-XcpC   VCP   VCP   pcp   VDD  sg13_lv_pmos w=20u  l=0.4u  ng=1  ; P cascode unit
-XcpS   VCP   VBN   VSS   VSS  sg13_lv_nmos w=12u  l=2.5u  ng=1  ; N source unit, 10 uA
+XcpR   VDD   pcp   VSS        rppd         w=1u   l=62u   b=0   ; 62 squares, P source VSD 0.20 to 0.21 V
+XcpC   VCP   VCP   pcp   VDD  sg13_lv_pmos w=32u  l=0.4u  ng=4  ; P cascode unit
+XcpS   VCP   VBN   VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; N source unit, 10 uA
 
 * ------------------------------------------------------------------------------
 * Enable gating
