@@ -41,12 +41,13 @@ vlf    lfgnd 0 0
 .control
 save v(out) v(xtop.dum) i(vlf)
 tran 10p 1094.4n
-meas tran dum_hold_mv find par('abs(v(xtop.dum)-v(out))*1000') at=1055.95n
-set wr_singlescale
-set wr_vecnames
 let ilf = i(vlf)
 let vout = v(out)
 let vdum = v(xtop.dum)
+let dumerr = 1000*abs(vdum - vout)
+meas tran dum_hold_mv find dumerr at=1055.95n
+set wr_singlescale
+set wr_vecnames
 wrdata function.txt ilf vout vdum
 .endc
 .end

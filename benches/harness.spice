@@ -19,7 +19,7 @@ vddl   vddl 0 pwl(0 {vdd*vstart} {tramp} {vdd})
 * ------------------------------------------------------------------------------
 * A mirror output of about 10 MEG and 1 pF of routing, as the reference
 * generator presents it.
-iiref  vddl iref 10u
+iiref  vddl iref dc 10u ac 0
 rirefo vddl iref 10meg
 cirefo iref 0 1p
 

@@ -1,9 +1,10 @@
 mismatch bench: UP against DN current over the window
 * ==============================================================================
-* mismatch.sp -- UP and DN currents with OUT swept over the window
+* mismatch.sp -- UP and DN currents and stack margins over the window
 * ==============================================================================
 * UP alone, then DN alone, each with OUT held and swept from 0.4 to 0.7 V.
-* The worst |IUP - IDN| is taken as a share of the mean pump current.
+* The worst |IUP - IDN| is taken as a share of the mean pump current. One
+* unit of each ten-unit source stands for all of them in the margins.
 
 .include harness.spice
 .include ../cells/cp_top.spice
@@ -18,19 +19,77 @@ xtop   vdda 0 en iref up dn out cp_top
 vout   out 0 0.55
 
 .control
+save i(vout)
+save @n.xtop.xcore.xmn0.nsg13_lv_nmos[vds] @n.xtop.xcore.xmn0.nsg13_lv_nmos[vdss]
+save @n.xtop.xcore.xmnc.nsg13_lv_nmos[vds] @n.xtop.xcore.xmnc.nsg13_lv_nmos[vdss]
+save @n.xtop.xcore.xmp0.nsg13_lv_pmos[vds] @n.xtop.xcore.xmp0.nsg13_lv_pmos[vdss]
+save @n.xtop.xcore.xmpc.nsg13_lv_pmos[vds] @n.xtop.xcore.xmpc.nsg13_lv_pmos[vdss]
+save @n.xtop.xcore.xrn0.nsg13_lv_nmos[vds] @n.xtop.xcore.xrn0.nsg13_lv_nmos[vdss]
+save @n.xtop.xcore.xrnc.nsg13_lv_nmos[vds] @n.xtop.xcore.xrnc.nsg13_lv_nmos[vdss]
+save @n.xtop.xcore.xrp0.nsg13_lv_pmos[vds] @n.xtop.xcore.xrp0.nsg13_lv_pmos[vdss]
+save @n.xtop.xcore.xrpc.nsg13_lv_pmos[vds] @n.xtop.xcore.xrpc.nsg13_lv_pmos[vdss]
+
+* UP alone
 dc vout 0.4 0.7 0.01
-let const.iup = i(vout)
+let iup = i(vout)
+let mn0_up = vecmin(1000*(abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vdss])))
+let mnc_up = vecmin(1000*(abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vdss])))
+let mp0_up = vecmin(1000*(abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vdss])))
+let mpc_up = vecmin(1000*(abs(@n.xtop.xcore.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xmpc.nsg13_lv_pmos[vdss])))
+let rn0_up = vecmin(1000*(abs(@n.xtop.xcore.xrn0.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xrn0.nsg13_lv_nmos[vdss])))
+let rnc_up = vecmin(1000*(abs(@n.xtop.xcore.xrnc.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xrnc.nsg13_lv_nmos[vdss])))
+let rp0_up = vecmin(1000*(abs(@n.xtop.xcore.xrp0.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xrp0.nsg13_lv_pmos[vdss])))
+let rpc_up = vecmin(1000*(abs(@n.xtop.xcore.xrpc.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xrpc.nsg13_lv_pmos[vdss])))
+
+* DN alone
 alterparam upon=0
 alterparam dnon=1
 reset
 dc vout 0.4 0.7 0.01
 let idn = -i(vout)
-let share = 200*abs(const.iup - idn)/(const.iup + idn)
+let mn0_dn = vecmin(1000*(abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vdss])))
+let mnc_dn = vecmin(1000*(abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vdss])))
+let mp0_dn = vecmin(1000*(abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vdss])))
+let mpc_dn = vecmin(1000*(abs(@n.xtop.xcore.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xmpc.nsg13_lv_pmos[vdss])))
+let rn0_dn = vecmin(1000*(abs(@n.xtop.xcore.xrn0.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xrn0.nsg13_lv_nmos[vdss])))
+let rnc_dn = vecmin(1000*(abs(@n.xtop.xcore.xrnc.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xrnc.nsg13_lv_nmos[vdss])))
+let rp0_dn = vecmin(1000*(abs(@n.xtop.xcore.xrp0.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xrp0.nsg13_lv_pmos[vdss])))
+let rpc_dn = vecmin(1000*(abs(@n.xtop.xcore.xrpc.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xrpc.nsg13_lv_pmos[vdss])))
+
+* currents
+let share = 200*abs(dc1.iup - idn)/(dc1.iup + idn)
 let worst = vecmax(share)
-let iupmin = vecmin(const.iup)*1e6
+let iupmin = vecmin(dc1.iup)*1e6
 let idnmin = vecmin(idn)*1e6
 echo "iup_min_ua = $&iupmin"
 echo "idn_min_ua = $&idnmin"
 echo "worst_pct = $&worst"
+
+* VDS - VDSAT, smallest over both sweeps
+let mn0 = (dc1.mn0_up + mn0_dn - abs(dc1.mn0_up - mn0_dn))/2
+echo "margin_mn0_mv = $&mn0"
+let mnc = (dc1.mnc_up + mnc_dn - abs(dc1.mnc_up - mnc_dn))/2
+echo "margin_mnc_mv = $&mnc"
+let mp0 = (dc1.mp0_up + mp0_dn - abs(dc1.mp0_up - mp0_dn))/2
+echo "margin_mp0_mv = $&mp0"
+let mpc = (dc1.mpc_up + mpc_dn - abs(dc1.mpc_up - mpc_dn))/2
+echo "margin_mpc_mv = $&mpc"
+let rn0 = (dc1.rn0_up + rn0_dn - abs(dc1.rn0_up - rn0_dn))/2
+echo "margin_rn0_mv = $&rn0"
+let rnc = (dc1.rnc_up + rnc_dn - abs(dc1.rnc_up - rnc_dn))/2
+echo "margin_rnc_mv = $&rnc"
+let rp0 = (dc1.rp0_up + rp0_dn - abs(dc1.rp0_up - rp0_dn))/2
+echo "margin_rp0_mv = $&rp0"
+let rpc = (dc1.rpc_up + rpc_dn - abs(dc1.rpc_up - rpc_dn))/2
+echo "margin_rpc_mv = $&rpc"
+let worst_margin = mn0
+let worst_margin = (worst_margin + mnc - abs(worst_margin - mnc))/2
+let worst_margin = (worst_margin + mp0 - abs(worst_margin - mp0))/2
+let worst_margin = (worst_margin + mpc - abs(worst_margin - mpc))/2
+let worst_margin = (worst_margin + rn0 - abs(worst_margin - rn0))/2
+let worst_margin = (worst_margin + rnc - abs(worst_margin - rnc))/2
+let worst_margin = (worst_margin + rp0 - abs(worst_margin - rp0))/2
+let worst_margin = (worst_margin + rpc - abs(worst_margin - rpc))/2
+echo "margin_mv = $&worst_margin"
 .endc
 .end

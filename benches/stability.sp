@@ -3,8 +3,9 @@ stability bench: servo and buffer loop gain by Tian's method
 * stability.sp -- replica servo and dummy-node buffer phase margin
 * ==============================================================================
 * The blocks are wired as in cp_top, with one probe in each loop. The servo
-* probe sits between the replica node and the servo input (Cc included on
-* the servo side), the buffer probe between DUM and the buffer's sense input.
+* probe sits between the replica node and the servo input, so Cc and Rz stay
+* on the replica side as a local loop around the P sources. The buffer probe
+* sits between DUM and the buffer's sense input.
 * Each probe is Vi with its plus side on the driving node and Ii into that
 * node. OUT is held at each window point with both sources on.
 
@@ -24,6 +25,8 @@ xdrv   vdda 0 en up dn upn upd dno dnd                        cp_drv
 xcore  vdda 0 vbp vbn vcp vcn upn upd dno dnd out dum rep    cp_core
 xota   vdda 0 en repi out vbp vpb vnb                         cp_ota
 xbuf   vdda 0 en out dumi dum vpb vnb                         cp_buf
+xcc    vbp ccmid cap_cmim w=57.7u l=57.7u
+xrz    ccmid rep 0 rppd w=2u l=11u
 xwvcn  vcn 0 cparasitic c=30f
 xwvcp  vcp 0 cparasitic c=30f
 xwvpb  vpb 0 cparasitic c=20f

@@ -13,6 +13,15 @@ xota   VDD VSS EN REP OUT VBP VPB VNB                         cp_ota
 xbuf   VDD VSS EN OUT DUM DUM VPB VNB                         cp_buf
 
 * ------------------------------------------------------------------------------
+* Servo compensation
+* ------------------------------------------------------------------------------
+* Cc of 5 pF from REP to VBP gives a servo unity-gain frequency of 5.7 to
+* 9.1 MHz over corners and window. Rz of about 1.4 kOhm, above 1/gm2 of the
+* ten replica P sources (570 Ohm), moves the zero into the left half-plane.
+xcc    VBP   ccmid cap_cmim w=57.7u l=57.7u
+xrz    ccmid REP   VSS      rppd w=2u l=11u
+
+* ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 * Bias lines run the length of the core, about 300 um each.

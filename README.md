@@ -1,0 +1,80 @@
+# apus-pump
+
+apus-pump is a low-noise charge pump with its second-order loop filter, for the fractional-N synthesizer of a serial-link clock on IHP SG13G2. It runs from one supply of 1.14 to 1.26 V over -20 to 105 C on sg13_lv devices only, and delivers a nominal 100 uA into the filter over a control window of 0.4 to 0.7 V.
+
+Each of the two current sources is steered by a pair of transmission gates either to the output or to a dummy node DUM. A class-AB buffer holds DUM at the control voltage, so the source drains stay put whether a switch is on or off, and no charge is shared at switch-over. A 1:1 replica of both sources, with its switches held on, meets at node REP. A folded-cascode servo with complementary input pairs drives the gate line VBP of every PMOS source until REP equals OUT, so IUP follows IDN at any control voltage. The sources, the mirror and the servo are sized by gm/ID for noise within the headroom left at 1.14 V.
+
+## 1. Block diagram
+
+The diagram shows the signal path.
+
+```
+             IREF 10 uA        EN                  UP      DN
+                 |             |                    |       |
+            +---------+        |               +---------------+
+            | cp_bias |<-------+-------------->|    cp_drv     |
+            +---------+                        +---------------+
+   VBN VCN VCP | VPB VNB                        UPN UPD  DNO DND
+               v                                    |
+   +----------------------------------------------------------+
+   | cp_core    P source -- cascode --+-- UPN/UPD gate --> OUT ---+--> OUT
+   |                                  +-- UPD/UPN gate --> DUM    |     |
+   |            N source -- cascode --+-- DNO/DND gate <-- OUT    |  +-------+
+   |                                  +-- DND/DNO gate <-- DUM    |  | cp_lf |
+   |   replica P -- cascode -- gate on -- REP -- gate on --       |  +-------+
+   |                         cascode -- replica N                 |
+   +----------------------------------------------------------+
+        ^ VBP              | REP                 ^ DUM
+        |                  v                     |
+   +------------------------+          +------------------------+
+   | cp_ota  servo, Cc, Rz  |          | cp_buf  class AB, Cdum |
+   | in+ REP, in- OUT       |          | in+ OUT, out DUM       |
+   +------------------------+          +------------------------+
+```
+
+## 2. Blocks and ports
+
+The IP is built from the blocks below, one hand-written SPICE subcircuit a file in `cells/`.
+
+| Block | Contents | Ports |
+|---|---|---|
+| cp_bias | cascoded 1:10 NMOS mirror from IREF, cascode bias for both stacks, 10 uA lines for the amplifiers, enable gating | VDD VSS EN IREF VBN VCN VCP VPB VNB |
+| cp_drv | UP and DN drivers, two complementary gates per steering pair | VDD VSS EN UP DN UPN UPD DNO DND |
+| cp_core | ten-unit P and N sources with cascodes, both steering pairs, replica branch | VDD VSS VBP VBN VCP VCN UPN UPD DNO DND OUT DUM REP |
+| cp_ota | servo OTA with VBP clamp, enable preset, Cc and Rz | VDD VSS EN INP INN OUT VPB VNB |
+| cp_buf | dummy-node buffer with class-AB output and Cdum | VDD VSS EN INP INN OUT VPB VNB |
+| cp_lf | R1 in series with C1, in parallel with C2 | VCTRL VSS |
+| cp_top | one of each block but the filter | VDD VSS EN IREF UP DN OUT |
+
+The top level has these pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V |
+| EN | input | high enables; low leaves OUT floating and draws no current |
+| IREF | input | 10 uA reference current, sunk by the pump |
+| UP, DN | input | phase-detector pulses at 156.25 MHz |
+| OUT | output | control voltage, to cp_lf and the VCO |
+
+### 2.1 Changes against the plan
+
+The compensation network Cc and Rz is placed inside cp_ota, between its input INP (REP) and its output (VBP), so the servo is one block with its own stability. Cdum is placed inside cp_buf for the same reason. cp_buf has a separate sense input INN, tied to its output in cp_top, so the stability bench can open the buffer loop. The steering switches are transmission gates, because at 1.14 V neither device type alone conducts across the whole window.
+
+## 3. Results
+
+The table gives the locked figures at the typical corner. Each comes from the schematic with estimated wire loads, run by `signoff sim signoff/cp.toml BENCH --corner tt`; no figure here comes from an extracted layout or from the model, which do not exist yet.
+
+RESULTS_TABLE
+
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons.
+
+## 4. Set-up
+
+The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, tclsh 8.6 with tcllib, GNU make and the `signoff` command, which judges every bench against the specification. `.ci/run` installs what is missing from Debian's packages and then runs the tests.
+
+```
+export PDK_ROOT=/opt/pdk
+make test
+```
+
+`make` runs the main job, the function bench at the typical corner. `make test` runs the Tcl measurement tests and `signoff run` on each configuration in `signoff/`. `make gmid` writes the gm/ID sizing tables to `build/gmid/`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
