@@ -2,17 +2,21 @@ startup bench: enable and supply ramp from a discharged filter
 * ==============================================================================
 * startup.sp -- start-up from enable and from a supply ramp
 * ==============================================================================
-* Run en: supplies up, filter discharged, UP held high, EN rising at 100 ns.
-* Run ramp: supplies ramp from 0 V in 1 us with EN tied high, filter
-* discharged, UP held high. Run hold: filter at 0.55 V, UP and DN idle, EN
-* rising at 100 ns, for the charge that the enable puts on OUT.
+* Run en: supplies up, filter discharged, EN rising at 100 ns, UP held high
+* for tup after EN. Run ramp: supplies ramp from 0 V in 1 us with EN tied
+* high, filter discharged, UP held high until 1.2 us. Run hold:
+* filter at 0.55 V, UP and DN idle, EN rising at 100 ns, for the charge that
+* the enable puts on OUT.
+* UP is released after tup because a held UP drives OUT out of the top of the
+* window within a microsecond (OUT sits 0.54 V above the C1 node while 100 uA
+* flows in R1). tup brings the filter to about 0.55 V at typical.
 
 .include harness.spice
 .include ../cells/cp_top.spice
 
-.param vset=0 upon=1 ten=100n
+.param vset=0 upon=1 ten=100n tup=750n release={ten+tup}
 
-vupsrc upsrc 0 {vdd*upon}
+vupsrc upsrc 0 pwl(0 {vdd*upon} {release} {vdd*upon} {release+1n} 0)
 vdnsrc dnsrc 0 0
 vensrc ensrc 0 pwl(0 0 {ten+1p} 0 {ten+1n} {vdd})
 
@@ -25,26 +29,37 @@ vlf    lfgnd 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vlf)
+save v(out) i(vlf) @n.xtop.xcore.xmp0.nsg13_lv_pmos[ids] @n.xtop.xcore.xmn0.nsg13_lv_nmos[ids]
 
+* enable from a discharged filter
 tran 1n 3u
 let vout = v(out)
 let ilf = i(vlf)
-wrdata startup_en.txt vout ilf
+let iup = 10*@n.xtop.xcore.xmp0.nsg13_lv_pmos[ids]
+let idn = 10*@n.xtop.xcore.xmn0.nsg13_lv_nmos[ids]
+wrdata startup_en.txt vout ilf iup idn
 
+* supply ramp with EN tied high
 alterparam vstart=0
 alterparam ten=0
+alterparam release=1.2u
 reset
+save v(out) i(vlf) @n.xtop.xcore.xmp0.nsg13_lv_pmos[ids] @n.xtop.xcore.xmn0.nsg13_lv_nmos[ids]
 tran 1n 4u
 let vout = v(out)
 let ilf = i(vlf)
-wrdata startup_ramp.txt vout ilf
+let iup = 10*@n.xtop.xcore.xmp0.nsg13_lv_pmos[ids]
+let idn = 10*@n.xtop.xcore.xmn0.nsg13_lv_nmos[ids]
+wrdata startup_ramp.txt vout ilf iup idn
 
+* enable with the filter preset
 alterparam vstart=1
 alterparam ten=100n
+alterparam release=850n
 alterparam vset=0.55
 alterparam upon=0
 reset
+save v(out) i(vlf)
 tran 1n 3u
 let vout = v(out)
 let ilf = i(vlf)

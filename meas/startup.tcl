@@ -7,25 +7,8 @@ source [file join [file dirname [file normalize [info script]]] charge.tcl]
 namespace eval startup {}
 
 # ------------------------------------------------------------------------------
-# Waveform helpers
+# Options
 # ------------------------------------------------------------------------------
-
-# First time a column reaches level, interpolated between the samples around
-# the crossing. Returns an empty string when it never does.
-proc startup::reach {times values level} {
-    set previous ""
-    foreach t $times v $values {
-        if {$v >= $level} {
-            if {$previous eq ""} {
-                return $t
-            }
-            lassign $previous t0 v0
-            return [expr {$t0 + ($level - $v0) * ($t - $t0) / ($v - $v0)}]
-        }
-        set previous [list $t $v]
-    }
-    return ""
-}
 
 proc startup::positive {name value} {
     if {![string is double -strict $value] || !($value > 0) || $value > 1e300} {
@@ -35,15 +18,14 @@ proc startup::positive {name value} {
 
 proc startup::check {options} {
     dict with options {}
-    foreach name {low high top nominal tolerance} {
+    foreach name {low high nominal tolerance hold} {
         positive $name [set $name]
     }
     if {![string is double -strict $ten] || !($ten >= 0) || $ten > 1e300} {
         error "ten must be a number of at least 0, got '$ten'"
     }
-    set centre [expr {($low + $high) / 2.0}]
-    if {!($low < $high) || !($top >= $centre && $top <= $high)} {
-        error "window is inconsistent: low $low, high $high, top $top (top must lie between the centre and high)"
+    if {!($low < $high)} {
+        error "window is inconsistent: low $low V must lie below high $high V"
     }
 }
 
@@ -51,60 +33,72 @@ proc startup::check {options} {
 # Settling of one run
 # ------------------------------------------------------------------------------
 
-# Returns a dict with t_in, t_top, i_ref, t_servo and settle_us for a run
-# whose time origin is the reference time given.
-proc startup::settle {data reference options} {
+# Conditions that fail at one sample, as readable phrases. An empty list
+# means the sample is settled.
+proc startup::misses {vout iup idn options} {
     dict with options {}
+    set band [expr {$tolerance * $nominal}]
+    set found {}
+    if {$vout < $low} {
+        lappend found [format "vout is %.4g V, %.3g mV below %.4g V" \
+            $vout [expr {($low - $vout) * 1e3}] $low]
+    } elseif {$vout > $high} {
+        lappend found [format "vout is %.4g V, %.3g mV above %.4g V" \
+            $vout [expr {($vout - $high) * 1e3}] $high]
+    }
+    set difference [expr {$iup - $idn}]
+    if {abs($difference) > $band} {
+        lappend found [format "iup - idn is %.3g uA, %.3g uA outside the %.3g uA band" \
+            [expr {$difference * 1e6}] [expr {(abs($difference) - $band) * 1e6}] \
+            [expr {$band * 1e6}]]
+    }
+    return $found
+}
+
+# Returns a dict with t_settle and settle_us for a run measured from the
+# reference time given
+proc startup::settle {data reference options} {
     set path [dict get $data path]
     set time [wrdata::scale $data time]
     set vout [wrdata::real $data vout]
-    set ilf  [wrdata::real $data ilf]
-    if {$reference < [lindex $time 0] || $reference > [lindex $time end]} {
-        error "$path: reference time $reference lies outside the data"
+    set iup  [wrdata::real $data iup]
+    set idn  [wrdata::real $data idn]
+    set start [lindex $time 0]
+    set end   [lindex $time end]
+    if {$reference < $start || $reference > $end} {
+        error [format "%s: reference time %.4g us lies outside the data (%.4g to %.4g us)" \
+            $path [expr {$reference * 1e6}] [expr {$start * 1e6}] [expr {$end * 1e6}]]
     }
 
-    # Window entry and top
-    set t_in [reach $time $vout $low]
-    if {$t_in eq ""} {
-        error "$path: vout never reaches $low V"
-    }
-    if {$t_in < $reference} {
-        error "$path: vout is at $low V by $t_in, before the reference time $reference"
-    }
-    set t_top [reach $time $vout $top]
-    if {$t_top eq ""} {
-        error "$path: vout never reaches $top V"
-    }
-
-    # Current at the centre crossing
-    set t_centre [reach $time $vout [expr {($low + $high) / 2.0}]]
-    set i_ref [charge::sample $time $ilf $t_centre]
-
-    # Walk back from t_top while the current stays in tolerance
-    set limit [expr {$tolerance * $nominal}]
+    # Last unsettled sample
     set last -1
-    foreach t $time {
-        if {$t > $t_top} {
+    for {set k [expr {[llength $time] - 1}]} {$k >= 0} {incr k -1} {
+        set found [misses [lindex $vout $k] [lindex $iup $k] [lindex $idn $k] $options]
+        if {[llength $found]} {
+            set last $k
             break
         }
-        incr last
     }
-    set first [expr {$last + 1}]
-    for {set k $last} {$k >= 0} {incr k -1} {
-        if {abs([lindex $ilf $k] - $i_ref) > $limit} {
-            break
-        }
-        set first $k
+    if {$last == [llength $time] - 1} {
+        error [format "%s: unsettled at the last sample (%.4g us): %s" \
+            $path [expr {$end * 1e6}] [join $found {, and }]]
     }
-    if {$first > $last} {
-        set miss [expr {([lindex $ilf $last] - $i_ref) * 1e6}]
-        error "$path: ilf is [format %.3g $miss] uA from its value at the centre\
-            when vout reaches $top V, so the servo has not settled"
-    }
-    set t_servo [lindex $time $first]
+    set t_settle [lindex $time [expr {$last + 1}]]
 
-    set settle [expr {(max($t_in, $t_servo) - $reference) * 1e6}]
-    return [dict create t_in $t_in t_top $t_top i_ref $i_ref t_servo $t_servo settle_us $settle]
+    # Start and end of the settled stretch
+    if {$t_settle <= $reference} {
+        error [format "%s: settled from %.4g us, not after the reference time %.4g us\
+            (a start-up must begin unsettled)" \
+            $path [expr {$t_settle * 1e6}] [expr {$reference * 1e6}]]
+    }
+    set hold [dict get $options hold]
+    if {$end - $t_settle < $hold} {
+        error [format "%s: settled for only %.3g ns before the end, less than the hold of %.3g ns" \
+            $path [expr {($end - $t_settle) * 1e9}] [expr {$hold * 1e9}]]
+    }
+
+    set settle [expr {($t_settle - $reference) * 1e6}]
+    return [dict create t_settle $t_settle settle_us $settle]
 }
 
 # ------------------------------------------------------------------------------
@@ -141,7 +135,15 @@ proc startup::measure {folder options} {
 }
 
 proc startup::main {argv} {
-    set defaults {dir . ten 100e-9 low 0.4 high 0.7 top 0.65 nominal 100e-6 tolerance 0.01}
+    set defaults {
+        dir       .
+        ten       100e-9
+        low       0.4
+        high      0.7
+        nominal   100e-6
+        tolerance 0.01
+        hold      200e-9
+    }
     lassign [charge::options $argv $defaults] options rest
     if {[llength $rest]} {
         error "unexpected arguments: $rest"

@@ -11,7 +11,7 @@ source [file join $root meas startup.tcl]
 source [file join $cases signals.tcl]
 set scratch [signals::scratch startup]
 
-set defaults [dict create ten 100e-9 low 0.4 high 0.7 top 0.65 nominal 100e-6 tolerance 0.01]
+set defaults [dict create ten 100e-9 low 0.4 high 0.7 nominal 100e-6 tolerance 0.01 hold 200e-9]
 
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
@@ -31,35 +31,43 @@ proc grid {stop args} {
 # Start-up runs
 # ------------------------------------------------------------------------------
 
-# vout rises at 0.5 V/us through 0.4 V at t_in and stops at peak, so it is at
-# 0.55 V 300 ns and at 0.65 V 500 ns after t_in. ilf is 0 before the
-# reference time, 130 uA up to t_settle and 100 uA with a 0.3 uA ripple from
-# there on. glitches is a list of sample times and currents laid over it.
-proc run {path reference t_in t_settle {glitches {}} {peak 0.9} {stop 4e-6}} {
-    set times [grid $stop $t_settle {*}[dict keys $glitches]]
-    set vout {}
+# vout and the excess of iup over idn are piecewise-linear point lists. idn
+# is 100 uA and iup carries a 0.2 uA ripple on top of the excess, so a band
+# of 1 uA holds an excess of up to 0.8 uA.
+proc run {path vout excess {stop 3e-6}} {
+    set times [grid $stop]
+    set level [signals::values $vout $times]
+    set over  [signals::values $excess $times]
+    set iup {}
+    set idn {}
     set ilf {}
     set k 0
-    foreach t $times {
-        lappend vout [expr {min($peak, max(0.0, 0.4 + 0.5e6 * ($t - $t_in)))}]
-        set glitch ""
-        foreach {time current} $glitches {
-            if {$t == $time} {
-                set glitch $current
-            }
-        }
-        if {$glitch ne ""} {
-            lappend ilf $glitch
-        } elseif {$t < $reference} {
-            lappend ilf 0.0
-        } elseif {$t < $t_settle} {
-            lappend ilf 130e-6
-        } else {
-            lappend ilf [expr {100e-6 + ($k % 2 ? 0.3e-6 : -0.3e-6)}]
-        }
+    foreach t $times extra $over {
+        set ripple [expr {$k % 2 ? 0.2e-6 : -0.2e-6}]
+        lappend idn 100e-6
+        lappend iup [expr {100e-6 + $extra + $ripple}]
+        lappend ilf [expr {$extra + $ripple}]
         incr k
     }
-    return [signals::write $path {time vout ilf} [signals::columns $times $vout $ilf]]
+    return [signals::write $path {time vout ilf iup idn} \
+        [signals::columns $times $level $ilf $iup $idn]]
+}
+
+# vout rises at 1 V/us through 0.4 V at t_in and stops at 0.55 V
+proc rise {t_in} {
+    return [list {0.0 0.0} [list [expr {$t_in - 0.4e-6}] 0.0] \
+        [list [expr {$t_in + 0.15e-6}] 0.55]]
+}
+
+# Excess of 30 uA that drops within 1 ps to 0.5 uA at time
+proc drop {time {after 0.5e-6}} {
+    return [list {0.0 30e-6} [list $time 30e-6] [list [expr {$time + 1e-12}] $after]]
+}
+
+# Run with vout entering at t_vout and the currents matching from t_current.
+# The settle time is the first 7 ns sample after the later of the two.
+proc simple {path t_vout t_current {stop 3e-6}} {
+    run $path [rise $t_vout] [drop $t_current] $stop
 }
 
 # ------------------------------------------------------------------------------
@@ -90,11 +98,12 @@ proc held {path q step} {
 # Bench folders
 # ------------------------------------------------------------------------------
 
+# en and ramp are {t_vout t_current} of each run
 proc bench {name en ramp {enable {-26.0 -26.0}}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
-    run [file join $folder startup_en.txt] 100e-9 {*}$en
-    run [file join $folder startup_ramp.txt] 0.0 {*}$ramp
+    simple [file join $folder startup_en.txt] {*}$en 3e-6
+    simple [file join $folder startup_ramp.txt] {*}$ramp 4e-6
     held [file join $folder startup_hold.txt] {*}$enable
     return $folder
 }
@@ -103,127 +112,184 @@ proc figures {folder {options {}}} {
     return [startup::measure $folder [dict merge $::defaults $options]]
 }
 
-proc figure {folder name} {
-    return [dict get [figures $folder] $name]
-}
-
 proc settle {path reference {options {}}} {
     startup::settle [wrdata::read $path] $reference [dict merge $::defaults $options]
 }
 
-# en: servo at 1.2045 us after the window at 1.0 us, settle 1.1045 us.
-# ramp: servo at 0.9035 us before the window at 1.6 us, settle 1.6 us.
-set ramp_worse [bench ramp_worse {1.0e-6 1.2045e-6} {1.6e-6 0.9035e-6} {-300.0 -26.0}]
+proc settle_us {path reference {options {}}} {
+    dict get [settle $path $reference $options] settle_us
+}
 
-# en: window at 2.1 us after the servo at 2.0235 us, settle 2.0 us.
-# ramp: servo at 1.0015 us after the window at 0.8 us, settle 1.0015 us.
-set en_worse [bench en_worse {2.1e-6 2.0235e-6} {0.8e-6 1.0015e-6} {450.0 12.0}]
+# en: window at 1.0 us after the currents at 0.6 us, settled at 1.001 us.
+# ramp: currents at 1.5 us after the window at 0.8 us, settled at 1.505 us.
+set ramp_worse [bench ramp_worse {1.0e-6 0.6e-6} {0.8e-6 1.5e-6} {-300.0 -26.0}]
+
+# en: currents at 1.9 us after the window at 0.5 us, settled at 1.904 us.
+# ramp: window at 1.2 us after the currents at 0.7 us, settled at 1.204 us.
+set en_worse [bench en_worse {0.5e-6 1.9e-6} {1.2e-6 0.7e-6} {450.0 12.0}]
 
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
 
-test startup-1.1 {window entry and top, interpolated} -body {
+test startup-1.1 {window entry after the currents match} -body {
     set got [settle [file join $ramp_worse startup_en.txt] 100e-9]
-    list [near [dict get $got t_in] 1.0e-6 1e-15] [near [dict get $got t_top] 1.5e-6 1e-15]
+    list [near [dict get $got t_settle] 1.001e-6 1e-15] \
+        [near [dict get $got settle_us] 0.901 1e-9]
 } -result {1 1}
 
-test startup-1.2 {servo later than the window entry} -body {
-    set got [settle [file join $ramp_worse startup_en.txt] 100e-9]
-    list [near [dict get $got i_ref] 100e-6 0.3e-6] [dict get $got t_servo] \
-        [near [dict get $got settle_us] 1.1045 1e-9]
-} -result {1 1.2045e-6 1}
+test startup-1.2 {currents match after the window entry} -body {
+    set got [settle [file join $en_worse startup_en.txt] 100e-9]
+    list [near [dict get $got t_settle] 1.904e-6 1e-15] \
+        [near [dict get $got settle_us] 1.804 1e-9]
+} -result {1 1}
 
-test startup-1.3 {window entry later than the servo, from time 0} -body {
-    near [dict get [settle [file join $ramp_worse startup_ramp.txt] 0.0] settle_us] 1.6 1e-9
+test startup-1.3 {ramp run measured from time 0} -body {
+    list [near [settle_us [file join $ramp_worse startup_ramp.txt] 0.0] 1.505 1e-9] \
+        [near [settle_us [file join $en_worse startup_ramp.txt] 0.0] 1.204 1e-9]
+} -result {1 1}
+
+test startup-1.4 {iup and idn swapped give the same settle time} -body {
+    set path [file join $scratch swapped.txt]
+    file copy -force [file join $en_worse startup_en.txt] $path
+    signals::rename_column $path $path iup spare
+    signals::rename_column $path $path idn iup
+    signals::rename_column $path $path spare idn
+    near [settle_us $path 100e-9] 1.804 1e-9
 } -result 1
 
-test startup-1.4 {en worse than ramp} -body {
+test startup-1.5 {en worse than ramp} -body {
     set got [figures $en_worse]
-    list [near [dict get $got settle_en_us] 2.0 1e-9] \
-        [near [dict get $got settle_ramp_us] 1.0015 1e-9] \
-        [near [dict get $got settle_us] 2.0 1e-9]
+    list [near [dict get $got settle_en_us] 1.804 1e-9] \
+        [near [dict get $got settle_ramp_us] 1.204 1e-9] \
+        [near [dict get $got settle_us] 1.804 1e-9]
 } -result {1 1 1}
 
-test startup-1.5 {ramp worse than en} -body {
+test startup-1.6 {ramp worse than en} -body {
     set got [figures $ramp_worse]
-    list [near [dict get $got settle_en_us] 1.1045 1e-9] \
-        [near [dict get $got settle_ramp_us] 1.6 1e-9] \
-        [near [dict get $got settle_us] 1.6 1e-9]
+    list [near [dict get $got settle_en_us] 0.901 1e-9] \
+        [near [dict get $got settle_ramp_us] 1.505 1e-9] \
+        [near [dict get $got settle_us] 1.505 1e-9]
 } -result {1 1 1}
 
-test startup-1.6 {a sample out of tolerance before top restarts the servo time} -body {
-    # 101.5 uA at 1.4035 us, so the servo time moves to the next sample at
-    # 1.407 us. 150 uA at 1.6 us lies after top and is left out.
-    set path [run [file join $scratch glitch.txt] 100e-9 1.0e-6 1.2045e-6 \
-        {1.4035e-6 101.5e-6 1.6e-6 150e-6}]
+test startup-1.7 {current glitch after settling moves the settle time} -body {
+    # A 3 uA pulse from 2.0 to 2.01 us covers the samples at 2.002 and
+    # 2.009 us, so the run settles again at 2.016 us.
+    set excess [drop 1.2e-6]
+    signals::pulse excess 2.0e-6 10e-9 3e-6
+    set path [run [file join $scratch glitch.txt] [rise 0.5e-6] $excess]
     set got [settle $path 100e-9]
-    list [near [dict get $got t_servo] 1.407e-6 1e-15] [near [dict get $got settle_us] 1.307 1e-9]
+    list [near [dict get $got t_settle] 2.016e-6 1e-15] \
+        [near [dict get $got settle_us] 1.916 1e-9]
 } -result {1 1}
 
-test startup-1.7 {tolerance option widens the band} -body {
-    # The same glitch is 1.5 uA off, inside 2% of 100 uA
-    set path [file join $scratch glitch.txt]
-    near [dict get [settle $path 100e-9 {tolerance 0.02}] settle_us] 1.1045 1e-9
+test startup-1.8 {overshoot above the window} -body {
+    # vout peaks at 0.75 V and falls back through 0.7 V at 1.15 us
+    set path [run [file join $scratch overshoot.txt] \
+        {{0.0 0.0} {0.3e-6 0.0} {1.05e-6 0.75} {1.35e-6 0.6}} [drop 0.6e-6]]
+    near [settle_us $path 100e-9] 1.055 1e-9
 } -result 1
 
-test startup-1.8 {enable charge and output step, negative} -body {
+test startup-1.9 {tolerance option widens the band} -body {
+    # An excess of 1.5 uA from 1.2 to 1.6 us lies inside 2% of 100 uA only
+    set excess [list {0.0 30e-6} {1.2e-6 30e-6} {1.200001e-6 1.5e-6} \
+        {1.6e-6 1.5e-6} {1.600001e-6 0.5e-6}]
+    set path [run [file join $scratch band.txt] [rise 0.5e-6] $excess]
+    list [near [settle_us $path 100e-9] 1.503 1e-9] \
+        [near [settle_us $path 100e-9 {tolerance 0.02}] 1.104 1e-9]
+} -result {1 1}
+
+test startup-1.10 {enable charge and output step, negative} -body {
     set got [figures $ramp_worse]
     list [near [dict get $got q_enable_fc] -300.0 1e-6] [near [dict get $got out_step_mv] -26.0 1e-9]
 } -result {1 1}
 
-test startup-1.9 {enable charge and output step, positive} -body {
+test startup-1.11 {enable charge and output step, positive} -body {
     set got [figures $en_worse]
     list [near [dict get $got q_enable_fc] 450.0 1e-6] [near [dict get $got out_step_mv] 12.0 1e-9]
 } -result {1 1}
+
+test startup-1.12 {hold option shortens the settled stretch needed} -body {
+    # Settled at 2.905 us, 95 ns before the end of the run
+    set path [simple [file join $scratch late.txt] 0.5e-6 2.9e-6]
+    near [settle_us $path 100e-9 {hold 50e-9}] 2.805 1e-9
+} -result 1
 
 # ------------------------------------------------------------------------------
 # Runs that cannot be measured
 # ------------------------------------------------------------------------------
 
-test startup-2.1 {run that never enters the window fails} -body {
-    set path [run [file join $scratch low.txt] 100e-9 1.0e-6 1.2045e-6 {} 0.35]
+test startup-2.1 {vout above the window at the end fails} -body {
+    set path [run [file join $scratch high.txt] \
+        {{0.0 0.0} {0.3e-6 0.0} {1.05e-6 0.75}} [drop 0.6e-6]]
     settle $path 100e-9
-} -returnCodes error -match glob -result {*low.txt: vout never reaches 0.4 V}
+} -returnCodes error -match glob \
+    -result {*high.txt: unsettled at the last sample (3 us): vout is 0.75 V, 50 mV above 0.7 V}
 
-test startup-2.2 {run that never reaches top fails} -body {
-    set path [run [file join $scratch short.txt] 100e-9 1.0e-6 1.2045e-6 {} 0.6]
+test startup-2.2 {vout below the window at the end fails} -body {
+    set path [run [file join $scratch low.txt] {{0.0 0.0} {3e-6 0.35}} [drop 0.6e-6]]
     settle $path 100e-9
-} -returnCodes error -match glob -result {*short.txt: vout never reaches 0.65 V}
+} -returnCodes error -match glob \
+    -result {*low.txt: unsettled at the last sample*vout is 0.35 V, 50 mV below 0.4 V}
 
-test startup-2.3 {current off tolerance at top fails} -body {
-    set path [run [file join $scratch drift.txt] 100e-9 1.0e-6 1.2045e-6 {1.4985e-6 103e-6}]
+test startup-2.3 {currents apart at the end fail} -body {
+    # An excess of 3 uA plus 0.2 uA of ripple at the last sample
+    set path [run [file join $scratch drift.txt] [rise 0.5e-6] [drop 1.2e-6 3e-6]]
     settle $path 100e-9
-} -returnCodes error -match glob -result {*drift.txt: ilf is 2.87 uA from its value at the centre*not settled}
+} -returnCodes error -match glob \
+    -result {*drift.txt: unsettled at the last sample*iup - idn is 3.2 uA, 2.2 uA outside the 1 uA band}
 
-test startup-2.4 {vout in the window before the reference time fails} -body {
-    settle [file join $ramp_worse startup_en.txt] 1.2e-6
-} -returnCodes error -match glob -result {*before the reference time*}
+test startup-2.4 {both conditions failing at the end are named} -body {
+    set path [run [file join $scratch both.txt] {{0.0 0.0} {3e-6 0.35}} [drop 1.2e-6 -3e-6]]
+    settle $path 100e-9
+} -returnCodes error -match glob \
+    -result {*both.txt: unsettled at the last sample*below 0.4 V, and iup - idn is -2.8 uA, 1.8 uA outside the 1 uA band}
 
-test startup-2.5 {missing file fails} -body {
+test startup-2.5 {settled for less than the hold fails} -body {
+    settle [file join $scratch late.txt] 100e-9
+} -returnCodes error -match glob \
+    -result {*late.txt: settled for only 95 ns before the end, less than the hold of 200 ns}
+
+test startup-2.6 {run settled from its start fails} -body {
+    set path [run [file join $scratch preset.txt] {{0.0 0.55}} {{0.0 0.5e-6}}]
+    settle $path 100e-9
+} -returnCodes error -match glob \
+    -result {*preset.txt: settled from 0 us, not after the reference time 0.1 us (a start-up must begin unsettled)}
+
+test startup-2.7 {run settled at the reference time fails} -body {
+    set path [file join $ramp_worse startup_en.txt]
+    set reference [dict get [settle $path 100e-9] t_settle]
+    settle $path $reference
+} -returnCodes error -match glob -result {*startup_en.txt: settled from *not after the reference time*}
+
+test startup-2.8 {reference time outside the data fails} -body {
+    figures $en_worse {ten 5e-6}
+} -returnCodes error -match glob -result {*startup_en.txt: reference time 5 us lies outside the data (0 to 3 us)}
+
+test startup-2.9 {missing file fails} -body {
     set folder [file join $scratch missing]
     file copy $en_worse $folder
     file delete [file join $folder startup_hold.txt]
     figures $folder
 } -returnCodes error -match glob -result {*startup_hold.txt: no such file}
 
-test startup-2.6 {missing column fails} -body {
+test startup-2.10 {missing column fails} -body {
     set folder [file join $scratch column]
     file copy $en_worse $folder
     set path [file join $folder startup_ramp.txt]
-    signals::rename_column $path $path vout v_out
+    signals::rename_column $path $path idn i_dn
     figures $folder
-} -returnCodes error -match glob -result {*startup_ramp.txt: no column 'vout'*}
+} -returnCodes error -match glob -result {*startup_ramp.txt: no column 'idn'*}
 
-test startup-2.7 {garbled line fails} -body {
+test startup-2.11 {garbled line fails} -body {
     set folder [file join $scratch garbled]
     file copy $en_worse $folder
     set path [file join $folder startup_en.txt]
-    signals::replace_line $path $path 120 " 8.3e-07 0.1 x"
+    signals::replace_line $path $path 120 " 8.3e-07 0.1 0.0 1e-4 x"
     figures $folder
 } -returnCodes error -match glob -result {*startup_en.txt:120: not a finite number: 'x'}
 
-test startup-2.8 {NaN fails} -body {
+test startup-2.12 {NaN fails} -body {
     set folder [file join $scratch nan]
     file copy $en_worse $folder
     set path [file join $folder startup_hold.txt]
@@ -231,8 +297,8 @@ test startup-2.8 {NaN fails} -body {
     figures $folder
 } -returnCodes error -match glob -result {*startup_hold.txt:60: not a finite number: 'nan'}
 
-test startup-2.9 {top below the window centre fails} -body {
-    figures $en_worse {top 0.5}
+test startup-2.13 {window with low above high fails} -body {
+    figures $en_worse {low 0.8}
 } -returnCodes error -match glob -result {window is inconsistent*}
 
 # ------------------------------------------------------------------------------
@@ -243,32 +309,42 @@ test startup-3.1 {command line with a folder} -body {
     lassign [signals::run [file join $root meas startup.tcl] $scratch --dir $ramp_worse] \
         status output errors
     list $status $output $errors
-} -result {0 {settle_en_us = 1.1045
-settle_ramp_us = 1.6
-settle_us = 1.6
+} -result {0 {settle_en_us = 0.901
+settle_ramp_us = 1.505
+settle_us = 1.505
 q_enable_fc = -300
 out_step_mv = -26} {}}
 
 test startup-3.2 {command line in the run folder} -body {
     lassign [signals::run [file join $root meas startup.tcl] $en_worse] status output errors
     list $status [lindex [split $output \n] 2] $errors
-} -result {0 {settle_us = 2} {}}
+} -result {0 {settle_us = 1.804} {}}
 
 test startup-3.3 {later enable time moves the en reference} -body {
     lassign [signals::run [file join $root meas startup.tcl] $en_worse --ten 200e-9] \
         status output errors
     list $status [lindex [split $output \n] 0]
-} -result {0 {settle_en_us = 1.9}}
+} -result {0 {settle_en_us = 1.704}}
 
-test startup-3.4 {command line fails on a missing file and prints no figure} -body {
+test startup-3.4 {tolerance and hold options on the command line} -body {
+    set folder [file join $scratch options]
+    file mkdir $folder
+    file copy [file join $ramp_worse startup_hold.txt] [file join $ramp_worse startup_ramp.txt] $folder
+    file copy [file join $scratch late.txt] [file join $folder startup_en.txt]
+    lassign [signals::run [file join $root meas startup.tcl] $folder --hold 50e-9 \
+        --tolerance 0.02] status output errors
+    list $status [lindex [split $output \n] 0]
+} -result {0 {settle_en_us = 2.805}}
+
+test startup-3.5 {command line fails on a missing file and prints no figure} -body {
     lassign [signals::run [file join $root meas startup.tcl] $scratch] status output errors
     list $status $output [string match {startup.tcl: *no such file} $errors]
 } -result {1 {} 1}
 
-test startup-3.5 {unknown option fails} -body {
-    lassign [signals::run [file join $root meas startup.tcl] $en_worse --settle 1] \
+test startup-3.6 {unknown option fails} -body {
+    lassign [signals::run [file join $root meas startup.tcl] $en_worse --top 0.65] \
         status output errors
-    list $status $output [string match {startup.tcl: unknown option --settle*} $errors]
+    list $status $output [string match {startup.tcl: unknown option --top*} $errors]
 } -result {1 {} 1}
 
 file delete -force $scratch
