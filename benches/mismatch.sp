@@ -18,6 +18,10 @@ vensrc ensrc 0 {vdd}
 xtop   vdda 0 en iref up dn out cp_top
 vout   out 0 0.55
 
+* A few mismatch samples at ss_cold find no operating point from the
+* default start, so the reference node starts near its VGS.
+.nodeset v(iref)={0.26*vdd} v(xtop.vbn)={0.26*vdd}
+
 .control
 save i(vout)
 save @n.xtop.xcore.xmn0.nsg13_lv_nmos[vds] @n.xtop.xcore.xmn0.nsg13_lv_nmos[vdss]

@@ -2,21 +2,22 @@ startup bench: enable and supply ramp from a discharged filter
 * ==============================================================================
 * startup.sp -- start-up from enable and from a supply ramp
 * ==============================================================================
-* Run en: supplies up, filter discharged, EN rising at 100 ns, UP held high
-* for tup after EN. Run ramp: supplies ramp from 0 V in 1 us with EN tied
-* high, filter discharged, UP held high until 1.2 us. Run hold:
-* filter at 0.55 V, UP and DN idle, EN rising at 100 ns, for the charge that
-* the enable puts on OUT.
-* UP is released after tup because a held UP drives OUT out of the top of the
-* window within a microsecond (OUT sits 0.54 V above the C1 node while 100 uA
-* flows in R1). tup brings the filter to about 0.55 V at typical.
+* Run en: supplies up, filter discharged, EN rising at 100 ns, UP held high.
+* Run ramp: supplies ramp from 0 V in 1 us with EN tied high, filter
+* discharged, UP held high. Run hold: filter at 0.55 V, UP and DN idle, EN
+* rising at 100 ns, for the charge that the enable puts on OUT.
+* UP is held high as a phase detector holds it during acquisition, until the
+* C1 node of the filter reaches 0.5 V, and then falls. Holding it longer
+* drives OUT out of the top of the window, because OUT sits 0.54 V above the
+* C1 node while 100 uA flows in R1.
 
 .include harness.spice
 .include ../cells/cp_top.spice
 
-.param vset=0 upon=1 ten=100n tup=750n release={ten+tup}
+.param vset=0 upon=1 ten=100n vrelease=0.5
 
-vupsrc upsrc 0 pwl(0 {vdd*upon} {release} {vdd*upon} {release+1n} 0)
+* acquisition stand-in ahead of the kit inverters, 5 mV wide
+bupsrc upsrc 0 v={vdd*upon/(1+exp((v(xlf.mid)-vrelease)/5m))}
 vdnsrc dnsrc 0 0
 vensrc ensrc 0 pwl(0 0 {ten+1p} 0 {ten+1n} {vdd})
 
@@ -42,7 +43,6 @@ wrdata startup_en.txt vout ilf iup idn
 * supply ramp with EN tied high
 alterparam vstart=0
 alterparam ten=0
-alterparam release=1.2u
 reset
 save v(out) i(vlf) @n.xtop.xcore.xmp0.nsg13_lv_pmos[ids] @n.xtop.xcore.xmn0.nsg13_lv_nmos[ids]
 tran 1n 4u
@@ -55,7 +55,6 @@ wrdata startup_ramp.txt vout ilf iup idn
 * enable with the filter preset
 alterparam vstart=1
 alterparam ten=100n
-alterparam release=850n
 alterparam vset=0.55
 alterparam upon=0
 reset

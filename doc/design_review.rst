@@ -6,11 +6,11 @@ apus-pump design review table
 =====================
 
 The plan was reviewed before design work by working concrete cases through
-it at the worst corner. A second review of the plan added cases S1 and S2.
-The table below gives each failing case, its severity, the fix and the run
-that covers it. A bench named here is a deck in ``benches/`` run by
-``signoff`` at every corner of the configuration unless the row says
-otherwise.
+it at the worst corner, and the plan was fixed. A second review of the plan
+added cases S1 and S2. The table gives each failing case, its severity, the
+fix and the run that covers it. A bench named here is a deck in
+``benches/`` that ``signoff run signoff/cp.toml`` runs at every corner of
+the configuration unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -25,33 +25,39 @@ otherwise.
      - With UP leading by 1 ns, DUM loses 100 fC a cycle. A servo-sized
        follower on DUM drifts until the idle NMOS stack collapses.
      - serious
-     - Dedicated buffer ``cp_buf`` with class-AB output, 10 pF Cdum.
+     - Dedicated buffer ``cp_buf`` with class-AB output and 10 pF Cdum.
      - function bench (``vdum_err_mv``, ``vdum_edge_mv``, and
        ``dum_hold_mv`` five cycles after 50 cycles of UP held high)
    * - R2
      - The stacks did not fit 0.40 and 0.44 V at ss_hot.
      - serious
-     - Sources at gm/ID about 15, cascodes about 18, transmission-gate
-       switches whose drop is smallest at the window ends.
-     - headroom bench, own row ``headroom_margin`` (30 mV at every corner)
+     - Sources at gm/ID 16 to 18 and cascodes at 22 to 25 at tt, steering
+       gates whose current-carrying half is widened at its tight window
+       end, cascode bias resistors set for 0.2 V on each source.
+     - mismatch bench (``margin_mv``, smallest VDS - VDSAT of every stack
+       device over the window), section 2.2
    * - R3
      - Short input devices leave both amplifier input pairs off at
        mid-window at ss_cold.
      - serious
-     - Long input pairs in weak inversion in ``cp_ota`` and ``cp_buf``.
-     - common-mode sweep of both amplifiers at ss_cold, section 2
+     - Long input pairs in weak inversion in ``cp_ota`` (complementary
+       pairs) and ``cp_buf``.
+     - common-mode sweep of both amplifiers at ss_cold, section 2.1
    * - R4
      - Below the window the servo collapses IUP, so a discharged filter may
        never charge.
      - serious
-     - VBP clamp in ``cp_ota`` that holds IUP within 50 to 150 %.
+     - VBP clamp in ``cp_ota`` that holds IUP within 50 to 150 % outside the
+       window.
      - startup bench (enable and supply ramp from a discharged filter, UP
        held high)
    * - R5
      - Servo bandwidth and second pole were set at tt without the VBP load.
      - serious
-     - Cc from the lowest Gm1, p2 with all P source gates on VBP.
-     - stability bench (Tian's method at 0.4, 0.55 and 0.7 V), noise bench
+     - Cc of 5 pF from the lowest Gm1 (198 uS), p2 with all twenty P source
+       gates on VBP.
+     - stability bench (Tian's method at 0.4, 0.55 and 0.7 V, VBP loaded
+       by its real gates), noise bench
    * - R6
      - Charge from voltage times nominal capacitance reads 11 % high at
        ff_hot, and qnet held OUT with an ideal source.
@@ -69,23 +75,111 @@ otherwise.
      - The stretch mismatch row may print unmet at ss_cold.
      - minor
      - None. The stretch row is printed and gates nothing.
-     - mismatch bench with 30 seeds
+     - mismatch bench with 30 seeds at every corner
    * - R9
      - The qnet bench needs more cycles than planned.
      - minor
-     - The operating point is solved with the filter preset, so ten
-       cycles settle and ten are measured.
+     - The filter is preset by ``.ic`` at each window point, so ten cycles
+       settle and ten are measured.
      - qnet bench
    * - S1
      - A 0.5 mS buffer on 10 pF recovers a quarter of each 100 fC step in
-       the 5 ns before the next edge, so VDUM - VOUT builds up to 31 mV.
+       the 5 ns before the next edge, so VDUM - VOUT builds up and is
+       shared onto the source nodes at every switch-over.
      - serious
-     - See section 3.
-     - function bench (``vdum_edge_mv``)
+     - Buffer of 5 mS on 10 pF (section 3).
+     - function bench, own row ``dum_tracking`` (``vdum_edge_mv`` at most
+       1 mV at every corner)
    * - S2
      - A pump that swallows 200 ps pulses has a dead zone but passes the
        equal-pulse qnet row.
      - serious
-     - The qnet bench also runs UP and DN leading by 40 ps and checks the
-       4 fC step.
-     - qnet bench, own row ``lead_response`` (within 10 % at every corner)
+     - The qnet bench also runs UP and then DN leading by 40 ps.
+     - qnet bench, own row ``lead_response`` (``lead_err_pct`` at most
+       10 % at every corner)
+
+2. First runs
+=============
+
+2.1 Common-mode range at ss_cold
+--------------------------------
+
+The first run of the design swept the input common mode of both amplifiers
+from 0.35 to 0.75 V at ss_cold (1.14 V, -20 C), where the thresholds are
+highest, with the bias from ``cp_bias``. For ``cp_ota`` both inputs move
+together with a 1 mV differential and VBP held at 0.65 V, and Gm1 is the
+change of output current. For ``cp_buf`` the figure is the follower's
+transconductance G, the loop gain at 1 MHz times the admittance of Cdum.
+The table gives both in steps of 0.05 V (0.1 V for the buffer, whose sweep
+ran in those steps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode (V)
+     - 0.35
+     - 0.40
+     - 0.45
+     - 0.50
+     - 0.55
+     - 0.60
+     - 0.65
+     - 0.70
+     - 0.75
+   * - ``cp_ota`` Gm1 (uS)
+     - 274
+     - 292
+     - 298
+     - 300
+     - 299
+     - 291
+     - 269
+     - 235
+     - 198
+   * - ``cp_buf`` G (mS)
+     - BUFCM
+
+Gm1 stays above zero over the whole range, so one pair or both conduct at
+every point. Its lowest value, 198 uS at 0.75 V, sets Cc at 5 pF for a
+unity-gain frequency of at least 3 MHz (section 3.6 of the plan asks for
+that figure at every corner and window point).
+
+2.2 Stack headroom at ss_hot
+----------------------------
+
+The DC run at ss_hot (1.14 V, 105 C) holds OUT and DUM at each window end
+with both sources facing OUT, and prints VDS - VDSAT of every stack device
+from the model's own VDSAT. It was run on ``cp_core`` and ``cp_bias`` with a
+scratch-only ideal amplifier in place of the servo, before the servo was
+sized, and first failed (doc/failures.rst, items 1 and 2). The table gives
+the margins of the resized stacks in mV. One unit of each ten-unit source
+stands for all, and the replica gives the same figures to within 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - OUT = 0.4 V
+     - OUT = 0.7 V
+   * - N source unit
+     - 39
+     - 52
+   * - N cascode
+     - 37
+     - 273
+   * - P source unit
+     - 48
+     - 45
+   * - P cascode
+     - 339
+     - 52
+
+The same run at tt, ss_cold and ff_hot gave no margin under 31 mV (N source
+at ff_hot, OUT = 0.4 V). The mismatch bench repeats the measurement on the
+whole pump with the real servo at every corner and prints the smallest
+margin as ``margin_mv``.
+
+3. Dummy-node settling
+======================
+
+SECTION_S1
