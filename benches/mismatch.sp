@@ -19,8 +19,12 @@ xtop   vdda 0 en iref up dn out cp_top
 vout   out 0 0.55
 
 * A few mismatch samples at ss_cold find no operating point from the
-* default start, so the reference node starts near its VGS.
-.nodeset v(iref)={0.26*vdd} v(xtop.vbn)={0.26*vdd}
+* default start, so the bias lines start near their values and the solver
+* runs with tighter absolute tolerances.
+.nodeset v(iref)={0.26*vdd} v(xtop.vbn)={0.26*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
+.nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
+.nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
+.option vntol=1e-5 abstol=1e-11
 
 .control
 save i(vout)

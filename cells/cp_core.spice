@@ -51,20 +51,21 @@ xmnc   ncd VCN nsd VSS sg13_lv_nmos w=200u l=0.5u ng=20
 * Steering pairs
 * ------------------------------------------------------------------------------
 * Transmission gates, because at 1.14 V neither device alone conducts across
-* the whole window. The device that carries the current at the tight window
-* end is the wide one: PMOS 32u on the UP side (OUT = 0.7 V), NMOS 16u on the
-* DN side (OUT = 0.4 V). Each drops under 30 mV there at ss_hot.
+* the whole window. Every pair is 32u PMOS and 16u NMOS, so all four driver
+* lines carry the same gate load. The PMOS carries the current at OUT = 0.7 V
+* and the NMOS at OUT = 0.4 V. At ss_hot the UP pair drops 19 to 29 mV and
+* the DN pair 17 to 35 mV across the window.
 * Fingers stay at 4 um, because a wide single finger of sg13_lv has a much
 * higher threshold and doubled the drop.
 xsuop  OUT UPN pcd VDD sg13_lv_pmos w=32u l=0.13u ng=8
-xsuon  pcd UPD OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xsuon  pcd UPD OUT VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xsudp  DUM UPD pcd VDD sg13_lv_pmos w=32u l=0.13u ng=8
-xsudn  pcd UPN DUM VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xsudn  pcd UPN DUM VSS sg13_lv_nmos w=16u l=0.13u ng=4
 
 xsdon  OUT DNO ncd VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xsdop  ncd DND OUT VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xsdop  ncd DND OUT VDD sg13_lv_pmos w=32u l=0.13u ng=8
 xsddn  DUM DND ncd VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xsddp  ncd DNO DUM VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xsddp  ncd DNO DUM VDD sg13_lv_pmos w=32u l=0.13u ng=8
 
 * ------------------------------------------------------------------------------
 * Replica P source, 10 units
@@ -101,9 +102,9 @@ xrnc   rncd VCN rnsd VSS sg13_lv_nmos w=200u l=0.5u ng=20
 * ------------------------------------------------------------------------------
 * Same sizes as the steering gates so the replica sees the main stack's drop.
 xrsp   REP VSS rpcd VDD sg13_lv_pmos w=32u l=0.13u ng=8
-xrsn   rpcd VDD REP VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xrsn   rpcd VDD REP VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xrdn   REP VDD rncd VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xrdp   rncd VSS REP VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xrdp   rncd VSS REP VDD sg13_lv_pmos w=32u l=0.13u ng=8
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -2,16 +2,19 @@
 * cp_drv.spice -- complementary steering drivers for UP and DN
 * ==============================================================================
 
-* Each pair crosses near the rail where the switch half whose source is the
-* current-source node conducts, because that half corrects itself as the node
-* moves. On the UP pair that is the 32u PMOS, so the UP outputs fall fast and
-* rise slowly, and both gates are low at the switch-over. On the DN pair it
-* is the 16u NMOS, so the DN outputs rise fast and both gates are high.
+* The UP and DN paths are the same circuit on the same load, because each
+* steering pair hangs 32 um of PMOS and 16 um of NMOS gate on both of its
+* lines. Their widths therefore match by construction and not by sizing.
 *
-* The two paths share the front end. Their output stages are mirrored, so the
-* UP and DN delays match by sizing and not by construction. The sizes are
-* set at tt. At the ss corners a 200 ps pulse is not fully developed, and the
-* widths and the 40 ps lead charge still miss there.
+* Each path splits after its first inverter into a pass-gate branch and an
+* inverter branch with one stage fewer in delay. Both outputs of a pair cross
+* near 0.65 V at every corner, so the feedthrough of the turning-on and the
+* turning-off gates cancels on pcd and ncd. The crossing is set by the pass
+* gate. At 4u/8u it moved to 0.86 V on the falling edge and gave a 100 ps UP-DN
+* width difference at ff_hot, OUT = 0.4 V.
+*
+* A short gap with both halves of a pair off is accepted at mid-window. It
+* moves pcd and ncd by less than 40 mV.
 
 .subckt cp_drv VDD VSS EN UP DN UPN UPD DNO DND
 
@@ -19,60 +22,88 @@
 * UP path
 * ------------------------------------------------------------------------------
 * enable gate, held high while EN is low so UPD is low and UPN high
-XugN1  ux   UP   um   VSS  sg13_lv_nmos w=3.4u l=0.13u ng=1  ; pull-down set for equal rise and fall delay
-XugN2  um   EN   VSS  VSS  sg13_lv_nmos w=3.4u l=0.13u ng=1
+XugN1  ux   UP   um   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
+XugN2  um   EN   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
 XugP1  ux   UP   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
 XugP2  ux   EN   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
 
-* true branch
-* The pass gate is half the inverter width. At that size the UP and DN
-* widths from a 200 ps pulse agreed within 2 ps at tt (2u/4u gave 32 ps).
-XutN   uxt  VDD  ux   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
-XutP   uxt  VSS  ux   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XubN   ub   ux   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
+XubP   ub   ux   VDD  VDD  sg13_lv_pmos w=8u   l=0.13u ng=1
 
-* complement branch
-XucN   uy   ux   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1  ; drives 12 um of output gate
-XucP   uy   ux   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
+* pass-gate branch
+XutN   ut1  VDD  ub   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1  ; sets the crossing level
+XutP   ut1  VSS  ub   VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+Xut2N  ut2  ut1  VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+Xut2P  ut2  ut1  VDD  VDD  sg13_lv_pmos w=6u   l=0.13u ng=1
+Xut3N  ut   ut2  VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=1
+Xut3P  ut   ut2  VDD  VDD  sg13_lv_pmos w=12u  l=0.13u ng=2
 
-* weak cross-coupled pair aligning the branches
-Xuk1N  uy   uxt  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xuk1P  uy   uxt  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
-Xuk2N  uxt  uy   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xuk2P  uxt  uy   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+* inverter branch
+Xuc1N  uc1  ub   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+Xuc1P  uc1  ub   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
+Xuc2N  uc2  uc1  VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+Xuc2P  uc2  uc1  VDD  VDD  sg13_lv_pmos w=6u   l=0.13u ng=1
+Xuc3N  uc   uc2  VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=1
+Xuc3P  uc   uc2  VDD  VDD  sg13_lv_pmos w=12u  l=0.13u ng=2
 
-* output stages, about 100 fF of switch gate each
-XuoTN  UPD  uxt  VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=2  ; nmos-heavy, falling edge leads
-XuoTP  UPD  uxt  VDD  VDD  sg13_lv_pmos w=6u   l=0.13u ng=2
-XuoCN  UPN  uy   VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=2
-XuoCP  UPN  uy   VDD  VDD  sg13_lv_pmos w=6u   l=0.13u ng=2
+* weak cross-coupled pairs aligning the branches
+Xuj1N  uc2  ut2  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xuj1P  uc2  ut2  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+Xuj2N  ut2  uc2  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xuj2P  ut2  uc2  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+Xuk1N  uc   ut   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+Xuk1P  uc   ut   VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+Xuk2N  ut   uc   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+Xuk2P  ut   uc   VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+
+* output stages, 20-80 % edges of 25 ps at ss_hot
+XuoTN  UPN  ut   VSS  VSS  sg13_lv_nmos w=12u  l=0.13u ng=3
+XuoTP  UPN  ut   VDD  VDD  sg13_lv_pmos w=24u  l=0.13u ng=6
+XuoCN  UPD  uc   VSS  VSS  sg13_lv_nmos w=12u  l=0.13u ng=3
+XuoCP  UPD  uc   VDD  VDD  sg13_lv_pmos w=24u  l=0.13u ng=6
 
 * ------------------------------------------------------------------------------
 * DN path
 * ------------------------------------------------------------------------------
 * enable gate, held high while EN is low so DNO is low and DND high
-XdgN1  dx   DN   dm   VSS  sg13_lv_nmos w=3.4u l=0.13u ng=1
-XdgN2  dm   EN   VSS  VSS  sg13_lv_nmos w=3.4u l=0.13u ng=1
+XdgN1  dx   DN   dm   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
+XdgN2  dm   EN   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
 XdgP1  dx   DN   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
 XdgP2  dx   EN   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
 
-* true branch
-XdtN   dxt  VDD  dx   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
-XdtP   dxt  VSS  dx   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XdbN   db   dx   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
+XdbP   db   dx   VDD  VDD  sg13_lv_pmos w=8u   l=0.13u ng=1
 
-* complement branch
-XdcN   dy   dx   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XdcP   dy   dx   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
+* pass-gate branch
+XdtN   dt1  VDD  db   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
+XdtP   dt1  VSS  db   VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+Xdt2N  dt2  dt1  VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+Xdt2P  dt2  dt1  VDD  VDD  sg13_lv_pmos w=6u   l=0.13u ng=1
+Xdt3N  dt   dt2  VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=1
+Xdt3P  dt   dt2  VDD  VDD  sg13_lv_pmos w=12u  l=0.13u ng=2
 
-* cross-coupled pair
-Xdk1N  dy   dxt  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xdk1P  dy   dxt  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
-Xdk2N  dxt  dy   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xdk2P  dxt  dy   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+* inverter branch
+Xdc1N  dc1  db   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+Xdc1P  dc1  db   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
+Xdc2N  dc2  dc1  VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+Xdc2P  dc2  dc1  VDD  VDD  sg13_lv_pmos w=6u   l=0.13u ng=1
+Xdc3N  dc   dc2  VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=1
+Xdc3P  dc   dc2  VDD  VDD  sg13_lv_pmos w=12u  l=0.13u ng=2
+
+* cross-coupled pairs
+Xdj1N  dc2  dt2  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xdj1P  dc2  dt2  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+Xdj2N  dt2  dc2  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xdj2P  dt2  dc2  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+Xdk1N  dc   dt   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+Xdk1P  dc   dt   VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+Xdk2N  dt   dc   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+Xdk2P  dt   dc   VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 
 * output stages
-XdoTN  DNO  dxt  VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
-XdoTP  DNO  dxt  VDD  VDD  sg13_lv_pmos w=10u  l=0.13u ng=3  ; pmos-heavy, rising edge leads
-XdoCN  DND  dy   VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
-XdoCP  DND  dy   VDD  VDD  sg13_lv_pmos w=10u  l=0.13u ng=3
+XdoTN  DND  dt   VSS  VSS  sg13_lv_nmos w=12u  l=0.13u ng=3
+XdoTP  DND  dt   VDD  VDD  sg13_lv_pmos w=24u  l=0.13u ng=6
+XdoCN  DNO  dc   VSS  VSS  sg13_lv_nmos w=12u  l=0.13u ng=3
+XdoCP  DNO  dc   VDD  VDD  sg13_lv_pmos w=24u  l=0.13u ng=6
 
 .ends cp_drv

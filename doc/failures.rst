@@ -42,3 +42,73 @@ swept (the kit's model sets fnto to 1.85), and 0.67 to 0.87 for
 sg13_lv_nmos. The noise budget assumed gamma of at most 0.87 on both sides.
 The PMOS paths of the noise budget are therefore about 30 % higher in
 current noise density than allocated. The noise bench is the check.
+
+4. Clamp on inside the window, and noise through it
+===================================================
+
+The first cut of ``cp_ota`` had its VBP clamp references set against 10 uA,
+while the VPB and VNB lines carry 12.3 to 13.9 uA over corners (their sinks
+run at a VDS of 0.6 to 0.9 V). The low clamp then conducted inside the
+window, REP sat 47 mV above OUT at tt and 580 mV at ff_hot, and the noise
+bench at tt gave 27 pA/rtHz at 1 MHz, with the clamp's sense and reference
+devices the largest single contributors (a per-device breakdown of the
+``.noise`` run at OUT = 0.4 V).
+
+Fix: the clamp references were set by length against the real line
+currents, the sense copies given the finger width of the P source unit, and
+the high-clamp mirror lengthened to 4 um. The noise bench then gave 12.0
+pA/rtHz at 1 MHz at tt.
+
+5. Compensation inside the amplifier hid a loop from the probe
+==============================================================
+
+With Cc and Rz inside ``cp_ota`` (from its input INP to its output), the
+stability probe between REP and INP left a positive loop through Cc
+unbroken, and Tian's method read a right-half-plane pole with margins near
+400 degrees. Fix: Cc and Rz were moved to ``cp_top``, between REP and VBP,
+so the probe breaks every loop and Cc stays a local loop around the P
+sources.
+
+6. A reference source with an AC value
+======================================
+
+The harness gave the reference current an AC magnitude of 1 so that
+``.noise`` would accept it as its input source. The stability bench then
+injected 1 A into IREF in every AC run, and the loop gain read -1 at every
+frequency. Fix: the reference source carries an AC magnitude of 0, which
+``.noise`` accepts.
+
+7. Drivers that stretch or swallow short pulses
+===============================================
+
+The lead response (change of net charge when UP or DN leads by 40 ps,
+against 4 fC) and the pulse widths were missed by three driver designs in
+turn, each run on ``cp_bias``, ``cp_drv`` and ``cp_core`` with OUT held by a
+source (scratch runs).
+
+- First cut: pulse width 8 to 13 ps short at the ss corners, and a charge
+  error of up to -10 fC a pulse at ss_hot. It was sized for 4u/8u switches.
+- Second cut, resized for the widened switches with skewed output stages
+  for make-before-break: lead error 13 to 24 % at tt and up to 223 % at
+  ss_hot, where a 200 ps pulse reached the switch as 87 ps. The skew that
+  suits one window end hurts the other, and the skewed gates no longer
+  cancel their feedthrough onto the source nodes.
+- Third cut, with identical UP and DN paths, tapered full-swing stages with
+  4 um fingers and the weak half of every steering gate widened so all four
+  driver lines carry 32u PMOS plus 16u NMOS: 20-80 % edges of 16 to 26 ps,
+  lead error under 6 % at tt and ff_hot, but 12.9 to 17.7 % at ss_hot. The
+  residue was traced to the kit input inverters (+3 %), the internal driver
+  edges (+5 %) and the switch channel charge (+4.5 %). Larger early stages
+  made it worse, because they slow the kit inverter that drives them.
+
+The third cut is in the design. Its driver current is about 210 uA at tt.
+
+8. Dummy node disturbed within the cycle
+========================================
+
+In the function bench each 1 ns lead moves OUT by 12.5 mV on C2 and DUM by
+100 fC over Cdum in the opposite direction. At the trailing edge of the
+lead the source node of the other side, which sat at DUM, is connected to
+OUT and shares C(node) times (VDUM - VOUT). With the second buffer design
+(Cdum of 6 pF, DUM moving 17 mV) the pump current read 6.3 % low on the DN
+side at tt and missed the 5 % row.
