@@ -19,13 +19,13 @@ xoffng   ngate    enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* Long devices keep the pair conducting from 0.35 to 0.75 V at ss_cold. They
-* are a third of the first cut's width, because their drains set the second
-* pole at dp and dn. About 50 uA each at 2 uA/um.
-xinp     dp       INP      tail     VSS  sg13_lv_nmos w=24u   l=1u    ng=3
-xinn     dn       INN      tail     VSS  sg13_lv_nmos w=24u   l=1u    ng=3
+* Long devices in weak inversion so the pair conducts from 0.35 to 0.75 V at
+* ss_cold. About 40 uA each: gm/ID 22 at tt and 17.6 at ss_hot, VGS 0.33 V at
+* ss_cold.
+xinp     dp       INP      tail     VSS  sg13_lv_nmos w=80u   l=1u    ng=8
+xinn     dn       INN      tail     VSS  sg13_lv_nmos w=80u   l=1u    ng=8
 
-* tail, ten VNB units (about 130 uA with the bias lines at 13 uA)
+* tail, eight VNB units (80 uA)
 xtail1   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail2   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail3   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
@@ -34,8 +34,6 @@ xtail5   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail6   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail7   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail8   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
-xtail9   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
-xtail10  tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 
 * ------------------------------------------------------------------------------
 * Cascoded load with resistive common-mode feedback
@@ -61,17 +59,16 @@ xlcn2    dn       vcp      un       VDD  sg13_lv_pmos w=4u    l=0.25u
 xlcn3    dn       vcp      un       VDD  sg13_lv_pmos w=4u    l=0.25u
 xlcn4    dn       vcp      un       VDD  sg13_lv_pmos w=4u    l=0.25u
 
-* About 8 kOhm each. The pair sees them as its differential load, while cm
-* holds the common mode at one VSG. The low value keeps the dp pole near
-* three times the loop unity-gain frequency.
-xrp      dp       cm       VSS           rppd         w=0.5u  l=20u
-xrn      dn       cm       VSS           rppd         w=0.5u  l=20u
+* 12.7 kOhm each. The pair sees them as its differential load (gain about 6
+* from INN to dp), while cm holds the common mode at one VSG.
+xrp      dp       cm       VSS           rppd         w=0.5u  l=32u
+xrn      dn       cm       VSS           rppd         w=0.5u  l=32u
 
 * ------------------------------------------------------------------------------
 * P output, four load units
 * ------------------------------------------------------------------------------
-* dp swings by R times the signal current, so the output reaches several
-* hundred uA when DUM is pulled away.
+* 40 uA quiescent at gm/ID 16. dp swings by R times the signal current, so
+* the output reaches several hundred uA when DUM is pulled away.
 xop1     uo       dp       VDD      VDD  sg13_lv_pmos w=4u    l=0.13u
 xop2     uo       dp       VDD      VDD  sg13_lv_pmos w=4u    l=0.13u
 xop3     uo       dp       VDD      VDD  sg13_lv_pmos w=4u    l=0.13u
@@ -84,8 +81,8 @@ xopc4    OUT      vcp      uo       VDD  sg13_lv_pmos w=4u    l=0.25u
 * ------------------------------------------------------------------------------
 * N output through a one-unit mirror
 * ------------------------------------------------------------------------------
-* One load unit on dn feeds a cascoded NMOS diode, and four NMOS units copy
-* it. Both NMOS units sit near 0.25 V VDS.
+* One load unit on dn feeds a cascoded NMOS diode, and four NMOS units copy it
+* to 40 uA (gm/ID 16 at tt). Both NMOS units sit near 0.25 V VDS.
 xsp1     us       dn       VDD      VDD  sg13_lv_pmos w=4u    l=0.13u
 xspc1    ngate    vcp      us       VDD  sg13_lv_pmos w=4u    l=0.25u
 xsd1     xs       ngate    VSS      VSS  sg13_lv_nmos w=2u    l=0.13u
@@ -114,29 +111,11 @@ xbnd     vcn      vcn      bn       VSS  sg13_lv_nmos w=2u    l=0.25u
 xrbn     bn       VSS      VSS           rppd         w=0.5u  l=50u
 
 * ------------------------------------------------------------------------------
-* Low-frequency load doublet
-* ------------------------------------------------------------------------------
-* A PMOS on each load node acts as a diode below a few MHz and as a current
-* source above, because its gate is held by Cg behind Rg. That halves the
-* buffer's transconductance at low frequency and leaves it whole near the
-* unity-gain frequency. The extra output resistance at low frequency turns
-* the average DUM current into an offset that cancels the lag of DUM behind
-* the ramp of the loop filter between pulses. Rg Cg is chosen so the doublet
-* follows the filter's R1 time constant (about 43 ns), because both carry
-* the same phase-error charge.
-xap      dp       gap      VDD      VDD  sg13_lv_pmos w=4u    l=0.35u
-xrgp     dp       gap      VSS           rppd         w=0.5u  l=80u
-xcgp     gap      VDD                    cap_cmim     w=23u   l=23u
-xan      dn       gan      VDD      VDD  sg13_lv_pmos w=4u    l=0.35u
-xrgn     dn       gan      VSS           rppd         w=0.5u  l=80u
-xcgn     gan      VDD                    cap_cmim     w=23u   l=23u
-
-* ------------------------------------------------------------------------------
 * Dummy node capacitor
 * ------------------------------------------------------------------------------
-* 4000 um2 for 6.0 pF. A 1 ns, 100 uA pull moves DUM by at most 17 mV even
-* with the loop open.
-xcdum    OUT      VSS                    cap_cmim     w=63.2u l=63.2u
+* 6660 um2 for 10.0 pF. Together with 5 mS at tt it returns a 100 fC step
+* to within 1 mV in about 5 ns.
+xcdum    OUT      VSS                    cap_cmim     w=81.6u l=81.6u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
