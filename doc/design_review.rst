@@ -110,8 +110,7 @@ highest, with the bias from ``cp_bias``. For ``cp_ota`` both inputs move
 together with a 1 mV differential and VBP held at 0.65 V, and Gm1 is the
 change of output current. For ``cp_buf`` the figure is the follower's
 transconductance G, the loop gain at 1 MHz times the admittance of Cdum.
-The table gives both in steps of 0.05 V (0.1 V for the buffer, whose sweep
-ran in those steps).
+The table gives both in steps of 0.05 V.
 
 .. list-table::
    :header-rows: 1
@@ -137,12 +136,21 @@ ran in those steps).
      - 235
      - 198
    * - ``cp_buf`` G (mS)
-     - BUFCM
+     - 3.86
+     - 5.02
+     - 5.38
+     - 5.47
+     - 5.51
+     - 5.54
+     - 5.55
+     - 5.55
+     - 5.56
 
 Gm1 stays above zero over the whole range, so one pair or both conduct at
-every point. Its lowest value, 198 uS at 0.75 V, sets Cc at 5 pF for a
-unity-gain frequency of at least 3 MHz (section 3.6 of the plan asks for
-that figure at every corner and window point).
+every point. The buffer has one NMOS pair, whose tail is in triode at 0.35 V
+(55 mV across it), and its G is lowest there. Its lowest value, 198 uS at 0.75 V, sets Cc at 5 pF for a
+servo unity-gain frequency of at least 3 MHz at every corner and window
+point.
 
 2.2 Stack headroom at ss_hot
 ----------------------------
@@ -182,4 +190,29 @@ margin as ``margin_mv``.
 3. Dummy-node settling
 ======================
 
-SECTION_S1
+Case S1 was simulated in the function bench, which holds the filter and the
+VCO load and takes DUM - OUT 50 ps before the first edge of every measured
+cycle. The first buffer (about 5 mS on 10 pF at tt, unity-gain frequency
+near 90 MHz) leaves 4.5 mV there at tt, so the case holds. Two further
+effects were found in the same runs.
+
+- OUT itself jumps by about 12.5 mV on C2 during each 1 ns lead, while DUM
+  moves the other way. At the trailing edge of the lead the source node of
+  the other side, which sat at DUM, joins OUT and shares about 0.35 pF times
+  the difference. That costs about 4 % of the charge per cycle in both
+  directions, and no buffer slower than the edge can remove the OUT part of
+  it.
+- Between pulses OUT falls at about 1.7 mV/ns as C2 discharges into C1, and
+  a follower lags that ramp by its slope times its time constant.
+
+A second buffer with a low-frequency doublet halved the edge error but left
+DUM far from OUT under a steady load (doc/failures.rst, item 9), so the
+first buffer stays in the design and the rows ``dum_tracking`` and
+``dum_recovery`` stay on the pending list with their figures.
+
+Case S2 was simulated in the qnet bench, which now also runs UP and then DN
+leading by 40 ps at each window point, and the own row ``lead_response``
+holds the change of net charge to 4 fC within 10 %. The second driver design
+swallowed short pulses at the ss corners (lead error up to 223 % at
+ss_hot), so the case holds. The third design meets the row at tt and ff_hot
+and misses it at the ss corners (doc/failures.rst, item 7).

@@ -112,3 +112,16 @@ lead the source node of the other side, which sat at DUM, is connected to
 OUT and shares C(node) times (VDUM - VOUT). With the second buffer design
 (Cdum of 6 pF, DUM moving 17 mV) the pump current read 6.3 % low on the DN
 side at tt and missed the 5 % row.
+
+9. Dummy-node buffer weak under a steady load
+=============================================
+
+The second buffer design added a low-frequency doublet that halves the
+buffer's transconductance below a few MHz, so that its static error cancels
+the lag behind the falling OUT ramp between pulses. In the function bench at
+tt it brought ``vdum_edge_mv`` from 4.5 to 2.2 and ``dum_hold_mv`` from 7.2
+to 2.0. Under a steady 100 uA, as in the mismatch bench with UP alone or
+during acquisition with UP held high, DUM then sat so far from OUT that the
+main N cascode on DUM had a margin of -69 mV at ss_hot (mismatch bench),
+against 16 mV with the first cut. The first cut was put back. A design that
+is strong at DC and fast at the edge is the open item.

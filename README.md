@@ -56,7 +56,11 @@ The top level has these pins.
 | UP, DN | input | phase-detector pulses at 156.25 MHz |
 | OUT | output | control voltage, to cp_lf and the VCO |
 
-### 2.1 Changes against the plan
+### 2.1 Sizing
+
+Sizes follow the gm/ID flow of the lecture slides "Analog design using gm/Id and ft metrics" (gm from the requirement, then L, then gm/ID, then W from the current density), with gamma and the flicker corner taken against gm/ID and L as in "A gm/ID-Based Noise Optimization for CMOS Folded-Cascode Operational Amplifier" (Sections II and IV). `make gmid` sweeps both sg13_lv devices at tt and ss_hot and writes the tables to `build/gmid/`. The sources run at gm/ID of 16 to 18 and the cascodes at 22 to 25 at tt, which, with OUT and DUM held at the same voltage, leaves every stack device 31 mV or more above its VDSAT at both window ends and every corner. In the whole pump DUM sits off OUT under a steady 100 uA, and the margin of the stack on DUM is then smaller (row stack_margin in `signoff/pending`). Matched devices keep the same finger width, because the sg13_lv threshold depends strongly on it.
+
+### 2.2 Changes against the plan
 
 The compensation network Cc and Rz is placed inside cp_ota, between its input INP (REP) and its output (VBP), so the servo is one block with its own stability. Cdum is placed inside cp_buf for the same reason. cp_buf has a separate sense input INN, tied to its output in cp_top, so the stability bench can open the buffer loop. The steering switches are transmission gates, because at 1.14 V neither device type alone conducts across the whole window.
 
