@@ -7,7 +7,7 @@ TCLSH    ?= tclsh
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all function test unit signoff gmid crossings clean
+.PHONY: all function test unit signoff gmid otanoise clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -32,10 +32,14 @@ signoff:
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
-# Sizing charts and corner crossings
+# Sizing charts and noise corner
 # ------------------------------------------------------------------------------
 gmid:
 	$(TCLSH) meas/gmid.tcl
+
+otanoise:
+	$(TCLSH) meas/otanoise.tcl tt
+	$(TCLSH) meas/otanoise.tcl ss_hot
 
 clean:
 	rm -rf build

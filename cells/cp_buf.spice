@@ -19,13 +19,13 @@ xoffng   ngate    enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* Long devices in weak inversion so the pair conducts from 0.35 to 0.75 V at
-* ss_cold. About 40 uA each: gm/ID 22 at tt and 17.6 at ss_hot, VGS 0.33 V at
-* ss_cold.
-xinp     dp       INP      tail     VSS  sg13_lv_nmos w=80u   l=1u    ng=8
-xinn     dn       INN      tail     VSS  sg13_lv_nmos w=80u   l=1u    ng=8
+* Long devices keep the pair conducting from 0.35 to 0.75 V at ss_cold. Their
+* drains set the second pole at dp and dn, so they stay narrow. 48 uA each at
+* tt, gm/ID 14.5.
+xinp     dp       INP      tail     VSS  sg13_lv_nmos w=24u   l=1u    ng=3
+xinn     dn       INN      tail     VSS  sg13_lv_nmos w=24u   l=1u    ng=3
 
-* tail, eight VNB units (80 uA)
+* tail, eight VNB units (95 uA at tt)
 xtail1   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail2   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail3   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
@@ -38,9 +38,9 @@ xtail8   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 * ------------------------------------------------------------------------------
 * Cascoded load with resistive common-mode feedback
 * ------------------------------------------------------------------------------
-* Each load unit carries 10 uA (2.5 uA/um, gm/ID 16 at tt) and sits on the
-* same cascode as the output units, so both see a VSD of about 0.26 V and the
-* P output copies the load without a DIBL error. Short units keep the
+* Each load unit carries 17 uA at tt (the input pair and the servo's
+* injection pair together) and sits on the same cascode as the output units,
+* so the P output copies the load without a DIBL error. Short units keep the
 * gate load on dp small, because dp sets the second pole.
 xlp1     up       cm       VDD      VDD  sg13_lv_pmos w=4u    l=0.13u
 xlp2     up       cm       VDD      VDD  sg13_lv_pmos w=4u    l=0.13u
@@ -59,16 +59,17 @@ xlcn2    dn       vcp      un       VDD  sg13_lv_pmos w=4u    l=0.25u
 xlcn3    dn       vcp      un       VDD  sg13_lv_pmos w=4u    l=0.25u
 xlcn4    dn       vcp      un       VDD  sg13_lv_pmos w=4u    l=0.25u
 
-* 12.7 kOhm each. The pair sees them as its differential load (gain about 6
-* from INN to dp), while cm holds the common mode at one VSG.
-xrp      dp       cm       VSS           rppd         w=0.5u  l=32u
-xrn      dn       cm       VSS           rppd         w=0.5u  l=32u
+* About 8 kOhm each. The pair sees them as its differential load, while cm
+* holds the common mode at one VSG. The low value keeps the dp pole near
+* three times the loop unity-gain frequency.
+xrp      dp       cm       VSS           rppd         w=0.5u  l=20u
+xrn      dn       cm       VSS           rppd         w=0.5u  l=20u
 
 * ------------------------------------------------------------------------------
 * P output, four load units
 * ------------------------------------------------------------------------------
-* 40 uA quiescent at gm/ID 16. dp swings by R times the signal current, so
-* the output reaches several hundred uA when DUM is pulled away.
+* 67 uA quiescent at tt. dp swings by R times the signal current, so the
+* output reaches several hundred uA when DUM is pulled away.
 xop1     uo       dp       VDD      VDD  sg13_lv_pmos w=4u    l=0.13u
 xop2     uo       dp       VDD      VDD  sg13_lv_pmos w=4u    l=0.13u
 xop3     uo       dp       VDD      VDD  sg13_lv_pmos w=4u    l=0.13u
@@ -81,8 +82,8 @@ xopc4    OUT      vcp      uo       VDD  sg13_lv_pmos w=4u    l=0.25u
 * ------------------------------------------------------------------------------
 * N output through a one-unit mirror
 * ------------------------------------------------------------------------------
-* One load unit on dn feeds a cascoded NMOS diode, and four NMOS units copy it
-* to 40 uA (gm/ID 16 at tt). Both NMOS units sit near 0.25 V VDS.
+* One load unit on dn feeds a cascoded NMOS diode, and four NMOS units copy
+* it. Both NMOS units sit near 0.25 V VDS.
 xsp1     us       dn       VDD      VDD  sg13_lv_pmos w=4u    l=0.13u
 xspc1    ngate    vcp      us       VDD  sg13_lv_pmos w=4u    l=0.25u
 xsd1     xs       ngate    VSS      VSS  sg13_lv_nmos w=2u    l=0.13u
@@ -111,11 +112,44 @@ xbnd     vcn      vcn      bn       VSS  sg13_lv_nmos w=2u    l=0.25u
 xrbn     bn       VSS      VSS           rppd         w=0.5u  l=50u
 
 * ------------------------------------------------------------------------------
+* Slow offset servo
+* ------------------------------------------------------------------------------
+* A second OTA integrates DUM - INP on Cx and steers a third pair that pulls
+* on dp and dn, so a steady load current on DUM leaves about 2 mV at tt in
+* place of 24 mV. Its 0.26 uA tail makes it slow on purpose (about 7 us at
+* tt). A servo acting within one 320 ns burst of lead pulses would null the
+* average error that balances the pulse dip, and the error before each edge
+* would grow by the mean DUM current over the fast transconductance.
+* Cx sits across the mirror and is shorted while EN is low, so the servo
+* restarts balanced.
+xsa      md       INN      st       VSS  sg13_lv_nmos w=4u    l=4u
+xsb      sx       INP      st       VSS  sg13_lv_nmos w=4u    l=4u
+xst      st       VNB      VSS      VSS  sg13_lv_nmos w=0.5u  l=10u
+xsm1     md       md       VDD      VDD  sg13_lv_pmos w=1u    l=4u
+xsm2     sx       md       VDD      VDD  sg13_lv_pmos w=1u    l=4u
+xcx      sx       md                     cap_cmim     w=57.7u l=57.7u
+xspre    sx       EN       md       VDD  sg13_lv_pmos w=1u    l=0.13u
+
+* injection pair, three VNB units, so full steering still covers a steady
+* 100 uA at ss_hot
+xia      dn       sx       it       VSS  sg13_lv_nmos w=4u    l=1u
+xib      dp       md       it       VSS  sg13_lv_nmos w=4u    l=1u
+xit1     it       VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
+xit2     it       VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
+xit3     it       VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
+
+* ------------------------------------------------------------------------------
 * Dummy node capacitor
 * ------------------------------------------------------------------------------
-* 6660 um2 for 10.0 pF. Together with 5 mS at tt it returns a 100 fC step
-* to within 1 mV in about 5 ns.
-xcdum    OUT      VSS                    cap_cmim     w=81.6u l=81.6u
+* 6660 um2 for 10.0 pF, returned to INP in place of VSS. DUM then follows the
+* ramp of the filter between pulses without lag, and a 100 fC pulse moves DUM
+* against OUT by 10 mV while the pump charge reaches the filter through the
+* buffer a few ns later. Below the buffer bandwidth the capacitor is
+* bootstrapped and does not load the filter.
+* If DUM is left far below OUT (OUT above 0.85 V at 1.14 V, where the input
+* pair runs out of headroom), its recovery pushes Cdum times that gap into
+* the filter.
+xcdum    OUT      INP                    cap_cmim     w=81.6u l=81.6u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

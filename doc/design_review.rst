@@ -87,7 +87,8 @@ the configuration unless the row says otherwise.
        the 5 ns before the next edge, so VDUM - VOUT builds up and is
        shared onto the source nodes at every switch-over.
      - serious
-     - Buffer of 5 mS on 10 pF (section 3).
+     - Buffer of about 5 mS with Cdum tied from DUM to OUT and a slow
+       offset servo (section 3).
      - function bench, own row ``dum_tracking`` (``vdum_edge_mv`` at most
        1 mV at every corner)
    * - S2
@@ -206,9 +207,12 @@ effects were found in the same runs.
   a follower lags that ramp by its slope times its time constant.
 
 A second buffer with a low-frequency doublet halved the edge error but left
-DUM far from OUT under a steady load (doc/failures.rst, item 9), so the
-first buffer stays in the design and the rows ``dum_tracking`` and
-``dum_recovery`` stay on the pending list with their figures.
+DUM far from OUT under a steady load (doc/failures.rst, item 9). The third
+buffer ties Cdum from DUM to OUT, so DUM rides the OUT jump and ramp and the
+charge sharing at the trailing edge falls with it, and adds a slow offset
+servo for the static error. It brings the edge error to 1.5 to 2.2 mV over
+the corners. The rows ``dum_tracking`` and ``dum_recovery`` stay on the
+pending list with their figures.
 
 Case S2 was simulated in the qnet bench, which now also runs UP and then DN
 leading by 40 ps at each window point, and the own row ``lead_response``

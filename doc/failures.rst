@@ -123,5 +123,12 @@ tt it brought ``vdum_edge_mv`` from 4.5 to 2.2 and ``dum_hold_mv`` from 7.2
 to 2.0. Under a steady 100 uA, as in the mismatch bench with UP alone or
 during acquisition with UP held high, DUM then sat so far from OUT that the
 main N cascode on DUM had a margin of -69 mV at ss_hot (mismatch bench),
-against 16 mV with the first cut. The first cut was put back. A design that
-is strong at DC and fast at the edge is the open item.
+against 16 mV with the first cut. The first cut was put back.
+
+Fix (third design): Cdum was tied from DUM to OUT instead of ground, so DUM
+rides the OUT ramp and the OUT jump of each lead, the doublet was dropped,
+and a slow offset servo (a second amplifier integrating DUM - OUT on 5 pF,
+settling in about 7 us) removes the static error. Under a steady 100 uA DUM
+then sits 1.8 to 5.3 mV off OUT over the corners (block runs), and the
+smallest stack margin at ss_hot is 31.9 mV. ``vdum_edge_mv`` is 1.5 to 2.2
+mV over the corners, still above the 1 mV row.

@@ -27,7 +27,7 @@ The diagram shows the signal path.
         ^ VBP              | REP                 ^ DUM
         |                  v                     |
    +------------------------+          +------------------------+
-   | cp_ota  servo, Cc, Rz  |          | cp_buf  class AB, Cdum |
+   | cp_ota  servo, clamp   |          | cp_buf  class AB, Cdum |
    | in+ REP, in- OUT       |          | in+ OUT, out DUM       |
    +------------------------+          +------------------------+
 ```
@@ -41,10 +41,10 @@ The IP is built from the blocks below, one hand-written SPICE subcircuit a file 
 | cp_bias | cascoded 1:10 NMOS mirror from IREF, cascode bias for both stacks, 10 uA lines for the amplifiers, enable gating | VDD VSS EN IREF VBN VCN VCP VPB VNB |
 | cp_drv | UP and DN drivers, two complementary gates per steering pair | VDD VSS EN UP DN UPN UPD DNO DND |
 | cp_core | ten-unit P and N sources with cascodes, both steering pairs, replica branch | VDD VSS VBP VBN VCP VCN UPN UPD DNO DND OUT DUM REP |
-| cp_ota | servo OTA with VBP clamp, enable preset, Cc and Rz | VDD VSS EN INP INN OUT VPB VNB |
+| cp_ota | servo OTA with VBP clamp and enable preset | VDD VSS EN INP INN OUT VPB VNB |
 | cp_buf | dummy-node buffer with class-AB output and Cdum | VDD VSS EN INP INN OUT VPB VNB |
 | cp_lf | R1 in series with C1, in parallel with C2 | VCTRL VSS |
-| cp_top | one of each block but the filter | VDD VSS EN IREF UP DN OUT |
+| cp_top | one of each block but the filter, and the servo's Cc and Rz | VDD VSS EN IREF UP DN OUT |
 
 The top level has these pins.
 
@@ -58,17 +58,38 @@ The top level has these pins.
 
 ### 2.1 Sizing
 
-Sizes follow the gm/ID flow of the lecture slides "Analog design using gm/Id and ft metrics" (gm from the requirement, then L, then gm/ID, then W from the current density), with gamma and the flicker corner taken against gm/ID and L as in "A gm/ID-Based Noise Optimization for CMOS Folded-Cascode Operational Amplifier" (Sections II and IV). `make gmid` sweeps both sg13_lv devices at tt and ss_hot and writes the tables to `build/gmid/`. The sources run at gm/ID of 16 to 18 and the cascodes at 22 to 25 at tt, which, with OUT and DUM held at the same voltage, leaves every stack device 31 mV or more above its VDSAT at both window ends and every corner. In the whole pump DUM sits off OUT under a steady 100 uA, and the margin of the stack on DUM is then smaller (row stack_margin in `signoff/pending`). Matched devices keep the same finger width, because the sg13_lv threshold depends strongly on it.
+Sizes follow the gm/ID flow of the lecture slides "Analog design using gm/Id and ft metrics" (gm from the requirement, then L, then gm/ID, then W from the current density), with gamma and the flicker corner taken against gm/ID and L as in "A gm/ID-Based Noise Optimization for CMOS Folded-Cascode Operational Amplifier" (Sections II and IV). `make gmid` sweeps both sg13_lv devices at tt and ss_hot and writes the tables to `build/gmid/`. The sources run at gm/ID of 16 to 18 and the cascodes at 22 to 25 at tt, which, with OUT and DUM held at the same voltage, leaves every stack device 31 mV or more above its VDSAT at both window ends and every corner. In the whole pump DUM sits a few mV off OUT under a steady 100 uA, and the smallest margin there is 31.9 mV at ss_hot (row stack_margin). Matched devices keep the same finger width, because the sg13_lv threshold depends strongly on it.
+
+The servo OTA's noise corner is predicted as the weighted per-device sum of that reference (Section V, eq. 20), with each device's share of the thermal output noise as its weight and its own flicker corner, and compared with `.noise` of the OTA by `make otanoise` (schematic, output held by a source). The prediction is 187.5 kHz against 187.9 kHz from the spectrum at tt, and 180.1 kHz against 180.9 kHz at ss_hot. The high-side VBP clamp carries 43 % (tt) to 61 % (ss_hot) of the OTA's thermal share, because its output device still conducts 110 to 230 nA inside the window.
 
 ### 2.2 Changes against the plan
 
-The compensation network Cc and Rz is placed inside cp_ota, between its input INP (REP) and its output (VBP), so the servo is one block with its own stability. Cdum is placed inside cp_buf for the same reason. cp_buf has a separate sense input INN, tied to its output in cp_top, so the stability bench can open the buffer loop. The steering switches are transmission gates, because at 1.14 V neither device type alone conducts across the whole window.
+Cdum is placed inside cp_buf, so the buffer is one block with its own load, and it is tied from DUM to OUT rather than to ground. DUM then rides OUT through every pulse and every ramp of the filter, and the buffer only has to remove the charge of the lead. Below the buffer's bandwidth Cdum carries no signal and does not load the filter. The servo's Cc and Rz stay in cp_top, between REP and VBP, because a probe between REP and the servo input must leave them on the replica side to break every loop. cp_buf has a separate sense input INN, tied to its output in cp_top, so the stability bench can open the buffer loop. The steering switches are transmission gates, because at 1.14 V neither device type alone conducts across the whole window.
 
 ## 3. Results
 
-The table gives the locked figures at the typical corner. Each comes from the schematic with estimated wire loads, run by `signoff sim signoff/cp.toml BENCH --corner tt`; no figure here comes from an extracted layout or from the model, which do not exist yet.
+The table gives each row at the typical corner and its worst over the corners tt, ss_cold, ss_hot and ff_hot. Every figure comes from the schematic with estimated wire loads and junction areas, in one `signoff run signoff/cp.toml` of the design as committed; no figure comes from an extracted layout or from the model, which do not exist yet. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis. Rows marked own are the project's own, from the headroom rule of the design and from a second review of the plan.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst over the corners | Status |
+|---|---|---|---|---|
+| mismatch_systematic | at most 1.5 % | 0.0012 % | 0.0053 % (ff_hot) | met on the schematic |
+| mismatch_random (mean plus 3 sigma, 30 seeds) | at most 4 % | 1.81 % | 2.03 % (ss_cold) | met on the schematic |
+| mismatch_random_stretch | at most 2.5 % | 1.81 % | 2.03 % (ss_cold) | met on the schematic |
+| noise_1mhz (estimate) | at most 25 pA/rtHz | 12.2 pA/rtHz | 12.7 pA/rtHz (ss_hot) | met on the schematic |
+| noise_10khz (estimate) | at most 150 pA/rtHz | 58.0 pA/rtHz | 60.6 pA/rtHz (ss_cold) | met on the schematic |
+| noise_10khz_stretch (estimate) | at most 80 pA/rtHz | 58.0 pA/rtHz | 60.6 pA/rtHz (ss_cold) | met on the schematic |
+| charge_per_cycle | at most 1.5 fC | 0.40 fC | 0.81 fC (ss_cold) | met on the schematic |
+| supply_current | at most 1.0 mA | 0.78 mA | tt only | met on the schematic |
+| function_typical | at most 5 % | 2.95 % | tt only | met on the schematic |
+| function | at most 10 % | 2.95 % | 5.68 % (ff_hot) | met on the schematic |
+| replica_loop_pm | at least 45 deg | 88.2 deg | 82.1 deg (ff_hot) | met on the schematic |
+| buffer_loop_pm | at least 45 deg | 73.9 deg | 73.2 deg (ss_cold) | met on the schematic |
+| startup | at most 10 us | 1.34 us | 1.60 us (ss_cold) | met on the schematic |
+| model_agreement | at most 0.5 fC | | not measured | pending, no model yet |
+| stack_margin (own) | at least 30 mV | 62.3 mV | 31.9 mV (ss_hot) | met on the schematic |
+| dum_tracking (own) | at most 1 mV | 1.52 mV | 2.21 mV (ss_hot) | pending |
+| dum_recovery (own) | at most 1 mV | 0.03 mV | 25.8 mV (ss_hot) | pending |
+| lead_response (own) | at most 10 % | 7.1 % | 18.6 % (ss_hot) | pending |
 
 The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons.
 
