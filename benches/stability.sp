@@ -10,6 +10,7 @@ stability bench: servo and buffer loop gain by Tian's method
 * node. OUT is held at each window point with both sources on.
 
 .include harness.spice
+.include ../cells/cp_top.spice
 
 .param vsetmv=550 acvr=0 acir=0 acvb=0 acib=0
 
@@ -25,8 +26,7 @@ xdrv   vdda 0 en up dn upn upd dno dnd                        cp_drv
 xcore  vdda 0 vbp vbn vcp vcn upn upd dno dnd out dum rep    cp_core
 xota   vdda 0 en repi out vbp vpb vnb                         cp_ota
 xbuf   vdda 0 en out dumi dum vpb vnb                         cp_buf
-xcc    vbp ccmid cap_cmim w=57.7u l=57.7u
-xrz    ccmid rep 0 rppd w=2u l=11u
+xcomp  vbp rep 0                                               cp_comp
 xwvcn  vcn 0 cparasitic c=30f
 xwvcp  vcp 0 cparasitic c=30f
 xwvpb  vpb 0 cparasitic c=20f
