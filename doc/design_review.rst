@@ -107,11 +107,13 @@ the configuration unless the row says otherwise.
 
 The first run of the design swept the input common mode of both amplifiers
 from 0.35 to 0.75 V at ss_cold (1.14 V, -20 C), where the thresholds are
-highest, with the bias from ``cp_bias``. For ``cp_ota`` both inputs move
-together with a 1 mV differential and VBP held at 0.65 V, and Gm1 is the
-change of output current. For ``cp_buf`` the figure is the follower's
-transconductance G, the loop gain at 1 MHz times the admittance of Cdum.
-The table gives both in steps of 0.05 V.
+highest. For ``cp_ota`` (bias from ``cp_bias``) both inputs move together
+with a 1 mV differential and VBP held at 0.65 V, and Gm1 is the change of
+output current. For ``cp_buf`` (bias from two 10 uA reference diodes) the
+figure is the follower's transconductance G, the loop gain at 1 MHz times
+the admittance of Cdum. The buffer sweep was run on the first buffer design
+and again on the third, which is the one in the design. All are schematic
+block runs outside the benches. The table gives them in steps of 0.05 V.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +138,7 @@ The table gives both in steps of 0.05 V.
      - 269
      - 235
      - 198
-   * - ``cp_buf`` G (mS)
+   * - ``cp_buf`` G, first design (mS)
      - 3.86
      - 5.02
      - 5.38
@@ -146,12 +148,24 @@ The table gives both in steps of 0.05 V.
      - 5.55
      - 5.55
      - 5.56
+   * - ``cp_buf`` G, third design (mS)
+     - 1.51
+     - 2.40
+     - 3.02
+     - 3.28
+     - 3.37
+     - 3.42
+     - 3.47
+     - 3.50
+     - 3.52
 
 Gm1 stays above zero over the whole range, so one pair or both conduct at
-every point. The buffer has one NMOS pair, whose tail is in triode at 0.35 V
-(55 mV across it), and its G is lowest there. Its lowest value, 198 uS at 0.75 V, sets Cc at 5 pF for a
+every point. Its lowest value, 198 uS at 0.75 V, sets Cc at 5 pF for a
 servo unity-gain frequency of at least 3 MHz at every corner and window
-point.
+point. The buffer has one NMOS pair, whose tail is in triode at the bottom
+of the range (27 mV across it at 0.35 V in the third design), so its G is
+lowest there. G stays above zero over the range, and DUM - INP stays within
+0.02 mV.
 
 2.2 Stack headroom at ss_hot
 ----------------------------
@@ -193,7 +207,8 @@ margin as ``margin_mv``.
 
 Case S1 was simulated in the function bench, which holds the filter and the
 VCO load and takes DUM - OUT 50 ps before the first edge of every measured
-cycle. The first buffer (about 5 mS on 10 pF at tt, unity-gain frequency
+cycle. Every figure in this section is from that bench or the qnet bench on
+the schematic, run by ``signoff``. The first buffer (about 5 mS on 10 pF at tt, unity-gain frequency
 near 90 MHz) leaves 4.5 mV there at tt, so the case holds. Two further
 effects were found in the same runs.
 

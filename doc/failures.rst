@@ -111,7 +111,11 @@ In the function bench each 1 ns lead moves OUT by 12.5 mV on C2 and DUM by
 lead the source node of the other side, which sat at DUM, is connected to
 OUT and shares C(node) times (VDUM - VOUT). With the second buffer design
 (Cdum of 6 pF, DUM moving 17 mV) the pump current read 6.3 % low on the DN
-side at tt and missed the 5 % row.
+side at tt and missed the 5 % row (function bench, schematic).
+
+Fix: the third buffer design ties Cdum from DUM to OUT, so DUM follows the
+OUT jump of each lead and the difference at the trailing edge shrinks. The
+function bench then reads 2.95 % at tt and 5.68 % at worst (ff_hot).
 
 9. Dummy-node buffer weak under a steady load
 =============================================
@@ -132,3 +136,18 @@ settling in about 7 us) removes the static error. Under a steady 100 uA DUM
 then sits 1.8 to 5.3 mV off OUT over the corners (block runs), and the
 smallest stack margin at ss_hot is 31.9 mV. ``vdum_edge_mv`` is 1.5 to 2.2
 mV over the corners, still above the 1 mV row.
+
+10. Bias legs and reference cascode off their design point
+==========================================================
+
+The operating point of the mismatch bench at OUT = 0.55 V shows the VPB,
+VNB and VCN legs of ``cp_bias`` at 12.3 to 13.9 uA over corners instead of
+one core unit, because their N sinks run uncascoded at a VDS of 0.6 to
+0.9 V. The reference cascode sits in triode at tt, ss_hot and ff_hot, so a
+core N unit carries 0.5 % (ss_cold) to 5.0 % (ff_hot) more than IREF, and
+the pump current at ff_hot is 5 to 6 % high before any switching error.
+
+Fix so far: the servo and the buffer were sized against the measured leg
+currents, and the function row holds at every corner (5.68 % at ff_hot
+against 10 %). The legs themselves are not cascoded yet, and the reference
+cascode is not yet matched to the core, so the open fix is in ``cp_bias``.
