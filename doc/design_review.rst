@@ -208,9 +208,9 @@ margin as ``margin_mv``.
 Case S1 was simulated in the function bench, which holds the filter and the
 VCO load and takes DUM - OUT 50 ps before the first edge of every measured
 cycle. Every figure in this section is from that bench or the qnet bench on
-the schematic, run by ``signoff``. The first buffer (about 5 mS on 10 pF at tt, unity-gain frequency
-near 90 MHz) leaves 4.5 mV there at tt, so the case holds. Two further
-effects were found in the same runs.
+the schematic, run by ``signoff``. The first buffer (about 5 mS on 10 pF at
+tt, unity-gain frequency near 90 MHz) leaves 4.5 mV there at tt, so the case
+holds. Two further effects were found in the same runs.
 
 - OUT itself jumps by about 12.5 mV on C2 during each 1 ns lead, while DUM
   moves the other way. At the trailing edge of the lead the source node of
