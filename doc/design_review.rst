@@ -207,8 +207,9 @@ margin as ``margin_mv``.
 
 Case S1 was simulated in the function bench, which holds the filter and the
 VCO load and takes DUM - OUT 50 ps before the first edge of every measured
-cycle. Every figure in this section is from that bench or the qnet bench on
-the schematic, run by ``signoff``. The first buffer (about 5 mS on 10 pF at
+cycle. The DUM, charge and error figures in this section come from that
+bench or the qnet bench on the schematic, run by ``signoff``; the 0.35 pF
+node capacitance is an estimate. The first buffer (about 5 mS on 10 pF at
 tt, unity-gain frequency near 90 MHz) leaves 4.5 mV there at tt, so the case
 holds. Two further effects were found in the same runs.
 
