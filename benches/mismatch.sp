@@ -3,8 +3,13 @@ mismatch bench: UP against DN current over the window
 * mismatch.sp -- UP and DN currents and stack margins over the window
 * ==============================================================================
 * UP alone, then DN alone, each with OUT held and swept from 0.4 to 0.7 V.
-* The worst |IUP - IDN| is taken as a share of the mean pump current. One
-* unit of each ten-unit source stands for all of them in the margins.
+* The worst |IUP - IDN| is taken as a share of the mean pump current.
+* Stack margins are read from the labelled stack nets of the core. Each twin
+* below is a copy of one core device whose terminals follow those nets, so
+* its VDSAT is the core device's at the same bias. The twins load nothing,
+* and the bench works the same on the schematic and on the extracted core.
+* In a mismatch sample a twin takes its own draw, so its VDSAT is that of a
+* device at the same bias rather than the core device's own.
 
 .include harness.spice
 .include ../cells/cp_top.spice
@@ -26,28 +31,67 @@ vout   out 0 0.55
 .nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
 .option vntol=1e-5 abstol=1e-11
 
+* ------------------------------------------------------------------------------
+* VDSAT twins
+* ------------------------------------------------------------------------------
+.subckt twin_n d g s
+ed  dt 0 d 0 1
+eg  gt 0 g 0 1
+es  st 0 s 0 1
+xm  dt gt st 0 sg13_lv_nmos w=24u l=2.5u ng=2
+.ends twin_n
+.subckt twin_nc d g s
+ed  dt 0 d 0 1
+eg  gt 0 g 0 1
+es  st 0 s 0 1
+xm  dt gt st 0 sg13_lv_nmos w=200u l=0.5u ng=20
+.ends twin_nc
+.subckt twin_p d g s b
+ed  dt 0 d 0 1
+eg  gt 0 g 0 1
+es  st 0 s 0 1
+eb  bt 0 b 0 1
+xm  dt gt st bt sg13_lv_pmos w=16u l=0.6u ng=2
+.ends twin_p
+.subckt twin_pc d g s b
+ed  dt 0 d 0 1
+eg  gt 0 g 0 1
+es  st 0 s 0 1
+eb  bt 0 b 0 1
+xm  dt gt st bt sg13_lv_pmos w=320u l=0.4u ng=40
+.ends twin_pc
+
+xmn0   xtop.xcore.nsd  xtop.vbn  0                              twin_n
+xmnc   xtop.xcore.ncd  xtop.vcn  xtop.xcore.nsd                 twin_nc
+xmp0   xtop.xcore.psd  xtop.vbp  vdda            vdda           twin_p
+xmpc   xtop.xcore.pcd  xtop.vcp  xtop.xcore.psd  vdda           twin_pc
+xrn0   xtop.xcore.rnsd xtop.vbn  0                              twin_n
+xrnc   xtop.xcore.rncd xtop.vcn  xtop.xcore.rnsd                twin_nc
+xrp0   xtop.xcore.rpsd xtop.vbp  vdda            vdda           twin_p
+xrpc   xtop.xcore.rpcd xtop.vcp  xtop.xcore.rpsd vdda           twin_pc
+
 .control
 save i(vout)
-save @n.xtop.xcore.xmn0.nsg13_lv_nmos[vds] @n.xtop.xcore.xmn0.nsg13_lv_nmos[vdss]
-save @n.xtop.xcore.xmnc.nsg13_lv_nmos[vds] @n.xtop.xcore.xmnc.nsg13_lv_nmos[vdss]
-save @n.xtop.xcore.xmp0.nsg13_lv_pmos[vds] @n.xtop.xcore.xmp0.nsg13_lv_pmos[vdss]
-save @n.xtop.xcore.xmpc.nsg13_lv_pmos[vds] @n.xtop.xcore.xmpc.nsg13_lv_pmos[vdss]
-save @n.xtop.xcore.xrn0.nsg13_lv_nmos[vds] @n.xtop.xcore.xrn0.nsg13_lv_nmos[vdss]
-save @n.xtop.xcore.xrnc.nsg13_lv_nmos[vds] @n.xtop.xcore.xrnc.nsg13_lv_nmos[vdss]
-save @n.xtop.xcore.xrp0.nsg13_lv_pmos[vds] @n.xtop.xcore.xrp0.nsg13_lv_pmos[vdss]
-save @n.xtop.xcore.xrpc.nsg13_lv_pmos[vds] @n.xtop.xcore.xrpc.nsg13_lv_pmos[vdss]
+save @n.xmn0.xm.nsg13_lv_nmos[vds] @n.xmn0.xm.nsg13_lv_nmos[vdss]
+save @n.xmnc.xm.nsg13_lv_nmos[vds] @n.xmnc.xm.nsg13_lv_nmos[vdss]
+save @n.xmp0.xm.nsg13_lv_pmos[vds] @n.xmp0.xm.nsg13_lv_pmos[vdss]
+save @n.xmpc.xm.nsg13_lv_pmos[vds] @n.xmpc.xm.nsg13_lv_pmos[vdss]
+save @n.xrn0.xm.nsg13_lv_nmos[vds] @n.xrn0.xm.nsg13_lv_nmos[vdss]
+save @n.xrnc.xm.nsg13_lv_nmos[vds] @n.xrnc.xm.nsg13_lv_nmos[vdss]
+save @n.xrp0.xm.nsg13_lv_pmos[vds] @n.xrp0.xm.nsg13_lv_pmos[vdss]
+save @n.xrpc.xm.nsg13_lv_pmos[vds] @n.xrpc.xm.nsg13_lv_pmos[vdss]
 
 * UP alone
 dc vout 0.4 0.7 0.01
 let iup = i(vout)
-let mn0_up = vecmin(1000*(abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vdss])))
-let mnc_up = vecmin(1000*(abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vdss])))
-let mp0_up = vecmin(1000*(abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vdss])))
-let mpc_up = vecmin(1000*(abs(@n.xtop.xcore.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xmpc.nsg13_lv_pmos[vdss])))
-let rn0_up = vecmin(1000*(abs(@n.xtop.xcore.xrn0.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xrn0.nsg13_lv_nmos[vdss])))
-let rnc_up = vecmin(1000*(abs(@n.xtop.xcore.xrnc.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xrnc.nsg13_lv_nmos[vdss])))
-let rp0_up = vecmin(1000*(abs(@n.xtop.xcore.xrp0.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xrp0.nsg13_lv_pmos[vdss])))
-let rpc_up = vecmin(1000*(abs(@n.xtop.xcore.xrpc.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xrpc.nsg13_lv_pmos[vdss])))
+let mn0_up = vecmin(1000*(abs(@n.xmn0.xm.nsg13_lv_nmos[vds]) - abs(@n.xmn0.xm.nsg13_lv_nmos[vdss])))
+let mnc_up = vecmin(1000*(abs(@n.xmnc.xm.nsg13_lv_nmos[vds]) - abs(@n.xmnc.xm.nsg13_lv_nmos[vdss])))
+let mp0_up = vecmin(1000*(abs(@n.xmp0.xm.nsg13_lv_pmos[vds]) - abs(@n.xmp0.xm.nsg13_lv_pmos[vdss])))
+let mpc_up = vecmin(1000*(abs(@n.xmpc.xm.nsg13_lv_pmos[vds]) - abs(@n.xmpc.xm.nsg13_lv_pmos[vdss])))
+let rn0_up = vecmin(1000*(abs(@n.xrn0.xm.nsg13_lv_nmos[vds]) - abs(@n.xrn0.xm.nsg13_lv_nmos[vdss])))
+let rnc_up = vecmin(1000*(abs(@n.xrnc.xm.nsg13_lv_nmos[vds]) - abs(@n.xrnc.xm.nsg13_lv_nmos[vdss])))
+let rp0_up = vecmin(1000*(abs(@n.xrp0.xm.nsg13_lv_pmos[vds]) - abs(@n.xrp0.xm.nsg13_lv_pmos[vdss])))
+let rpc_up = vecmin(1000*(abs(@n.xrpc.xm.nsg13_lv_pmos[vds]) - abs(@n.xrpc.xm.nsg13_lv_pmos[vdss])))
 
 * DN alone
 alterparam upon=0
@@ -55,14 +99,14 @@ alterparam dnon=1
 reset
 dc vout 0.4 0.7 0.01
 let idn = -i(vout)
-let mn0_dn = vecmin(1000*(abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vdss])))
-let mnc_dn = vecmin(1000*(abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vdss])))
-let mp0_dn = vecmin(1000*(abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vdss])))
-let mpc_dn = vecmin(1000*(abs(@n.xtop.xcore.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xmpc.nsg13_lv_pmos[vdss])))
-let rn0_dn = vecmin(1000*(abs(@n.xtop.xcore.xrn0.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xrn0.nsg13_lv_nmos[vdss])))
-let rnc_dn = vecmin(1000*(abs(@n.xtop.xcore.xrnc.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xrnc.nsg13_lv_nmos[vdss])))
-let rp0_dn = vecmin(1000*(abs(@n.xtop.xcore.xrp0.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xrp0.nsg13_lv_pmos[vdss])))
-let rpc_dn = vecmin(1000*(abs(@n.xtop.xcore.xrpc.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xrpc.nsg13_lv_pmos[vdss])))
+let mn0_dn = vecmin(1000*(abs(@n.xmn0.xm.nsg13_lv_nmos[vds]) - abs(@n.xmn0.xm.nsg13_lv_nmos[vdss])))
+let mnc_dn = vecmin(1000*(abs(@n.xmnc.xm.nsg13_lv_nmos[vds]) - abs(@n.xmnc.xm.nsg13_lv_nmos[vdss])))
+let mp0_dn = vecmin(1000*(abs(@n.xmp0.xm.nsg13_lv_pmos[vds]) - abs(@n.xmp0.xm.nsg13_lv_pmos[vdss])))
+let mpc_dn = vecmin(1000*(abs(@n.xmpc.xm.nsg13_lv_pmos[vds]) - abs(@n.xmpc.xm.nsg13_lv_pmos[vdss])))
+let rn0_dn = vecmin(1000*(abs(@n.xrn0.xm.nsg13_lv_nmos[vds]) - abs(@n.xrn0.xm.nsg13_lv_nmos[vdss])))
+let rnc_dn = vecmin(1000*(abs(@n.xrnc.xm.nsg13_lv_nmos[vds]) - abs(@n.xrnc.xm.nsg13_lv_nmos[vdss])))
+let rp0_dn = vecmin(1000*(abs(@n.xrp0.xm.nsg13_lv_pmos[vds]) - abs(@n.xrp0.xm.nsg13_lv_pmos[vdss])))
+let rpc_dn = vecmin(1000*(abs(@n.xrpc.xm.nsg13_lv_pmos[vds]) - abs(@n.xrpc.xm.nsg13_lv_pmos[vdss])))
 
 * currents
 let share = 200*abs(dc1.iup - idn)/(dc1.iup + idn)

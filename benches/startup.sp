@@ -10,6 +10,8 @@ startup bench: enable and supply ramp from a discharged filter
 * C1 node of the filter reaches 0.5 V, and then falls. Holding it longer
 * drives OUT out of the top of the window, because OUT sits 0.54 V above the
 * C1 node while 100 uA flows in R1.
+* Settling is read from REP against OUT and from the filter current, because
+* the extracted core has no device instance to probe.
 
 .include harness.spice
 .include ../cells/cp_top.spice
@@ -30,27 +32,25 @@ vlf    lfgnd 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vlf) @n.xtop.xcore.xmp0.nsg13_lv_pmos[ids] @n.xtop.xcore.xmn0.nsg13_lv_nmos[ids]
+save v(out) v(xtop.rep) i(vlf)
 
 * enable from a discharged filter
 tran 1n 3u
 let vout = v(out)
+let vrep = v(xtop.rep)
 let ilf = i(vlf)
-let iup = 10*@n.xtop.xcore.xmp0.nsg13_lv_pmos[ids]
-let idn = 10*@n.xtop.xcore.xmn0.nsg13_lv_nmos[ids]
-wrdata startup_en.txt vout ilf iup idn
+wrdata startup_en.txt vout vrep ilf
 
 * supply ramp with EN tied high
 alterparam vstart=0
 alterparam ten=0
 reset
-save v(out) i(vlf) @n.xtop.xcore.xmp0.nsg13_lv_pmos[ids] @n.xtop.xcore.xmn0.nsg13_lv_nmos[ids]
+save v(out) v(xtop.rep) i(vlf)
 tran 1n 4u
 let vout = v(out)
+let vrep = v(xtop.rep)
 let ilf = i(vlf)
-let iup = 10*@n.xtop.xcore.xmp0.nsg13_lv_pmos[ids]
-let idn = 10*@n.xtop.xcore.xmn0.nsg13_lv_nmos[ids]
-wrdata startup_ramp.txt vout ilf iup idn
+wrdata startup_ramp.txt vout vrep ilf
 
 * enable with the filter preset
 alterparam vstart=1

@@ -18,7 +18,7 @@ proc startup::positive {name value} {
 
 proc startup::check {options} {
     dict with options {}
-    foreach name {low high nominal tolerance hold} {
+    foreach name {low high nominal tolerance hold rep_band} {
         positive $name [set $name]
     }
     if {![string is double -strict $ten] || !($ten >= 0) || $ten > 1e300} {
@@ -35,7 +35,7 @@ proc startup::check {options} {
 
 # Conditions that fail at one sample, as readable phrases. An empty list
 # means the sample is settled.
-proc startup::misses {vout iup idn options} {
+proc startup::misses {vout vrep ilf ilf_end options} {
     dict with options {}
     set band [expr {$tolerance * $nominal}]
     set found {}
@@ -46,11 +46,16 @@ proc startup::misses {vout iup idn options} {
         lappend found [format "vout is %.4g V, %.3g mV above %.4g V" \
             $vout [expr {($vout - $high) * 1e3}] $high]
     }
-    set difference [expr {$iup - $idn}]
-    if {abs($difference) > $band} {
-        lappend found [format "iup - idn is %.3g uA, %.3g uA outside the %.3g uA band" \
-            [expr {$difference * 1e6}] [expr {(abs($difference) - $band) * 1e6}] \
-            [expr {$band * 1e6}]]
+    set offset [expr {$vrep - $vout}]
+    if {abs($offset) > $rep_band} {
+        lappend found [format "vrep - vout is %.3g mV, %.3g mV outside the %.3g mV band" \
+            [expr {$offset * 1e3}] [expr {(abs($offset) - $rep_band) * 1e3}] \
+            [expr {$rep_band * 1e3}]]
+    }
+    set drift [expr {$ilf - $ilf_end}]
+    if {abs($drift) > $band} {
+        lappend found [format "ilf is %.3g uA from its final value, %.3g uA outside the %.3g uA band" \
+            [expr {$drift * 1e6}] [expr {(abs($drift) - $band) * 1e6}] [expr {$band * 1e6}]]
     }
     return $found
 }
@@ -61,8 +66,9 @@ proc startup::settle {data reference options} {
     set path [dict get $data path]
     set time [wrdata::scale $data time]
     set vout [wrdata::real $data vout]
-    set iup  [wrdata::real $data iup]
-    set idn  [wrdata::real $data idn]
+    set vrep [wrdata::real $data vrep]
+    set ilf  [wrdata::real $data ilf]
+    set ilf_end [lindex $ilf end]
     set start [lindex $time 0]
     set end   [lindex $time end]
     if {$reference < $start || $reference > $end} {
@@ -73,7 +79,7 @@ proc startup::settle {data reference options} {
     # Last unsettled sample
     set last -1
     for {set k [expr {[llength $time] - 1}]} {$k >= 0} {incr k -1} {
-        set found [misses [lindex $vout $k] [lindex $iup $k] [lindex $idn $k] $options]
+        set found [misses [lindex $vout $k] [lindex $vrep $k] [lindex $ilf $k] $ilf_end $options]
         if {[llength $found]} {
             set last $k
             break
@@ -134,6 +140,11 @@ proc startup::measure {folder options} {
         out_step_mv [dict get $enable out_step_mv]]
 }
 
+# The servo counts as settled with REP within 10 mV of OUT. The replica node
+# conducts at most 6 uS (schematic block run with VBP held, ss_cold, OUT at
+# 0.7 V), so that band holds the static error far inside 1 % of the pump
+# current. The filter current must also stay within 1 % of the pump current
+# of its final value, so acquisition has ended.
 proc startup::main {argv} {
     set defaults {
         dir       .
@@ -143,6 +154,7 @@ proc startup::main {argv} {
         nominal   100e-6
         tolerance 0.01
         hold      200e-9
+        rep_band  10e-3
     }
     lassign [charge::options $argv $defaults] options rest
     if {[llength $rest]} {

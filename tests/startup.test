@@ -11,7 +11,8 @@ source [file join $root meas startup.tcl]
 source [file join $cases signals.tcl]
 set scratch [signals::scratch startup]
 
-set defaults [dict create ten 100e-9 low 0.4 high 0.7 nominal 100e-6 tolerance 0.01 hold 200e-9]
+set defaults [dict create ten 100e-9 low 0.4 high 0.7 nominal 100e-6 tolerance 0.01 hold 200e-9 \
+    rep_band 10e-3]
 
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
@@ -31,26 +32,23 @@ proc grid {stop args} {
 # Start-up runs
 # ------------------------------------------------------------------------------
 
-# vout and the excess of iup over idn are piecewise-linear point lists. idn
-# is 100 uA and iup carries a 0.2 uA ripple on top of the excess, so a band
-# of 1 uA holds an excess of up to 0.8 uA.
-proc run {path vout excess {stop 3e-6}} {
+# vout, the offset of REP from OUT and the filter current are piecewise-linear
+# point lists. vrep carries a 2 mV ripple on top of the offset, so a band of
+# 10 mV holds an offset of up to 8 mV.
+proc run {path vout offset {current {{0.0 0.0}}} {stop 3e-6}} {
     set times [grid $stop]
     set level [signals::values $vout $times]
-    set over  [signals::values $excess $times]
-    set iup {}
-    set idn {}
-    set ilf {}
+    set apart [signals::values $offset $times]
+    set ilf   [signals::values $current $times]
+    set vrep {}
     set k 0
-    foreach t $times extra $over {
-        set ripple [expr {$k % 2 ? 0.2e-6 : -0.2e-6}]
-        lappend idn 100e-6
-        lappend iup [expr {100e-6 + $extra + $ripple}]
-        lappend ilf [expr {$extra + $ripple}]
+    foreach v $level extra $apart {
+        set ripple [expr {$k % 2 ? 2e-3 : -2e-3}]
+        lappend vrep [expr {$v + $extra + $ripple}]
         incr k
     }
-    return [signals::write $path {time vout ilf iup idn} \
-        [signals::columns $times $level $ilf $iup $idn]]
+    return [signals::write $path {time vout vrep ilf} \
+        [signals::columns $times $level $vrep $ilf]]
 }
 
 # vout rises at 1 V/us through 0.4 V at t_in and stops at 0.55 V
@@ -59,15 +57,17 @@ proc rise {t_in} {
         [list [expr {$t_in + 0.15e-6}] 0.55]]
 }
 
-# Excess of 30 uA that drops within 1 ps to 0.5 uA at time
-proc drop {time {after 0.5e-6}} {
-    return [list {0.0 30e-6} [list $time 30e-6] [list [expr {$time + 1e-12}] $after]]
+# Offset of 300 mV that drops within 1 ps to 5 mV at time
+proc drop {time {after 5e-3} {sign 1}} {
+    set high [expr {$sign * 0.3}]
+    return [list [list 0.0 $high] [list $time $high] \
+        [list [expr {$time + 1e-12}] [expr {$sign * $after}]]]
 }
 
-# Run with vout entering at t_vout and the currents matching from t_current.
-# The settle time is the first 7 ns sample after the later of the two.
-proc simple {path t_vout t_current {stop 3e-6}} {
-    run $path [rise $t_vout] [drop $t_current] $stop
+# Run with vout entering at t_vout and REP meeting OUT from t_servo. The
+# settle time is the first 7 ns sample after the later of the two.
+proc simple {path t_vout t_servo {stop 3e-6}} {
+    run $path [rise $t_vout] [drop $t_servo] {{0.0 0.0}} $stop
 }
 
 # ------------------------------------------------------------------------------
@@ -98,7 +98,7 @@ proc held {path q step} {
 # Bench folders
 # ------------------------------------------------------------------------------
 
-# en and ramp are {t_vout t_current} of each run
+# en and ramp are {t_vout t_servo} of each run
 proc bench {name en ramp {enable {-26.0 -26.0}}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
@@ -120,25 +120,25 @@ proc settle_us {path reference {options {}}} {
     dict get [settle $path $reference $options] settle_us
 }
 
-# en: window at 1.0 us after the currents at 0.6 us, settled at 1.001 us.
-# ramp: currents at 1.5 us after the window at 0.8 us, settled at 1.505 us.
+# en: window at 1.0 us after the servo at 0.6 us, settled at 1.001 us.
+# ramp: servo at 1.5 us after the window at 0.8 us, settled at 1.505 us.
 set ramp_worse [bench ramp_worse {1.0e-6 0.6e-6} {0.8e-6 1.5e-6} {-300.0 -26.0}]
 
-# en: currents at 1.9 us after the window at 0.5 us, settled at 1.904 us.
-# ramp: window at 1.2 us after the currents at 0.7 us, settled at 1.204 us.
+# en: servo at 1.9 us after the window at 0.5 us, settled at 1.904 us.
+# ramp: window at 1.2 us after the servo at 0.7 us, settled at 1.204 us.
 set en_worse [bench en_worse {0.5e-6 1.9e-6} {1.2e-6 0.7e-6} {450.0 12.0}]
 
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
 
-test startup-1.1 {window entry after the currents match} -body {
+test startup-1.1 {window entry after the servo settles} -body {
     set got [settle [file join $ramp_worse startup_en.txt] 100e-9]
     list [near [dict get $got t_settle] 1.001e-6 1e-15] \
         [near [dict get $got settle_us] 0.901 1e-9]
 } -result {1 1}
 
-test startup-1.2 {currents match after the window entry} -body {
+test startup-1.2 {servo settles after the window entry} -body {
     set got [settle [file join $en_worse startup_en.txt] 100e-9]
     list [near [dict get $got t_settle] 1.904e-6 1e-15] \
         [near [dict get $got settle_us] 1.804 1e-9]
@@ -149,12 +149,8 @@ test startup-1.3 {ramp run measured from time 0} -body {
         [near [settle_us [file join $en_worse startup_ramp.txt] 0.0] 1.204 1e-9]
 } -result {1 1}
 
-test startup-1.4 {iup and idn swapped give the same settle time} -body {
-    set path [file join $scratch swapped.txt]
-    file copy -force [file join $en_worse startup_en.txt] $path
-    signals::rename_column $path $path iup spare
-    signals::rename_column $path $path idn iup
-    signals::rename_column $path $path spare idn
+test startup-1.4 {REP below OUT gives the same settle time} -body {
+    set path [run [file join $scratch below.txt] [rise 0.5e-6] [drop 1.9e-6 5e-3 -1]]
     near [settle_us $path 100e-9] 1.804 1e-9
 } -result 1
 
@@ -172,12 +168,12 @@ test startup-1.6 {ramp worse than en} -body {
         [near [dict get $got settle_us] 1.505 1e-9]
 } -result {1 1 1}
 
-test startup-1.7 {current glitch after settling moves the settle time} -body {
-    # A 3 uA pulse from 2.0 to 2.01 us covers the samples at 2.002 and
+test startup-1.7 {servo glitch after settling moves the settle time} -body {
+    # A 30 mV pulse from 2.0 to 2.01 us covers the samples at 2.002 and
     # 2.009 us, so the run settles again at 2.016 us.
-    set excess [drop 1.2e-6]
-    signals::pulse excess 2.0e-6 10e-9 3e-6
-    set path [run [file join $scratch glitch.txt] [rise 0.5e-6] $excess]
+    set offset [drop 1.2e-6]
+    signals::pulse offset 2.0e-6 10e-9 30e-3
+    set path [run [file join $scratch glitch.txt] [rise 0.5e-6] $offset]
     set got [settle $path 100e-9]
     list [near [dict get $got t_settle] 2.016e-6 1e-15] \
         [near [dict get $got settle_us] 1.916 1e-9]
@@ -190,14 +186,31 @@ test startup-1.8 {overshoot above the window} -body {
     near [settle_us $path 100e-9] 1.055 1e-9
 } -result 1
 
-test startup-1.9 {tolerance option widens the band} -body {
-    # An excess of 1.5 uA from 1.2 to 1.6 us lies inside 2% of 100 uA only
-    set excess [list {0.0 30e-6} {1.2e-6 30e-6} {1.200001e-6 1.5e-6} \
-        {1.6e-6 1.5e-6} {1.600001e-6 0.5e-6}]
-    set path [run [file join $scratch band.txt] [rise 0.5e-6] $excess]
+test startup-1.9 {rep_band option widens the servo band} -body {
+    # An offset of 15 mV from 1.2 to 1.6 us lies inside a 20 mV band only
+    set offset [list {0.0 0.3} {1.2e-6 0.3} {1.200001e-6 15e-3} \
+        {1.6e-6 15e-3} {1.600001e-6 5e-3}]
+    set path [run [file join $scratch band.txt] [rise 0.5e-6] $offset]
     list [near [settle_us $path 100e-9] 1.503 1e-9] \
-        [near [settle_us $path 100e-9 {tolerance 0.02}] 1.104 1e-9]
+        [near [settle_us $path 100e-9 {rep_band 20e-3}] 1.104 1e-9]
 } -result {1 1}
+
+test startup-1.9b {filter current away from its final value} -body {
+    # 100 uA into the filter until 1.4 us, then 1.5 uA until 1.7 us, then
+    # none. 1.5 uA lies inside a 2 % band of 100 uA only.
+    set current [list {0.0 100e-6} {1.4e-6 100e-6} {1.400001e-6 1.5e-6} \
+        {1.7e-6 1.5e-6} {1.700001e-6 0.0}]
+    set path [run [file join $scratch acquire.txt] [rise 0.5e-6] [drop 0.6e-6] $current]
+    list [near [settle_us $path 100e-9] 1.601 1e-9] \
+        [near [settle_us $path 100e-9 {tolerance 0.02}] 1.307 1e-9]
+} -result {1 1}
+
+test startup-1.9c {negative filter current is held to the same band} -body {
+    set current [list {0.0 -100e-6} {1.4e-6 -100e-6} {1.400001e-6 -1.5e-6} \
+        {1.7e-6 -1.5e-6} {1.700001e-6 0.0}]
+    set path [run [file join $scratch release.txt] [rise 0.5e-6] [drop 0.6e-6] $current]
+    near [settle_us $path 100e-9] 1.601 1e-9
+} -result 1
 
 test startup-1.10 {enable charge and output step, negative} -body {
     set got [figures $ramp_worse]
@@ -232,18 +245,18 @@ test startup-2.2 {vout below the window at the end fails} -body {
 } -returnCodes error -match glob \
     -result {*low.txt: unsettled at the last sample*vout is 0.35 V, 50 mV below 0.4 V}
 
-test startup-2.3 {currents apart at the end fail} -body {
-    # An excess of 3 uA plus 0.2 uA of ripple at the last sample
-    set path [run [file join $scratch drift.txt] [rise 0.5e-6] [drop 1.2e-6 3e-6]]
+test startup-2.3 {REP away from OUT at the end fails} -body {
+    # An offset of 30 mV plus 2 mV of ripple at the last sample
+    set path [run [file join $scratch drift.txt] [rise 0.5e-6] [drop 1.2e-6 30e-3]]
     settle $path 100e-9
 } -returnCodes error -match glob \
-    -result {*drift.txt: unsettled at the last sample*iup - idn is 3.2 uA, 2.2 uA outside the 1 uA band}
+    -result {*drift.txt: unsettled at the last sample*vrep - vout is 32 mV, 22 mV outside the 10 mV band}
 
 test startup-2.4 {both conditions failing at the end are named} -body {
-    set path [run [file join $scratch both.txt] {{0.0 0.0} {3e-6 0.35}} [drop 1.2e-6 -3e-6]]
+    set path [run [file join $scratch both.txt] {{0.0 0.0} {3e-6 0.35}} [drop 1.2e-6 30e-3 -1]]
     settle $path 100e-9
 } -returnCodes error -match glob \
-    -result {*both.txt: unsettled at the last sample*below 0.4 V, and iup - idn is -2.8 uA, 1.8 uA outside the 1 uA band}
+    -result {*both.txt: unsettled at the last sample*below 0.4 V, and vrep - vout is -28 mV, 18 mV outside the 10 mV band}
 
 test startup-2.5 {settled for less than the hold fails} -body {
     settle [file join $scratch late.txt] 100e-9
@@ -251,7 +264,7 @@ test startup-2.5 {settled for less than the hold fails} -body {
     -result {*late.txt: settled for only 95 ns before the end, less than the hold of 200 ns}
 
 test startup-2.6 {run settled from its start fails} -body {
-    set path [run [file join $scratch preset.txt] {{0.0 0.55}} {{0.0 0.5e-6}}]
+    set path [run [file join $scratch preset.txt] {{0.0 0.55}} {{0.0 5e-3}}]
     settle $path 100e-9
 } -returnCodes error -match glob \
     -result {*preset.txt: settled from 0 us, not after the reference time 0.1 us (a start-up must begin unsettled)}
@@ -277,15 +290,15 @@ test startup-2.10 {missing column fails} -body {
     set folder [file join $scratch column]
     file copy $en_worse $folder
     set path [file join $folder startup_ramp.txt]
-    signals::rename_column $path $path idn i_dn
+    signals::rename_column $path $path vrep v_rep
     figures $folder
-} -returnCodes error -match glob -result {*startup_ramp.txt: no column 'idn'*}
+} -returnCodes error -match glob -result {*startup_ramp.txt: no column 'vrep'*}
 
 test startup-2.11 {garbled line fails} -body {
     set folder [file join $scratch garbled]
     file copy $en_worse $folder
     set path [file join $folder startup_en.txt]
-    signals::replace_line $path $path 120 " 8.3e-07 0.1 0.0 1e-4 x"
+    signals::replace_line $path $path 120 " 8.3e-07 0.1 0.1 x"
     figures $folder
 } -returnCodes error -match glob -result {*startup_en.txt:120: not a finite number: 'x'}
 
