@@ -106,21 +106,4 @@ xrsn   rpcd VDD REP VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xrdn   REP VDD rncd VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xrdp   rncd VSS REP VDD sg13_lv_pmos w=32u l=0.13u ng=8
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-xwpsd  psd  VSS cparasitic c=15f
-xwpcd  pcd  VSS cparasitic c=10f
-xwnsd  nsd  VSS cparasitic c=15f
-xwncd  ncd  VSS cparasitic c=10f
-xwrps  rpsd VSS cparasitic c=15f
-xwrpc  rpcd VSS cparasitic c=10f
-xwrns  rnsd VSS cparasitic c=15f
-xwrnc  rncd VSS cparasitic c=10f
-xwrep  REP  VSS cparasitic c=10f
-xwout  OUT  VSS cparasitic c=20f
-xwdum  DUM  VSS cparasitic c=20f
-xwvbp  VBP  VSS cparasitic c=40f
-xwvbn  VBN  VSS cparasitic c=40f
-
 .ends cp_core
