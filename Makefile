@@ -7,7 +7,7 @@ TCLSH    ?= tclsh
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all function test unit signoff gmid otanoise clean
+.PHONY: all function test unit signoff layout gmid otanoise clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -20,7 +20,7 @@ function:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: unit signoff
+test: layout unit signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -30,6 +30,21 @@ signoff:
 	@status=0; for config in $(RUNS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Core layout and its centroid table
+# ------------------------------------------------------------------------------
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/cp_core.gds build/layout/cp_core.placement
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cp_core.tcl > build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	test -s build/layout/cp_core.gds
+	$(TCLSH) layout/centroid.tcl build/layout/cp_core.placement > build/layout/cp_core.centroids
+	cat build/layout/cp_core.centroids
 
 # ------------------------------------------------------------------------------
 # Sizing charts and noise corner

@@ -273,11 +273,13 @@ set columns {
      16.25 replica REP rncd VSS VDD
 }
 set gate_order {UPN UPD DNO DND}
-set rail_order {ncd rncd REP DUM OUT rpcd pcd}
-foreach net $rail_order {
-    set rail($net) [list [expr {55.3 + 1.1 * [lsearch $rail_order $net]}] \
-        [expr {55.9 + 1.1 * [lsearch $rail_order $net]}]]
-    hline m3 {-24.0 24.0} $rail($net)
+# OUT and DUM span the four steering columns alone, to keep their load small.
+set rails {ncd 24.0 rncd 24.0 REP 18.5 DUM 12.2 OUT 12.2 rpcd 24.0 pcd 24.0}
+set k 0
+foreach {net reach} $rails {
+    set rail($net) [list [expr {55.3 + 1.1 * $k}] [expr {55.9 + 1.1 * $k}]]
+    hline m3 [list -$reach $reach] $rail($net)
+    incr k
 }
 foreach net [concat $gate_order VSS] k {0 1 2 3 4} {
     set top_line($net) [gate_line [expr {$psteer + 4}] 1 $k]
@@ -294,10 +296,10 @@ foreach {cx role switched drain pgate ngate} $columns {
     mos gates_${role}_n$column nmos 4 0.13 4 $cx $nsteer
     for {set index 0} {$index <= 8} {incr index} {
         set x [stripe $cx 0.13 8 $index]
-        set low [expr {$index >= 2 && $index <= 6 ? $nsteer + 0.03 : 55.2}]
-        rect m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] [expr {$psteer + 3.97}]
         set net [expr {$index % 2 ? $drain : $switched}]
         lassign $rail($net) a b
+        set low [expr {$index >= 2 && $index <= 6 ? $nsteer + 0.03 : $a - 0.1}]
+        rect m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] [expr {$psteer + 3.97}]
         via via2 [expr {$x - 0.1}] [expr {$a + 0.1}] [expr {$x + 0.1}] [expr {$b - 0.1}]
     }
     gate_tap $cx [expr {$psteer + 4.14}] $top_line($pgate) 1
@@ -388,7 +390,7 @@ foreach net $gate_order {
     pin $net m4 [dict get $trunk_x $net] [expr {[lindex $top_line($net) 0] + 0.3}]
 }
 foreach net {OUT DUM REP} {
-    pin $net m3 -23.0 [expr {[lindex $rail($net) 0] + 0.3}]
+    pin $net m3 -11.5 [expr {[lindex $rail($net) 0] + 0.3}]
 }
 foreach net {psd pcd nsd ncd rpsd rpcd rnsd rncd} {
     set x [dict get $trunk_x $net]
