@@ -7,7 +7,7 @@ TCLSH    ?= tclsh
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all function test unit signoff layout gmid otanoise clean
+.PHONY: all function test unit signoff layout picture gmid otanoise clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -34,8 +34,9 @@ signoff:
 # ------------------------------------------------------------------------------
 # Core layout and its centroid table
 # ------------------------------------------------------------------------------
-MAGIC    ?= magic
-MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 layout:
 	mkdir -p build/layout
@@ -45,6 +46,9 @@ layout:
 	test -s build/layout/cp_core.gds
 	$(TCLSH) layout/centroid.tcl build/layout/cp_core.placement > build/layout/cp_core.centroids
 	cat build/layout/cp_core.centroids
+
+picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/cp_core.gds doc/cp_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Sizing charts and noise corner

@@ -1,0 +1,20 @@
+# ==============================================================================
+# render.py -- PNG of the cp_core layout for the datasheet
+# ==============================================================================
+
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1:3]
+layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 800)
