@@ -27,6 +27,9 @@ proc via {layer x0 y0 x1 y1} {
     lappend ::vias [list $layer $x0 $y0 $x1 $y1]
 }
 
+# Offsets of the kit generator: stripe pitch l + 0.38, n-well 0.46 beyond the
+# outer stripe, and the cell's lower edge 0.31 (n-well) or 0.37 (poly) below
+# the diffusion.
 proc mos {name type w l nf cx bottom} {
     set pitch [expr {$l + 0.38}]
     if {$type eq "pmos"} {
@@ -80,7 +83,7 @@ proc gate_tap {x bar line direction} {
     via via2 [expr {$x - 0.2}] [expr {$low + 0.1}] [expr {$x + 0.2}] [expr {$high - 0.1}]
 }
 
-# Substrate or well tie along y from x0 to x1, as the kit's subconn_draw.
+# Substrate or well tie at height y from x0 to x1, as the kit's subconn_draw.
 proc tie {contact diffusion x0 x1 y} {
     rect $contact $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
     rect $diffusion [expr {$x0 - 0.07}] [expr {$y - 0.15}] [expr {$x1 + 0.07}] [expr {$y + 0.15}]
@@ -313,16 +316,16 @@ foreach {cx role switched drain pgate ngate} $columns {
 # The kit draws both rings from their centre lines. Strips between the rows
 # join the ring sides and keep every diffusion within a few um of a tie.
 
-set pring {-43.5 -4.5 43.5 56.0}
-set nring {-53.5 62.0 53.5 111.5}
-box [um -43.5] [um -4.5] [um 43.5] [um 56.0]
+lassign {-43.5 -4.5 43.5 56.0} pleft pbottom pright ptop
+lassign {-53.5 62.0 53.5 111.5} nleft nbottom nright ntop
+box [um $pleft] [um $pbottom] [um $pright] [um $ptop]
 sg13g2::subconn_guard_draw
-box [um -53.5] [um 62.0] [um 53.5] [um 111.5]
+box [um $nleft] [um $nbottom] [um $nright] [um $ntop]
 sg13g2::nwell_draw
-foreach y {13.0 29.0} {tie psc psd -43.5 43.5 $y}
-foreach y {87.0 99.0} {tie nsc nsd -53.5 53.5 $y}
-ring_tap [dict get $trunk_x VDD] 111.5 1
-ring_tap [dict get $trunk_x VSS] -4.5 -1
+foreach y {13.0 29.0} {tie psc psd $pleft $pright $y}
+foreach y {87.0 99.0} {tie nsc nsd $nleft $nright $y}
+ring_tap [dict get $trunk_x VDD] $ntop 1
+ring_tap [dict get $trunk_x VSS] $pbottom -1
 
 # ------------------------------------------------------------------------------
 # Trunks
@@ -339,8 +342,8 @@ proc span_of {lines} {
 }
 
 set trunk_lines [dict create \
-    VDD  [list [lindex $pline($psource1) 1] [lindex $pline($psource2) 1] $bottom_line(VDD) {111.5 113.6}] \
-    VSS  [list [lindex $nline($nsource1) 1] [lindex $nline($nsource2) 1] $top_line(VSS) {-6.6 -4.5}] \
+    VDD  [list [lindex $pline($psource1) 1] [lindex $pline($psource2) 1] $bottom_line(VDD) [list $ntop [expr {$ntop + 2.1}]]] \
+    VSS  [list [lindex $nline($nsource1) 1] [lindex $nline($nsource2) 1] $top_line(VSS) [list [expr {$pbottom - 2.1}] $pbottom]] \
     psd  [list [lindex $pline($psource1) 0] [lindex $pline($psource2) 0] [lindex $pcascode_bus 1]] \
     rpsd [list [lindex $pline($psource1) 2] [lindex $pline($psource2) 2] [lindex $pcascode_bus 2]] \
     pcd  [list [lindex $pcascode_bus 0] $rail(pcd)] \
