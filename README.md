@@ -66,6 +66,36 @@ The servo OTA's noise corner is predicted as the weighted per-device sum of that
 
 Cdum is placed inside cp_buf, so the buffer is one block with its own load, and it is tied from DUM to OUT rather than to ground. DUM then rides OUT through every pulse and every ramp of the filter, and the buffer only has to remove the charge of the lead. Below the buffer's bandwidth Cdum carries no signal and does not load the filter. The servo's Cc and Rz stay in cp_top, between REP and VBP, because a probe between REP and the servo input must leave them on the replica side to break every loop. cp_buf has a separate sense input INN, tied to its output in cp_top, so the stability bench can open the buffer loop. The steering switches are transmission gates, because at 1.14 V neither device type alone conducts across the whole window.
 
+### 2.3 Core layout
+
+The core is drawn by `layout/cp_core.tcl`, a Magic script that places the kit's sg13_lv device generators and paints the wiring itself. `make layout` writes `build/layout/cp_core.gds`. The block measures 107.8 um by 120.4 um (12977 um2). Every PMOS sits in one n-well inside an n-tap ring, every NMOS inside a p-tap ring, and tie strips run between the rows of each stack.
+
+![cp_core layout](doc/cp_core_layout.png)
+
+The table gives the matched groups from top to bottom. A is a main unit and B its replica, and every unit has two fingers.
+
+| Group | Units | Arrangement |
+|---|---|---|
+| P sources | 10 A + 10 B, fingers of 8 um, l 0.6 um | two rows, ABBAABBAAB over BAABBAABBA, one shorted dummy at each row end |
+| P cascodes | 20 A + 20 B, fingers of 8 um, l 0.4 um | one row in ABBA order, each unit on its own diffusion with the drain in the middle |
+| Steering and replica gates | 6 PMOS of 8 fingers over 6 NMOS of 4 fingers | one transmission gate a column: replica UP, UP to DUM, UP to OUT, DN to OUT, DN to DUM, replica DN |
+| N cascodes | 10 A + 10 B, fingers of 10 um, l 0.5 um | one row in ABBA order, each unit on its own diffusion |
+| N sources | 10 A + 10 B, fingers of 12 um, l 2.5 um | two rows in the pattern of the P sources, with dummies |
+
+Metal3 buses run along each row, metal4 trunks join the rows, and the stripes of the steering gates cross a channel of metal3 rails (pcd, rpcd, OUT, DUM, REP, rncd, ncd). OUT and DUM are adjacent rails of equal length. `make layout` also writes the gate-area weighted centroid of each group to `build/layout/cp_core.centroids`, and `tests/layout.test` fails when a main group and its replica are more than 0.005 um apart. In the layout as committed, all five groups have both centroids at x = 0 and at the same y.
+
+The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corners tt, ss_hot and ff_hot and one row on the core alone: the worst |IUP - IDN| over the 0.4 to 0.7 V window as a share of their mean, with the gate lines from cp_bias, cp_ota and cp_comp and with OUT and DUM held by the bench (`benches/core.sp`). The table gives the results of one `signoff run signoff/cp_core.toml`, on the extracted layout.
+
+| Check | Result |
+|---|---|
+| DRC, kit deck in KLayout | no violation |
+| LVS, Magic and netgen | 56 devices and 13 ports match |
+| Extraction, capacitance only | 1182 fF of wiring |
+| core_mismatch, at most 1.5 % | 0.0013 % (tt), 0.0036 % (ss_hot), 0.0054 % (ff_hot) |
+| Planted fault replica_in_main_slot | caught by tests/layout.test |
+
+signoff/cp.toml still simulates the schematic of cp_core, which no longer holds estimated wire loads.
+
 ## 3. Results
 
 The table gives each row at the typical corner and its worst over the corners tt, ss_cold, ss_hot and ff_hot. Every figure comes from the schematic with estimated wire loads and junction areas, in one `signoff run signoff/cp.toml` of the design as committed; no figure comes from an extracted layout or from the model, which do not exist yet. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis. Rows marked own are the project's own, from the headroom rule of the design and from a second review of the plan.
@@ -95,11 +125,11 @@ The rows not yet met, and the parts not yet built, are listed in `signoff/pendin
 
 ## 4. Set-up
 
-The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, tclsh 8.6 with tcllib, GNU make and the `signoff` command, which judges every bench against the specification. `.ci/run` installs what is missing from Debian's packages and then runs the tests.
+The project needs ngspice 45, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT`, tclsh 8.6 with tcllib, GNU make and the `signoff` command, which judges every bench against the specification. `.ci/run` installs what is missing from Debian's packages and then runs the tests.
 
 ```
 export PDK_ROOT=/opt/pdk
 make test
 ```
 
-`make` runs the main job, the function bench at the typical corner. `make test` runs the Tcl measurement tests and `signoff run` on each configuration in `signoff/`. `make gmid` writes the gm/ID sizing tables to `build/gmid/`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+`make` runs the main job, the function bench at the typical corner. `make test` runs the Tcl measurement tests and `signoff run` on each configuration in `signoff/`. `make layout` draws the core with Magic and writes its centroid table, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
