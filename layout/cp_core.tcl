@@ -357,9 +357,16 @@ set trunk_lines [dict create \
 foreach net $gate_order {
     dict set trunk_lines $net [list $top_line($net) $bottom_line($net)]
 }
+# Each source-drain trunk runs the length of its twin's, so psd and rpsd (and
+# nsd and rnsd) carry the same metal4.
+set twins {psd rpsd rpsd psd nsd rnsd rnsd nsd}
 dict for {net lines} $trunk_lines {
     set x [dict get $trunk_x $net]
-    trunk $x {*}[span_of $lines]
+    if {[dict exists $twins $net]} {
+        trunk $x {*}[span_of [concat $lines [dict get $trunk_lines [dict get $twins $net]]]]
+    } else {
+        trunk $x {*}[span_of $lines]
+    }
     if {$net in {VDD VSS}} {
         foreach line [lrange $lines 0 end-1] {trunk_tap $x $line}
     } elseif {$net in {pcd rpcd ncd rncd UPN UPD DNO DND}} {
