@@ -90,7 +90,7 @@ The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corne
 |---|---|
 | DRC, kit deck in KLayout | no violation |
 | LVS, Magic and netgen | 56 devices and 13 ports match |
-| Extraction, capacitance only | 1182 fF of wiring |
+| Extraction, capacitance only | 1185 fF of wiring |
 | core_mismatch, at most 1.5 % | 0.0013 % (tt), 0.0036 % (ss_hot), 0.0054 % (ff_hot) |
 | Planted fault replica_in_main_slot | caught by tests/layout.test |
 
