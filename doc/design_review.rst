@@ -7,7 +7,8 @@ apus-pump design review table
 
 The plan was reviewed before design work by working concrete cases through
 it at the worst corner, and the plan was fixed. A second review of the plan
-added cases S1 and S2. The table gives each failing case, its severity, the
+added cases S1 and S2, and a review of the layout, the model and the
+revisions after the first cut added T1 to T7. The table gives each failing case, its severity, the
 fix and the run that covers it. A bench named here is a deck in
 ``benches/`` that ``signoff run signoff/cp.toml`` runs at every corner of
 the configuration unless the row says otherwise.
@@ -98,6 +99,60 @@ the configuration unless the row says otherwise.
      - The qnet bench also runs UP and then DN leading by 40 ps.
      - qnet bench, own row ``lead_response`` (``lead_err_pct`` at most
        10 % at every corner)
+   * - T1
+     - With the layout key set, the extracted core is flat and renumbered,
+       so benches that probe ``xmn0`` or ``xmp0`` inside the core stop with
+       an error and the mismatch and startup rows fail as broken runs.
+     - serious
+     - Benches probe nets only. The startup bench settles from REP against
+       OUT and the filter current. The mismatch bench reads the stack
+       margins from the labelled stack nets, with VDSAT from bench-side twin
+       devices biased by those nets (identical figures to the device probes
+       at tt, 62.33 mV).
+     - whole sign-off with the layout key set
+   * - T2
+     - A source VDS of IREF times an rppd resistor cannot hold 30 mV on both
+       source and cascode across the rppd corners. At ss_hot with bcs
+       passives the N source margin is 9.2 mV (mismatch bench at the
+       crossing ss_hot_bcs, schematic, first cut).
+     - serious
+     - TBD_T2
+     - crossings table (section 4), own row ``stack_margin``
+   * - T3
+     - A bias leg cascoded from VCN never starts, because VCN comes from a
+       leg whose own cascode needs VCN.
+     - serious
+     - TBD_T3
+     - startup bench at every corner, and from enable at ss_cold with 30
+       mismatch seeds (section 4)
+   * - T4
+     - After 50 cycles of UP held high, OUT sits above the buffer's input
+       range, and DUM is still 24 to 26 mV off OUT five cycles after release
+       at the 1.14 V corners.
+     - serious
+     - TBD_T4
+     - function bench, own row ``dum_recovery`` at every corner and
+       crossing
+   * - T5
+     - A model fed by lone pulses into a held OUT has no edge to read, and
+       fitting it to pulse totals makes the model agreement true by
+       construction.
+     - serious
+     - Timing read at the steering gates, charge tables at widths other
+       than 200 ps, DUM - OUT as a state of the model. Taken up with the
+       model, which is not built yet.
+     - model bench (not built, listed in ``signoff/pending``)
+   * - T6
+     - CI time about doubles with the extracted core.
+     - minor
+     - TBD_T6
+     - whole CI run on a clean clone
+   * - T7
+     - Cascodes interleaved in pairs (AABB) are not common centroid, and
+       every A-B boundary joins psd to rpsd.
+     - minor
+     - ABBA order with the diffusion broken at every A-B boundary.
+     - centroid report of the layout script, ``tests/layout.test``
 
 2. First runs
 =============

@@ -151,3 +151,14 @@ Fix so far: the servo and the buffer were sized against the measured leg
 currents, and the function row holds at every corner (5.68 % at ff_hot
 against 10 %). The legs themselves are not cascoded yet, and the reference
 cascode is not yet matched to the core, so the open fix is in ``cp_bias``.
+
+11. Port labels left beside shortened rails
+===========================================
+
+After the OUT, DUM and REP rails of the drawn core were shortened to cut
+their capacitance, their labels still stood at the old rail ends. The kit's
+DRC in ``signoff run signoff/cp_core.toml`` reported three Pin.f_M3 errors,
+and LVS saw the three ports open.
+
+Fix: the labels were placed on the rails themselves, and DRC and LVS of the
+core then passed.
