@@ -59,7 +59,9 @@ alterparam vmid=0.3
 alterparam vstart_out=0.84
 reset
 save v(out) v(xtop.dum) i(vlf)
-tran 10p 410n
+* A 100 ps maximum step gave the same recovery figure as 10 ps at tt
+* (0.0337 against 0.0335 mV) in half the time.
+tran 10p 410n 0 100p
 let dumerr = 1000*abs(v(xtop.dum) - v(out))
 meas tran dum_hold_mv find dumerr at=352.95n
 meas tran out_hold_v find v(out) at=352.95n
