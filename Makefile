@@ -7,7 +7,7 @@ TCLSH    ?= tclsh
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all function test unit signoff gmid otanoise clean
+.PHONY: all function test unit signoff rules gmid otanoise clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -30,6 +30,12 @@ signoff:
 	@status=0; for config in $(RUNS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Own rule checks on the core layout
+# ------------------------------------------------------------------------------
+rules:
+	$(TCLSH) meas/rules.tcl --gds build/layout/cp_core.gds --cell cp_core
 
 # ------------------------------------------------------------------------------
 # Sizing charts and noise corner

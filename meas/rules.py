@@ -1,0 +1,158 @@
+# ==============================================================================
+# rules.py -- polygon work for rules.tcl
+# ==============================================================================
+
+import argparse
+import math
+import sys
+
+import klayout.db as db
+
+
+# ------------------------------------------------------------------------------
+# Layout access
+# ------------------------------------------------------------------------------
+
+def open_cell(path, name):
+    layout = db.Layout()
+    layout.read(path)
+    if not layout.has_cell(name):
+        raise SystemExit(f"rules.py: no cell {name} in {path}")
+    return layout, layout.cell(name)
+
+
+def region(layout, cell, spec):
+    number, datatype = (int(part) for part in spec.split("/"))
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    shapes = db.Region(cell.begin_shapes_rec(index))
+    shapes.merge()
+    return shapes
+
+
+# ------------------------------------------------------------------------------
+# LU.b
+# ------------------------------------------------------------------------------
+
+# Inscribed polygon, so a grown tie is never larger than the true disc and the
+# distance found errs high, by under 1 nm at 20 um.
+def disc(radius, corners=512):
+    points = [db.Point(round(radius * math.cos(2 * math.pi * k / corners)),
+                       round(radius * math.sin(2 * math.pi * k / corners)))
+              for k in range(corners)]
+    return db.Polygon(points)
+
+
+def covered(nplus, ties, radius):
+    grown = ties.minkowski_sum(disc(radius)) if radius > 0 else ties.dup()
+    return (nplus - grown).is_empty()
+
+
+def latchup(layout, cell, layers):
+    activ, psd, nsd_block, nwell, pwell_block, digisub = (
+        region(layout, cell, spec) for spec in layers)
+
+    extent = db.Region(cell.bbox())
+    digisub_gap = digisub - digisub.sized(-1)
+    pwell = extent - pwell_block - nwell - digisub_gap
+    nplus = (activ - (psd + nsd_block)) & pwell
+    ties = activ & psd & pwell
+
+    if activ.is_empty():
+        return None, 0, ties.count(), activ.count()
+    if nplus.is_empty() or ties.is_empty():
+        return None, nplus.count(), ties.count(), activ.count()
+
+    # Bisection on the radius of the grown ties, to half a database unit
+    box = nplus.bbox() + ties.bbox()
+    low = 0.0
+    high = math.hypot(box.width(), box.height()) + 1.0
+    for _ in range(64):
+        if high - low < 0.5:
+            break
+        middle = (low + high) / 2
+        if covered(nplus, ties, middle):
+            high = middle
+        else:
+            low = middle
+    return high * layout.dbu, nplus.count(), ties.count(), activ.count()
+
+
+# ------------------------------------------------------------------------------
+# Space beside a wide line
+# ------------------------------------------------------------------------------
+
+def run_length(pair):
+    first, second = pair.first, pair.second
+    dx, dy = first.dx(), first.dy()
+    length = math.hypot(dx, dy)
+    if length == 0:
+        return 0.0
+    ux, uy = dx / length, dy / length
+    ends = sorted(((point.x - first.p1.x) * ux + (point.y - first.p1.y) * uy)
+                  for point in (second.p1, second.p2))
+    return max(0.0, min(length, ends[1]) - max(0.0, ends[0]))
+
+
+def wide_space(layout, cell, spec, rules, reach):
+    metal = region(layout, cell, spec)
+    smallest = None
+    markers = db.Region()
+    for width, run, space in rules:
+        half = round(width / layout.dbu / 2)
+        wide = metal.sized(-half).sized(half)
+        if wide.is_empty():
+            continue
+        window = round((space + reach) / layout.dbu)
+        limit = round(space / layout.dbu)
+        pairs = metal.separation_check(wide, window, False, db.Metrics.Projection)
+        for pair in pairs.each():
+            if run_length(pair) * layout.dbu <= run:
+                continue
+            distance = pair.distance()
+            if smallest is None or distance < smallest:
+                smallest = distance
+            if distance < limit:
+                markers.insert(pair.polygon(0))
+    markers.merge()
+    found = None if smallest is None else smallest * layout.dbu
+    return found, markers.count(), metal.count()
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def figure(value):
+    return "none" if value is None else f"{value:.4f}"
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="rules.py")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--lub", nargs=6, metavar="L/D")
+    parser.add_argument("--wide", nargs="+", action="append", default=[],
+                        metavar="NAME L/D WIDTH:RUN:SPACE")
+    parser.add_argument("--reach", type=float, default=1.0)
+    options = parser.parse_args()
+
+    layout, cell = open_cell(options.gds, options.cell)
+
+    if options.lub:
+        worst, nplus, ties, activ = latchup(layout, cell, options.lub)
+        print(f"lub {figure(worst)} {nplus} {ties} {activ}")
+
+    for job in options.wide:
+        name, spec = job[0], job[1]
+        rules = [tuple(float(part) for part in text.split(":")) for text in job[2:]]
+        smallest, violations, polygons = wide_space(layout, cell, spec, rules, options.reach)
+        print(f"wide {name} {figure(smallest)} {violations} {polygons}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RuntimeError as error:
+        sys.exit(f"rules.py: {error}")

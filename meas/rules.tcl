@@ -1,0 +1,249 @@
+# ==============================================================================
+# rules.tcl -- LU.b and wide-metal spacing on a layout
+# ==============================================================================
+
+namespace eval rules {
+    variable folder [file dirname [file normalize [info script]]]
+
+    # name         layer/datatype
+    variable layers {
+        Activ        1/0
+        pSD          14/0
+        nSD_block    7/21
+        NWell        31/0
+        PWell_block  46/21
+        DigiSub      60/0
+        Metal1       8/0
+        Metal2       10/0
+        Metal3       30/0
+        Metal4       50/0
+        Metal5       67/0
+        TopMetal2    134/0
+    }
+
+    variable lub_um 20.0
+
+    # name  layer       width  run   space
+    variable wide {
+        m1   Metal1      0.30   1.0   0.22
+        m1   Metal1     10.0   10.0   0.60
+        m2   Metal2      0.39   1.0   0.24
+        m2   Metal2     10.0   10.0   0.60
+        m3   Metal3      0.39   1.0   0.24
+        m3   Metal3     10.0   10.0   0.60
+        m4   Metal4      0.39   1.0   0.24
+        m4   Metal4     10.0   10.0   0.60
+        m5   Metal5      0.39   1.0   0.24
+        m5   Metal5     10.0   10.0   0.60
+        tm2  TopMetal2   5.0   50.0   5.00
+    }
+
+    # Neighbours up to this far beyond the required space are measured, so
+    # the smallest space is reported even where nothing violates
+    variable reach_um 1.0
+}
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+proc rules::layer {name} {
+    variable layers
+    return [dict get $layers $name]
+}
+
+# A GDS stream opens with a HEADER record (length 6, type 0x0002)
+proc rules::check_gds {path} {
+    if {![file exists $path]} {
+        error "no GDS at $path"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path is not a readable file"
+    }
+    if {[file size $path] == 0} {
+        error "$path is empty"
+    }
+    set f [open $path rb]
+    set head [read $f 4]
+    close $f
+    if {[string length $head] < 4 || [binary scan $head SuSu length type] != 2
+            || $length != 6 || $type != 2} {
+        error "$path does not start with a GDS header record"
+    }
+}
+
+proc rules::python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    return /opt/eda/bin/python
+}
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+# Returns a dict: lub {worst nplus ties activ} and, per wide-rule name,
+# {smallest violations polygons}
+proc rules::measure {gds cell which} {
+    variable folder
+    variable wide
+    variable reach_um
+    check_gds $gds
+
+    set command [list [python] [file join $folder rules.py] --gds $gds --cell $cell \
+        --reach $reach_um]
+    if {"lub" in $which} {
+        lappend command --lub
+        foreach name {Activ pSD nSD_block NWell PWell_block DigiSub} {
+            lappend command [layer $name]
+        }
+    }
+    if {"wide" in $which} {
+        set jobs {}
+        foreach {name metal width run space} $wide {
+            dict lappend jobs $name [list $metal $width:$run:$space]
+        }
+        dict for {name entries} $jobs {
+            lappend command --wide $name [layer [lindex $entries 0 0]]
+            foreach entry $entries {
+                lappend command [lindex $entry 1]
+            }
+        }
+    }
+
+    if {[catch {exec {*}$command 2>@1} output]} {
+        regsub {\s*child process exited abnormally$} $output "" output
+        error [string trim $output]
+    }
+
+    set result {}
+    foreach line [split $output \n] {
+        set words [regexp -inline -all {\S+} $line]
+        switch -- [lindex $words 0] {
+            lub  { dict set result lub [lrange $words 1 end] }
+            wide { dict set result [lindex $words 1] [lrange $words 2 end] }
+            ""   {}
+            default { error "unexpected line from rules.py: $line" }
+        }
+    }
+    if {"lub" in $which && ![dict exists $result lub]} {
+        error "rules.py gave no LU.b figures"
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Judgement
+# ------------------------------------------------------------------------------
+
+proc rules::value {text} {
+    if {$text eq "none"} {
+        return none
+    }
+    if {![string is double -strict $text] || $text != $text} {
+        error "rules.py gave a figure that is not a number: $text"
+    }
+    return [format %.3f $text]
+}
+
+# Returns {lines failures}, where lines are name = value pairs
+proc rules::judge {result which} {
+    variable lub_um
+    variable wide
+    set lines {}
+    set failures {}
+
+    if {"lub" in $which} {
+        lassign [dict get $result lub] worst nplus ties activ
+        if {$activ == 0} {
+            error "no Activ shapes in the cell"
+        }
+        set worst [value $worst]
+        lappend lines lub_worst_um $worst lub_nplus_areas $nplus lub_ties $ties
+        if {$nplus > 0 && $ties == 0} {
+            lappend failures "LU.b: N+ outside a well with no substrate tie"
+        } elseif {$worst ne "none" && $worst > $lub_um} {
+            lappend failures "LU.b: N+ lies $worst um from the nearest tie (limit $lub_um um)"
+        }
+    }
+
+    if {"wide" in $which} {
+        set metal 0
+        set names {}
+        foreach {name layer width run space} $wide {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+        foreach name $names {
+            if {![dict exists $result $name]} {
+                error "rules.py gave no figures for $name"
+            }
+            lassign [dict get $result $name] smallest violations polygons
+            incr metal $polygons
+            lappend lines ${name}_wide_space_min_um [value $smallest] \
+                ${name}_wide_violations $violations
+            if {$violations > 0} {
+                lappend failures "$name: $violations wide-line spacing violations"
+            }
+        }
+        if {$metal == 0} {
+            error "no shapes on Metal1 to Metal5 or TopMetal2 in the cell"
+        }
+    }
+    return [list $lines $failures]
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+proc rules::main {argv} {
+    set options {gds "" cell "" rules "lub wide"}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        set key [string range $word 2 end]
+        if {![string match --* $word] || ![dict exists $options $key]} {
+            error "unknown argument $word (known: --gds --cell --rules)"
+        }
+        if {![llength $argv]} {
+            error "option $word needs a value"
+        }
+        set argv [lassign $argv value]
+        dict set options $key $value
+    }
+    dict with options {}
+    if {$gds eq "" || $cell eq ""} {
+        error "usage: rules.tcl --gds FILE --cell NAME ?--rules {lub wide}?"
+    }
+    set which [split [string map {, " "} $rules]]
+    foreach rule $which {
+        if {$rule ni {lub wide}} {
+            error "unknown rule $rule (known: lub wide)"
+        }
+    }
+
+    lassign [judge [measure $gds $cell $which] $which] lines failures
+    foreach {name value} $lines {
+        puts [format "%-24s = %s" $name $value]
+    }
+    foreach failure $failures {
+        puts stderr $failure
+    }
+    if {[llength $failures]} {
+        puts "result = fail"
+        return 1
+    }
+    puts "result = pass"
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {rules::main $::argv} status]} {
+        puts stderr "rules.tcl: $status"
+        puts "result = fail"
+        exit 2
+    }
+    exit $status
+}

@@ -1,0 +1,288 @@
+# ==============================================================================
+# rules.test -- LU.b and wide-metal spacing on typed-in layouts
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $cases signals.tcl]
+source [file join $cases layout.tcl]
+set scratch [signals::scratch rules]
+set script [file join $root meas rules.tcl]
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+# Writes tests/cases/rules_NAME.txt as cell top and runs the script on it.
+# Returns {status stdout stderr}.
+proc run_case {name args} {
+    set gds [file join $::scratch $name.gds]
+    layout::write $gds top [layout::read_case [file join $::cases rules_$name.txt]]
+    return [signals::run $::script $::scratch --gds $gds --cell top {*}$args]
+}
+
+proc figure {run name} {
+    foreach line [split [lindex $run 1] \n] {
+        if {[regexp "^$name\\s+=\\s+(\\S+)$" $line -> value]} {
+            return $value
+        }
+    }
+    return missing
+}
+
+proc verdict {run} {
+    return [list [lindex $run 0] [lindex [split [lindex $run 1] \n] end]]
+}
+
+proc near {value expected tolerance} {
+    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
+}
+
+set pass {0 {result = pass}}
+set fail {1 {result = fail}}
+
+# ------------------------------------------------------------------------------
+# LU.b
+# ------------------------------------------------------------------------------
+
+test rules-1.1 {N+ strip end 19.9 um from the tie passes} -body {
+    set run [run_case lub_19p9 --rules lub]
+    list [near [figure $run lub_worst_um] 19.9 0.002] [verdict $run]
+} -result [list 1 $pass]
+
+test rules-1.2 {N+ strip end 20.1 um from the tie fails} -body {
+    set run [run_case lub_20p1 --rules lub]
+    list [near [figure $run lub_worst_um] 20.1 0.002] [verdict $run] \
+        [string match {*LU.b*20.100*} [lindex $run 2]]
+} -result [list 1 $fail 1]
+
+# A square or octagon sizing would give 14.07 or about 16.5 um here
+test rules-1.3 {distance is measured in a straight line} -body {
+    set run [run_case lub_diagonal --rules lub]
+    near [figure $run lub_worst_um] [expr {14.07 * sqrt(2)}] 0.002
+} -result 1
+
+test rules-1.4 {worst point in mid-edge between two ties} -body {
+    set run [run_case lub_between --rules lub]
+    list [near [figure $run lub_worst_um] 19.9 0.002] [figure $run lub_ties] [verdict $run]
+} -result [list 1 2 $pass]
+
+test rules-1.5 {worst of two N+ areas, worse one first} -body {
+    set run [run_case lub_worse_first --rules lub]
+    list [near [figure $run lub_worst_um] 19.5 0.002] [figure $run lub_nplus_areas]
+} -result {1 2}
+
+test rules-1.6 {worst of two N+ areas, worse one last} -body {
+    set run [run_case lub_worse_last --rules lub]
+    list [near [figure $run lub_worst_um] 19.5 0.002] [figure $run lub_nplus_areas]
+} -result {1 2}
+
+test rules-1.7 {N+ with no tie at all fails} -body {
+    set run [run_case lub_no_tie --rules lub]
+    list [verdict $run] [figure $run lub_worst_um] \
+        [string match {*no substrate tie*} [lindex $run 2]]
+} -result [list $fail none 1]
+
+test rules-1.8 {P+ inside an n-well is not a tie} -body {
+    set run [run_case lub_well_tap --rules lub]
+    list [near [figure $run lub_worst_um] 20.1 0.002] [verdict $run]
+} -result [list 1 $fail]
+
+test rules-1.9 {N+ in a well or under a block is not counted} -body {
+    set run [run_case lub_excluded --rules lub]
+    list [near [figure $run lub_worst_um] 12.0 0.002] [figure $run lub_nplus_areas] \
+        [verdict $run]
+} -result [list 1 1 $pass]
+
+# ------------------------------------------------------------------------------
+# Metal1
+# ------------------------------------------------------------------------------
+
+test rules-2.1 {wide Metal1 with a neighbour at 0.21 um fails} -body {
+    set run [run_case m1_0p21 --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.210 1 $fail]
+
+test rules-2.2 {wide Metal1 with a neighbour at 0.23 um passes} -body {
+    set run [run_case m1_0p23 --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.230 0 $pass]
+
+test rules-2.3 {two 0.29 um lines at 0.21 um are outside the rule} -body {
+    set run [run_case m1_narrow --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list none 0 $pass]
+
+test rules-2.4 {0.29 um line at 0.21 um from a 0.31 um line fails} -body {
+    set run [run_case m1_narrow_beside_wide --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.210 1 $fail]
+
+test rules-2.5 {parallel run of 0.9 um is outside the rule} -body {
+    set run [run_case m1_run_0p9 --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list none 0 $pass]
+
+test rules-2.6 {parallel run of 1.1 um at 0.21 um fails} -body {
+    set run [run_case m1_run_1p1 --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.210 1 $fail]
+
+test rules-2.7 {long lines offset to a 0.9 um overlap are outside the rule} -body {
+    set run [run_case m1_offset_run --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list none 0 $pass]
+
+test rules-2.8 {touching rectangles are measured as one wide line} -body {
+    set run [run_case m1_merged --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.210 1 $fail]
+
+test rules-2.9 {10 um wide Metal1 with a neighbour at 0.59 um fails} -body {
+    set run [run_case m1_wide10_0p59 --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.590 1 $fail]
+
+test rules-2.10 {10 um wide Metal1 with a neighbour at 0.61 um passes} -body {
+    set run [run_case m1_wide10_0p61 --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.610 0 $pass]
+
+test rules-2.11 {0.59 um over a 9.9 um run needs only 0.22 um} -body {
+    set run [run_case m1_wide10_run_9p9 --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.590 0 $pass]
+
+test rules-2.12 {0.59 um beside a 9.9 um wide line needs only 0.22 um} -body {
+    set run [run_case m1_width_9p9 --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.590 0 $pass]
+
+test rules-2.13 {smallest of two spaces, smaller one first} -body {
+    set run [run_case m1_worse_first --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations]
+} -result {0.230 0}
+
+test rules-2.14 {smallest of two spaces, smaller one last} -body {
+    set run [run_case m1_worse_last --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations]
+} -result {0.230 0}
+
+# ------------------------------------------------------------------------------
+# Metal2 to TopMetal2
+# ------------------------------------------------------------------------------
+
+test rules-3.1 {wide Metal2 with a neighbour at 0.23 um fails} -body {
+    set run [run_case m2_0p23 --rules wide]
+    list [figure $run m2_wide_space_min_um] [figure $run m2_wide_violations] \
+        [figure $run m1_wide_space_min_um] [verdict $run]
+} -result [list 0.230 1 none $fail]
+
+test rules-3.2 {wide Metal3 with a neighbour at 0.23 um fails} -body {
+    set run [run_case m3_0p23 --rules wide]
+    list [figure $run m3_wide_space_min_um] [figure $run m3_wide_violations] [verdict $run]
+} -result [list 0.230 1 $fail]
+
+test rules-3.3 {wide Metal3 with a neighbour at 0.25 um passes} -body {
+    set run [run_case m3_0p25 --rules wide]
+    list [figure $run m3_wide_space_min_um] [figure $run m3_wide_violations] [verdict $run]
+} -result [list 0.250 0 $pass]
+
+test rules-3.4 {0.38 um Metal3 is not wide} -body {
+    set run [run_case m3_width_0p38 --rules wide]
+    list [figure $run m3_wide_space_min_um] [figure $run m3_wide_violations] [verdict $run]
+} -result [list none 0 $pass]
+
+test rules-3.5 {TopMetal2 at 4.9 um over a 60 um run fails} -body {
+    set run [run_case tm2_4p9 --rules wide]
+    list [figure $run tm2_wide_space_min_um] [figure $run tm2_wide_violations] [verdict $run]
+} -result [list 4.900 1 $fail]
+
+test rules-3.6 {TopMetal2 at 5.1 um over a 60 um run passes} -body {
+    set run [run_case tm2_5p1 --rules wide]
+    list [figure $run tm2_wide_space_min_um] [figure $run tm2_wide_violations] [verdict $run]
+} -result [list 5.100 0 $pass]
+
+test rules-3.7 {TopMetal2 at 4.9 um over a 49 um run is outside the rule} -body {
+    set run [run_case tm2_run_49 --rules wide]
+    list [figure $run tm2_wide_space_min_um] [figure $run tm2_wide_violations] [verdict $run]
+} -result [list none 0 $pass]
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+
+proc failed {run pattern} {
+    list [expr {[lindex $run 0] != 0}] [lindex [split [lindex $run 1] \n] end] \
+        [string match $pattern [lindex $run 2]]
+}
+
+test rules-4.1 {missing GDS fails} -body {
+    set run [signals::run $script $scratch --gds [file join $scratch absent.gds] --cell top]
+    failed $run {*no GDS*}
+} -result {1 {result = fail} 1}
+
+test rules-4.2 {empty GDS fails} -body {
+    set path [file join $scratch empty.gds]
+    close [open $path w]
+    failed [signals::run $script $scratch --gds $path --cell top] {*empty*}
+} -result {1 {result = fail} 1}
+
+test rules-4.3 {folder in place of a GDS fails} -body {
+    set path [file join $scratch folder.gds]
+    file mkdir $path
+    failed [signals::run $script $scratch --gds $path --cell top] {*not a readable file*}
+} -result {1 {result = fail} 1}
+
+test rules-4.4 {text file in place of a GDS fails} -body {
+    set path [file join $scratch text.gds]
+    file copy -force [file join $cases rules_m1_0p21.txt] $path
+    failed [signals::run $script $scratch --gds $path --cell top] {*GDS header*}
+} -result {1 {result = fail} 1}
+
+test rules-4.5 {GDS header followed by garbage fails} -body {
+    set path [file join $scratch garbled.gds]
+    set f [open $path wb]
+    puts -nonewline $f [binary format SuSuSu 6 2 600][string repeat "garbled stream " 20]
+    close $f
+    failed [signals::run $script $scratch --gds $path --cell top] {*rules.py*}
+} -result {1 {result = fail} 1}
+
+test rules-4.6 {GDS cut off halfway fails} -body {
+    set whole [file join $scratch m1_0p21.gds]
+    layout::write $whole top [layout::read_case [file join $cases rules_m1_0p21.txt]]
+    set f [open $whole rb]
+    set data [read $f]
+    close $f
+    set path [file join $scratch truncated.gds]
+    set f [open $path wb]
+    puts -nonewline $f [string range $data 0 [expr {[string length $data] / 2}]]
+    close $f
+    failed [signals::run $script $scratch --gds $path --cell top] {*end-of-file*}
+} -result {1 {result = fail} 1}
+
+test rules-4.7 {missing cell fails} -body {
+    failed [run_case m1_0p23 --rules wide --cell nosuchcell] {*no cell nosuchcell*}
+} -result {1 {result = fail} 1}
+
+test rules-4.8 {layout with none of the layers fails} -body {
+    failed [run_case no_layers] {*no Activ*}
+} -result {1 {result = fail} 1}
+
+test rules-4.9 {layout with no metal fails the spacing rule} -body {
+    failed [run_case no_layers --rules wide] {*no shapes on Metal1*}
+} -result {1 {result = fail} 1}
+
+test rules-4.10 {layout with metal only fails the LU.b rule} -body {
+    failed [run_case m1_0p23] {*no Activ*}
+} -result {1 {result = fail} 1}
+
+test rules-4.11 {unknown rule name fails} -body {
+    failed [run_case m1_0p23 --rules density] {*unknown rule density*}
+} -result {1 {result = fail} 1}
+
+cleanupTests
+file delete -force $scratch
