@@ -44,9 +44,28 @@ def disc(radius, corners=512):
     return db.Polygon(points)
 
 
+# Ties grown by a disc, built as the ties plus a band along every edge and a
+# disc on every vertex. KLayout's own minkowski_sum gives the same region but
+# takes about 50 times as long on a tie ring with a hole.
+def grown(ties, radius):
+    shape = disc(radius)
+    parts = ties.dup()
+    for polygon in ties.each():
+        for edge in polygon.each_edge():
+            length = math.hypot(edge.dx(), edge.dy())
+            nx = -edge.dy() / length * radius
+            ny = edge.dx() / length * radius
+            corners = [(edge.p1, 1), (edge.p2, 1), (edge.p2, -1), (edge.p1, -1)]
+            parts.insert(db.Polygon([db.Point(round(point.x + side * nx),
+                                              round(point.y + side * ny))
+                                     for point, side in corners]))
+            parts.insert(shape.moved(edge.p1.x, edge.p1.y))
+    parts.merge()
+    return parts
+
+
 def covered(nplus, ties, radius):
-    grown = ties.minkowski_sum(disc(radius)) if radius > 0 else ties.dup()
-    return (nplus - grown).is_empty()
+    return (nplus - grown(ties, radius)).is_empty()
 
 
 def latchup(layout, cell, layers):
