@@ -102,32 +102,59 @@ def latchup(layout, cell, layers):
 # Space beside a wide line
 # ------------------------------------------------------------------------------
 
-def run_length(pair):
-    first, second = pair.first, pair.second
-    dx, dy = first.dx(), first.dy()
-    length = math.hypot(dx, dy)
-    if length == 0:
-        return 0.0
-    ux, uy = dx / length, dy / length
-    ends = sorted(((point.x - first.p1.x) * ux + (point.y - first.p1.y) * uy)
-                  for point in (second.p1, second.p2))
-    return max(0.0, min(length, ends[1]) - max(0.0, ends[0]))
+# Line through an edge as an integer key, and the edge's span along it
+def line(edge):
+    step = math.gcd(abs(edge.dx()), abs(edge.dy()))
+    ux, uy = edge.dx() // step, edge.dy() // step
+    if ux < 0 or (ux == 0 and uy < 0):
+        ux, uy = -ux, -uy
+    offset = ux * edge.p1.y - uy * edge.p1.x
+    ends = sorted(point.x * ux + point.y * uy for point in (edge.p1, edge.p2))
+    return (ux, uy, offset), ends, math.hypot(ux, uy)
 
 
+# Parts of the metal outline that bound a wide part, by line
+def wide_sides(metal, wide):
+    sides = {}
+    for edge in (wide.edges() & metal.edges()).each():
+        key, ends, _ = line(edge)
+        sides.setdefault(key, []).append(ends)
+    return sides
+
+
+# Longest run of the wide parts of edge facing other, in database units
+def wide_run(edge, other, sides):
+    key, (low, high), norm = line(edge)
+    ux, uy = key[0], key[1]
+    facing = sorted(point.x * ux + point.y * uy for point in (other.p1, other.p2))
+    longest = 0.0
+    for start, end in sides.get(key, []):
+        overlap = min(high, end, facing[1]) - max(low, start, facing[0])
+        longest = max(longest, overlap / norm)
+    return longest
+
+
+# Spaces come from one space check on the merged metal, so a notch inside a
+# polygon counts as well as a gap between polygons. A separation check of the
+# metal against its own wide part does not report such notches.
 def wide_space(layout, cell, spec, rules, reach):
     metal = region(layout, cell, spec)
     smallest = None
     markers = db.Region()
+    window = round((max(space for _, _, space in rules) + reach) / layout.dbu)
+    pairs = list(metal.space_check(window, False, db.Metrics.Projection).each())
     for width, run, space in rules:
         half = round(width / layout.dbu / 2)
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():
             continue
-        window = round((space + reach) / layout.dbu)
+        sides = wide_sides(metal, wide)
         limit = round(space / layout.dbu)
-        pairs = metal.separation_check(wide, window, False, db.Metrics.Projection)
-        for pair in pairs.each():
-            if run_length(pair) * layout.dbu <= run:
+        shortest = round(run / layout.dbu)
+        for pair in pairs:
+            length = max(wide_run(pair.first, pair.second, sides),
+                         wide_run(pair.second, pair.first, sides))
+            if length <= shortest:
                 continue
             distance = pair.distance()
             if smallest is None or distance < smallest:

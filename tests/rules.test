@@ -171,6 +171,26 @@ test rules-2.14 {smallest of two spaces, smaller one last} -body {
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations]
 } -result {0.230 0}
 
+test rules-2.15 {notch beside a wide part of one polygon fails} -body {
+    set run [run_case m1_notch --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.210 1 $fail]
+
+test rules-2.16 {parallel run of exactly 1.0 um is outside the rule} -body {
+    set run [run_case m1_run_1p0 --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list none 0 $pass]
+
+test rules-2.17 {line of exactly 0.30 um is not wide} -body {
+    set run [run_case m1_width_0p30 --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list none 0 $pass]
+
+test rules-2.18 {neighbour beside the narrow part of a line only} -body {
+    set run [run_case m1_wide_part --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list none 0 $pass]
+
 # ------------------------------------------------------------------------------
 # Metal2 to TopMetal2
 # ------------------------------------------------------------------------------
