@@ -78,10 +78,9 @@ def latchup(layout, cell, layers):
     nplus = (activ - (psd + nsd_block)) & pwell
     ties = activ & psd & pwell
 
-    if activ.is_empty():
-        return None, 0, ties.count(), activ.count()
+    counts = (nplus.count(), ties.count(), activ.count())
     if nplus.is_empty() or ties.is_empty():
-        return None, nplus.count(), ties.count(), activ.count()
+        return (None, None, None) + counts
 
     # Bisection on the radius of the grown ties, to half a database unit
     box = nplus.bbox() + ties.bbox()
@@ -95,7 +94,13 @@ def latchup(layout, cell, layers):
             high = middle
         else:
             low = middle
-    return high * layout.dbu, nplus.count(), ties.count(), activ.count()
+
+    # What is left uncovered just short of the worst radius marks the spot
+    left = nplus - grown(ties, low)
+    spot = next(left.each()).bbox().center() if not left.is_empty() else None
+    x = None if spot is None else spot.x * layout.dbu
+    y = None if spot is None else spot.y * layout.dbu
+    return (high * layout.dbu, x, y) + counts
 
 
 # ------------------------------------------------------------------------------
@@ -187,8 +192,8 @@ def main():
     layout, cell = open_cell(options.gds, options.cell)
 
     if options.lub:
-        worst, nplus, ties, activ = latchup(layout, cell, options.lub)
-        print(f"lub {figure(worst)} {nplus} {ties} {activ}")
+        worst, x, y, nplus, ties, activ = latchup(layout, cell, options.lub)
+        print(f"lub {figure(worst)} {figure(x)} {figure(y)} {nplus} {ties} {activ}")
 
     for job in options.wide:
         name, spec = job[0], job[1]

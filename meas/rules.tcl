@@ -83,7 +83,7 @@ proc rules::python {} {
 # Measurement
 # ------------------------------------------------------------------------------
 
-# Returns a dict: lub {worst nplus ties activ} and, per wide-rule name,
+# Returns a dict: lub {worst x y nplus ties activ} and, per wide-rule name,
 # {smallest violations polygons}
 proc rules::measure {gds cell which} {
     variable folder
@@ -155,12 +155,13 @@ proc rules::judge {result which} {
     set failures {}
 
     if {"lub" in $which} {
-        lassign [dict get $result lub] worst nplus ties activ
+        lassign [dict get $result lub] worst x y nplus ties activ
         if {$activ == 0} {
             error "no Activ shapes in the cell"
         }
         set worst [value $worst]
-        lappend lines lub_worst_um $worst lub_nplus_areas $nplus lub_ties $ties
+        lappend lines lub_worst_um $worst lub_worst_x_um [value $x] lub_worst_y_um [value $y] \
+            lub_nplus_areas $nplus lub_ties $ties
         if {$nplus > 0 && $ties == 0} {
             lappend failures "LU.b: N+ outside a well with no substrate tie"
         } elseif {$worst ne "none" && $worst > $lub_um} {

@@ -24,6 +24,13 @@ proc run_case {name args} {
     return [signals::run $::script $::scratch --gds $gds --cell top {*}$args]
 }
 
+# The same with the rectangles in a subcell placed at offset
+proc run_placed {name offset args} {
+    set gds [file join $::scratch ${name}_placed.gds]
+    layout::write $gds top [layout::read_case [file join $::cases rules_$name.txt]] $offset
+    return [signals::run $::script $::scratch --gds $gds --cell top {*}$args]
+}
+
 proc figure {run name} {
     foreach line [split [lindex $run 1] \n] {
         if {[regexp "^$name\\s+=\\s+(\\S+)$" $line -> value]} {
@@ -50,8 +57,9 @@ set fail {1 {result = fail}}
 
 test rules-1.1 {N+ strip end 19.9 um from the tie passes} -body {
     set run [run_case lub_19p9 --rules lub]
-    list [near [figure $run lub_worst_um] 19.9 0.002] [verdict $run]
-} -result [list 1 $pass]
+    list [near [figure $run lub_worst_um] 19.9 0.002] [verdict $run] \
+        [near [figure $run lub_worst_x_um] 20.9 0.005]
+} -result [list 1 $pass 1]
 
 test rules-1.2 {N+ strip end 20.1 um from the tie fails} -body {
     set run [run_case lub_20p1 --rules lub]
@@ -62,23 +70,28 @@ test rules-1.2 {N+ strip end 20.1 um from the tie fails} -body {
 # A square or octagon sizing would give 14.07 or about 16.5 um here
 test rules-1.3 {distance is measured in a straight line} -body {
     set run [run_case lub_diagonal --rules lub]
-    near [figure $run lub_worst_um] [expr {14.07 * sqrt(2)}] 0.002
-} -result 1
+    list [near [figure $run lub_worst_um] [expr {14.07 * sqrt(2)}] 0.002] \
+        [near [figure $run lub_worst_x_um] 15.07 0.005] \
+        [near [figure $run lub_worst_y_um] 15.07 0.005]
+} -result {1 1 1}
 
 test rules-1.4 {worst point in mid-edge between two ties} -body {
     set run [run_case lub_between --rules lub]
-    list [near [figure $run lub_worst_um] 19.9 0.002] [figure $run lub_ties] [verdict $run]
-} -result [list 1 2 $pass]
+    list [near [figure $run lub_worst_um] 19.9 0.002] [figure $run lub_ties] [verdict $run] \
+        [near [figure $run lub_worst_x_um] 20.9 0.005]
+} -result [list 1 2 $pass 1]
 
 test rules-1.5 {worst of two N+ areas, worse one first} -body {
     set run [run_case lub_worse_first --rules lub]
-    list [near [figure $run lub_worst_um] 19.5 0.002] [figure $run lub_nplus_areas]
-} -result {1 2}
+    list [near [figure $run lub_worst_um] 19.5 0.002] [figure $run lub_nplus_areas] \
+        [near [figure $run lub_worst_x_um] 20.5 0.005]
+} -result {1 2 1}
 
 test rules-1.6 {worst of two N+ areas, worse one last} -body {
     set run [run_case lub_worse_last --rules lub]
-    list [near [figure $run lub_worst_um] 19.5 0.002] [figure $run lub_nplus_areas]
-} -result {1 2}
+    list [near [figure $run lub_worst_um] 19.5 0.002] [figure $run lub_nplus_areas] \
+        [near [figure $run lub_worst_x_um] 20.5 0.005]
+} -result {1 2 1}
 
 test rules-1.7 {N+ with no tie at all fails} -body {
     set run [run_case lub_no_tie --rules lub]
@@ -96,6 +109,12 @@ test rules-1.9 {N+ in a well or under a block is not counted} -body {
     list [near [figure $run lub_worst_um] 12.0 0.002] [figure $run lub_nplus_areas] \
         [verdict $run]
 } -result [list 1 1 $pass]
+
+test rules-1.10 {N+ and tie inside a placed subcell} -body {
+    set run [run_placed lub_20p1 {100 50} --rules lub]
+    list [near [figure $run lub_worst_um] 20.1 0.002] [verdict $run] \
+        [near [figure $run lub_worst_x_um] 121.1 0.005]
+} -result [list 1 $fail 1]
 
 # ------------------------------------------------------------------------------
 # Metal1
@@ -190,6 +209,11 @@ test rules-2.18 {neighbour beside the narrow part of a line only} -body {
     set run [run_case m1_wide_part --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list none 0 $pass]
+
+test rules-2.19 {wide Metal1 inside a placed subcell} -body {
+    set run [run_placed m1_0p21 {-30 7} --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.210 1 $fail]
 
 # ------------------------------------------------------------------------------
 # Metal2 to TopMetal2

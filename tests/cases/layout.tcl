@@ -88,22 +88,46 @@ proc layout::real8 {value} {
 # Writer
 # ------------------------------------------------------------------------------
 
-# Writes the rectangles as one cell with a 1 nm database unit
-proc layout::write {path cell rectangles} {
-    variable layers
+# Writes the rectangles as one cell with a 1 nm database unit. With an
+# offset {x y} they go into a cell named unit, placed once in cell at x y.
+proc layout::write {path cell rectangles {offset {}}} {
     set date [binary format Su12 {2026 1 1 0 0 0 2026 1 1 0 0 0}]
     set stream [record 0x0002 [binary format Su 600]]
     append stream [record 0x0102 $date]
     append stream [record 0x0206 [ascii cases]]
     append stream [record 0x0305 [real8 1e-3][real8 1e-9]]
-    append stream [record 0x0502 $date]
-    append stream [record 0x0606 [ascii $cell]]
+    if {[llength $offset]} {
+        append stream [structure unit $rectangles $date]
+        lassign $offset x y
+        set place [record 0x0A00 ""]
+        append place [record 0x1206 [ascii unit]]
+        append place [record 0x1003 [binary format I2 [list [dbu $x] [dbu $y]]]]
+        append place [record 0x1100 ""]
+        append stream [structure $cell {} $date $place]
+    } else {
+        append stream [structure $cell $rectangles $date]
+    }
+    append stream [record 0x0400 ""]
+    set f [open $path wb]
+    puts -nonewline $f $stream
+    close $f
+    return $path
+}
+
+proc layout::dbu {value} {
+    return [expr {int(round($value * 1000))}]
+}
+
+proc layout::structure {name rectangles date {extra ""}} {
+    variable layers
+    set stream [record 0x0502 $date]
+    append stream [record 0x0606 [ascii $name]]
     foreach rectangle $rectangles {
-        lassign $rectangle name x1 y1 x2 y2
-        lassign [dict get $layers $name] number datatype
+        lassign $rectangle layer x1 y1 x2 y2
+        lassign [dict get $layers $layer] number datatype
         set points {}
         foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-            lappend points [expr {int(round($x * 1000))}] [expr {int(round($y * 1000))}]
+            lappend points [dbu $x] [dbu $y]
         }
         append stream [record 0x0800 ""]
         append stream [record 0x0D02 [binary format Su $number]]
@@ -111,10 +135,7 @@ proc layout::write {path cell rectangles} {
         append stream [record 0x1003 [binary format I* $points]]
         append stream [record 0x1100 ""]
     }
+    append stream $extra
     append stream [record 0x0700 ""]
-    append stream [record 0x0400 ""]
-    set f [open $path wb]
-    puts -nonewline $f $stream
-    close $f
-    return $path
+    return $stream
 }
