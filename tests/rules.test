@@ -67,50 +67,55 @@ test rules-1.2 {N+ strip end 20.1 um from the tie fails} -body {
         [string match {*LU.b*20.100*} [lindex $run 2]]
 } -result [list 1 $fail 1]
 
+test rules-1.3 {N+ strip end exactly 20.0 um from the tie passes} -body {
+    set run [run_case lub_20p0 --rules lub]
+    list [figure $run lub_worst_um] [verdict $run]
+} -result [list 20.000 $pass]
+
 # A square or octagon sizing would give 14.07 or about 16.5 um here
-test rules-1.3 {distance is measured in a straight line} -body {
+test rules-1.4 {distance is measured in a straight line} -body {
     set run [run_case lub_diagonal --rules lub]
     list [near [figure $run lub_worst_um] [expr {14.07 * sqrt(2)}] 0.002] \
         [near [figure $run lub_worst_x_um] 15.07 0.005] \
         [near [figure $run lub_worst_y_um] 15.07 0.005]
 } -result {1 1 1}
 
-test rules-1.4 {worst point in mid-edge between two ties} -body {
+test rules-1.5 {worst point in mid-edge between two ties} -body {
     set run [run_case lub_between --rules lub]
     list [near [figure $run lub_worst_um] 19.9 0.002] [figure $run lub_ties] [verdict $run] \
         [near [figure $run lub_worst_x_um] 20.9 0.005]
 } -result [list 1 2 $pass 1]
 
-test rules-1.5 {worst of two N+ areas, worse one first} -body {
+test rules-1.6 {worst of two N+ areas, worse one first} -body {
     set run [run_case lub_worse_first --rules lub]
     list [near [figure $run lub_worst_um] 19.5 0.002] [figure $run lub_nplus_areas] \
         [near [figure $run lub_worst_x_um] 20.5 0.005]
 } -result {1 2 1}
 
-test rules-1.6 {worst of two N+ areas, worse one last} -body {
+test rules-1.7 {worst of two N+ areas, worse one last} -body {
     set run [run_case lub_worse_last --rules lub]
     list [near [figure $run lub_worst_um] 19.5 0.002] [figure $run lub_nplus_areas] \
         [near [figure $run lub_worst_x_um] 20.5 0.005]
 } -result {1 2 1}
 
-test rules-1.7 {N+ with no tie at all fails} -body {
+test rules-1.8 {N+ with no tie at all fails} -body {
     set run [run_case lub_no_tie --rules lub]
     list [verdict $run] [figure $run lub_worst_um] \
         [string match {*no substrate tie*} [lindex $run 2]]
 } -result [list $fail none 1]
 
-test rules-1.8 {P+ inside an n-well is not a tie} -body {
+test rules-1.9 {P+ inside an n-well is not a tie} -body {
     set run [run_case lub_well_tap --rules lub]
     list [near [figure $run lub_worst_um] 20.1 0.002] [verdict $run]
 } -result [list 1 $fail]
 
-test rules-1.9 {N+ in a well or under a block is not counted} -body {
+test rules-1.10 {N+ in a well or under a block is not counted} -body {
     set run [run_case lub_excluded --rules lub]
     list [near [figure $run lub_worst_um] 12.0 0.002] [figure $run lub_nplus_areas] \
         [verdict $run]
 } -result [list 1 1 $pass]
 
-test rules-1.10 {N+ and tie inside a placed subcell} -body {
+test rules-1.11 {N+ and tie inside a placed subcell} -body {
     set run [run_placed lub_20p1 {100 50} --rules lub]
     list [near [figure $run lub_worst_um] 20.1 0.002] [verdict $run] \
         [near [figure $run lub_worst_x_um] 121.1 0.005]
@@ -130,87 +135,92 @@ test rules-2.2 {wide Metal1 with a neighbour at 0.23 um passes} -body {
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list 0.230 0 $pass]
 
-test rules-2.3 {two 0.29 um lines at 0.21 um are outside the rule} -body {
+test rules-2.3 {wide Metal1 with a neighbour at exactly 0.22 um passes} -body {
+    set run [run_case m1_0p22 --rules wide]
+    list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
+} -result [list 0.220 0 $pass]
+
+test rules-2.4 {two 0.29 um lines at 0.21 um are outside the rule} -body {
     set run [run_case m1_narrow --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list none 0 $pass]
 
-test rules-2.4 {0.29 um line at 0.21 um from a 0.31 um line fails} -body {
+test rules-2.5 {0.29 um line at 0.21 um from a 0.31 um line fails} -body {
     set run [run_case m1_narrow_beside_wide --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list 0.210 1 $fail]
 
-test rules-2.5 {parallel run of 0.9 um is outside the rule} -body {
+test rules-2.6 {parallel run of 0.9 um is outside the rule} -body {
     set run [run_case m1_run_0p9 --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list none 0 $pass]
 
-test rules-2.6 {parallel run of 1.1 um at 0.21 um fails} -body {
+test rules-2.7 {parallel run of 1.1 um at 0.21 um fails} -body {
     set run [run_case m1_run_1p1 --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list 0.210 1 $fail]
 
-test rules-2.7 {long lines offset to a 0.9 um overlap are outside the rule} -body {
+test rules-2.8 {long lines offset to a 0.9 um overlap are outside the rule} -body {
     set run [run_case m1_offset_run --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list none 0 $pass]
 
-test rules-2.8 {touching rectangles are measured as one wide line} -body {
+test rules-2.9 {touching rectangles are measured as one wide line} -body {
     set run [run_case m1_merged --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list 0.210 1 $fail]
 
-test rules-2.9 {10 um wide Metal1 with a neighbour at 0.59 um fails} -body {
+test rules-2.10 {10 um wide Metal1 with a neighbour at 0.59 um fails} -body {
     set run [run_case m1_wide10_0p59 --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list 0.590 1 $fail]
 
-test rules-2.10 {10 um wide Metal1 with a neighbour at 0.61 um passes} -body {
+test rules-2.11 {10 um wide Metal1 with a neighbour at 0.61 um passes} -body {
     set run [run_case m1_wide10_0p61 --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list 0.610 0 $pass]
 
-test rules-2.11 {0.59 um over a 9.9 um run needs only 0.22 um} -body {
+test rules-2.12 {0.59 um over a 9.9 um run needs only 0.22 um} -body {
     set run [run_case m1_wide10_run_9p9 --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list 0.590 0 $pass]
 
-test rules-2.12 {0.59 um beside a 9.9 um wide line needs only 0.22 um} -body {
+test rules-2.13 {0.59 um beside a 9.9 um wide line needs only 0.22 um} -body {
     set run [run_case m1_width_9p9 --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list 0.590 0 $pass]
 
-test rules-2.13 {smallest of two spaces, smaller one first} -body {
+test rules-2.14 {smallest of two spaces, smaller one first} -body {
     set run [run_case m1_worse_first --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations]
 } -result {0.230 0}
 
-test rules-2.14 {smallest of two spaces, smaller one last} -body {
+test rules-2.15 {smallest of two spaces, smaller one last} -body {
     set run [run_case m1_worse_last --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations]
 } -result {0.230 0}
 
-test rules-2.15 {notch beside a wide part of one polygon fails} -body {
+test rules-2.16 {notch beside a wide part of one polygon fails} -body {
     set run [run_case m1_notch --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list 0.210 1 $fail]
 
-test rules-2.16 {parallel run of exactly 1.0 um is outside the rule} -body {
+test rules-2.17 {parallel run of exactly 1.0 um is outside the rule} -body {
     set run [run_case m1_run_1p0 --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list none 0 $pass]
 
-test rules-2.17 {line of exactly 0.30 um is not wide} -body {
+test rules-2.18 {line of exactly 0.30 um is not wide} -body {
     set run [run_case m1_width_0p30 --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list none 0 $pass]
 
-test rules-2.18 {neighbour beside the narrow part of a line only} -body {
+test rules-2.19 {neighbour beside the narrow part of a line only} -body {
     set run [run_case m1_wide_part --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list none 0 $pass]
 
-test rules-2.19 {wide Metal1 inside a placed subcell} -body {
+test rules-2.20 {wide Metal1 inside a placed subcell} -body {
     set run [run_placed m1_0p21 {-30 7} --rules wide]
     list [figure $run m1_wide_space_min_um] [figure $run m1_wide_violations] [verdict $run]
 } -result [list 0.210 1 $fail]
