@@ -35,8 +35,8 @@ def region(layout, cell, spec):
 # LU.b
 # ------------------------------------------------------------------------------
 
-# Inscribed polygon, so a grown tie is never larger than the true disc and the
-# distance found errs high, by under 1 nm at 20 um.
+# Inscribed polygon, so a grown tie falls short of the true disc and the
+# distance found errs high, by under 1 nm at 20 um after rounding to the grid.
 def disc(radius, corners=512):
     points = [db.Point(round(radius * math.cos(2 * math.pi * k / corners)),
                        round(radius * math.sin(2 * math.pi * k / corners)))

@@ -112,9 +112,10 @@ proc rules::measure {gds cell which} {
         }
     }
 
-    if {[catch {exec {*}$command 2>@1} output]} {
+    # KLayout's reader warnings go straight to stderr, so only figures are parsed
+    if {[catch {exec {*}$command 2>@stderr} output]} {
         regsub {\s*child process exited abnormally$} $output "" output
-        error [string trim $output]
+        error [string trim "rules.py failed $output"]
     }
 
     set result {}
@@ -147,6 +148,13 @@ proc rules::value {text} {
     return [format %.3f $text]
 }
 
+proc rules::count {text} {
+    if {![string is integer -strict $text] || $text < 0} {
+        error "rules.py gave a count that is not a whole number: $text"
+    }
+    return $text
+}
+
 # Returns {lines failures}, where lines are name = value pairs
 proc rules::judge {result which} {
     variable lub_um
@@ -156,6 +164,9 @@ proc rules::judge {result which} {
 
     if {"lub" in $which} {
         lassign [dict get $result lub] worst x y nplus ties activ
+        foreach name {nplus ties activ} {
+            set $name [count [set $name]]
+        }
         if {$activ == 0} {
             error "no Activ shapes in the cell"
         }
@@ -182,6 +193,8 @@ proc rules::judge {result which} {
                 error "rules.py gave no figures for $name"
             }
             lassign [dict get $result $name] smallest violations polygons
+            set violations [count $violations]
+            set polygons [count $polygons]
             incr metal $polygons
             lappend lines ${name}_wide_space_min_um [value $smallest] \
                 ${name}_wide_violations $violations
