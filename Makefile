@@ -7,7 +7,7 @@ TCLSH    ?= tclsh
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all function test unit signoff layout picture gmid otanoise clean
+.PHONY: all function test unit signoff layout rules picture gmid otanoise clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -20,7 +20,7 @@ function:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: layout unit signoff
+test: layout rules unit signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -49,6 +49,12 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/cp_core.gds doc/cp_core_layout.png
+
+# ------------------------------------------------------------------------------
+# Own rule checks on the core layout
+# ------------------------------------------------------------------------------
+rules: layout
+	$(TCLSH) meas/rules.tcl --gds build/layout/cp_core.gds --cell cp_core
 
 # ------------------------------------------------------------------------------
 # Sizing charts and noise corner
