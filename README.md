@@ -94,7 +94,9 @@ The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corne
 | core_mismatch, at most 1.5 % | 0.0013 % (tt), 0.0036 % (ss_hot), 0.0054 % (ff_hot) |
 | Planted fault replica_in_main_slot | caught by tests/layout.test |
 
-signoff/cp.toml still simulates the schematic of cp_core, which no longer holds estimated wire loads.
+Every bench of `signoff/cp.toml` simulates the capacitance-only extraction of the drawn core, and the benches probe only nets of the core (ports and the labelled stack nets psd, pcd, nsd, ncd and their replica twins), because the extraction is flat and renumbered.
+
+Two of the kit's rules are also measured by the project's own script, `meas/rules.tcl`, which `make rules` runs on the core's GDS inside `make test`: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside a wide line holds the wide-metal limits of Metal1 to Metal5 and TopMetal2. The geometry (merging, spacing checks, growing the substrate ties) is done in `meas/rules.py` with KLayout's `klayout.db` module run by `$PYTHON_EXE`, because Tcl has no polygon library. On the core as committed it gives a worst LU.b distance of 12.85 um and no wide-line violation (smallest spaces beside wide lines 0.50 um on Metal3 and 1.20 um on Metal4; Metal1 and Metal2 carry no wide line where the rule applies).
 
 ## 3. Results
 
