@@ -4,7 +4,9 @@ qnet bench: net charge per cycle with equal and leading pulses
 * ==============================================================================
 * At each window point three runs: equal 200 ps pulses, UP leading by 40 ps
 * and DN leading by 40 ps. The leading pulse starts early and both end
-* together. Ten cycles settle, ten are measured by meas/qnet.tcl.
+* together. Eight cycles settle, and meas/qnet.tcl measures the next six.
+* Cycles 9 to 14 gave the figures of cycles 11 to 20 within 0.008 fC at tt
+* (schematic), in 70 % of the time.
 
 .include harness.spice
 .include ../cells/cp_top.spice
@@ -34,18 +36,18 @@ alterparam vset=0.40
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 130n
+tran 10p 90n
 let ilf = i(vlf)
 wrdata qnet_eq_0p40.txt ilf
 alterparam uplead=40p
 reset
-tran 10p 130n
+tran 10p 90n
 let ilf = i(vlf)
 wrdata qnet_up_0p40.txt ilf
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 130n
+tran 10p 90n
 let ilf = i(vlf)
 wrdata qnet_dn_0p40.txt ilf
 
@@ -56,18 +58,18 @@ alterparam vset=0.55
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 130n
+tran 10p 90n
 let ilf = i(vlf)
 wrdata qnet_eq_0p55.txt ilf
 alterparam uplead=40p
 reset
-tran 10p 130n
+tran 10p 90n
 let ilf = i(vlf)
 wrdata qnet_up_0p55.txt ilf
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 130n
+tran 10p 90n
 let ilf = i(vlf)
 wrdata qnet_dn_0p55.txt ilf
 
@@ -78,18 +80,18 @@ alterparam vset=0.70
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 130n
+tran 10p 90n
 let ilf = i(vlf)
 wrdata qnet_eq_0p70.txt ilf
 alterparam uplead=40p
 reset
-tran 10p 130n
+tran 10p 90n
 let ilf = i(vlf)
 wrdata qnet_up_0p70.txt ilf
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 130n
+tran 10p 90n
 let ilf = i(vlf)
 wrdata qnet_dn_0p70.txt ilf
 .endc
