@@ -27,8 +27,8 @@ the configuration unless the row says otherwise.
        follower on DUM drifts until the idle NMOS stack collapses.
      - serious
      - Dedicated buffer ``cp_buf`` with class-AB output and 10 pF Cdum.
-     - function bench (``vdum_err_mv``, ``vdum_edge_mv``, and
-       ``dum_hold_mv`` five cycles after 50 cycles of UP held high)
+     - function bench (``vdum_err_mv``, ``vdum_edge_mv``), and recovery
+       bench (``dum_hold_mv`` five cycles after 50 cycles of UP held high)
    * - R2
      - The stacks did not fit 0.40 and 0.44 V at ss_hot.
      - serious
@@ -131,7 +131,7 @@ the configuration unless the row says otherwise.
        at the 1.14 V corners.
      - serious
      - TBD_T4
-     - function bench, own row ``dum_recovery`` at every corner and
+     - recovery bench, own row ``dum_recovery`` at every corner and
        crossing
    * - T5
      - A model fed by lone pulses into a held OUT has no edge to read, and
