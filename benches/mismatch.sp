@@ -4,7 +4,9 @@ mismatch bench: UP against DN current over the window
 * ==============================================================================
 * UP alone, then DN alone, each with OUT held and swept from 0.4 to 0.7 V.
 * The worst |IUP - IDN| is taken as a share of the mean pump current. One
-* unit of each ten-unit source stands for all of them in the margins.
+* unit of each ten-unit source stands for all of them in the margins. vpin
+* reads the current into the IREF pin, which the bench's 10 MEG source
+* resistance moves with the pin voltage.
 
 .include harness.spice
 .include ../cells/cp_top.spice
@@ -15,19 +17,20 @@ vupsrc upsrc 0 {vdd*upon}
 vdnsrc dnsrc 0 {vdd*dnon}
 vensrc ensrc 0 {vdd}
 
-xtop   vdda 0 en iref up dn out cp_top
+vpin   iref irefpin 0
+xtop   vdda 0 en irefpin up dn out cp_top
 vout   out 0 0.55
 
 * A few mismatch samples at ss_cold find no operating point from the
 * default start, so the bias lines start near their values and the solver
 * runs with tighter absolute tolerances.
-.nodeset v(iref)={0.26*vdd} v(xtop.vbn)={0.26*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
+.nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
 .nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
 .nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
 .option vntol=1e-5 abstol=1e-11
 
 .control
-save i(vout)
+save i(vout) i(vpin)
 save @n.xtop.xcore.xmn0.nsg13_lv_nmos[vds] @n.xtop.xcore.xmn0.nsg13_lv_nmos[vdss]
 save @n.xtop.xcore.xmnc.nsg13_lv_nmos[vds] @n.xtop.xcore.xmnc.nsg13_lv_nmos[vdss]
 save @n.xtop.xcore.xmp0.nsg13_lv_pmos[vds] @n.xtop.xcore.xmp0.nsg13_lv_pmos[vdss]
@@ -40,6 +43,7 @@ save @n.xtop.xcore.xrpc.nsg13_lv_pmos[vds] @n.xtop.xcore.xrpc.nsg13_lv_pmos[vdss
 * UP alone
 dc vout 0.4 0.7 0.01
 let iup = i(vout)
+let ipin_up = i(vpin)
 let mn0_up = vecmin(1000*(abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vdss])))
 let mnc_up = vecmin(1000*(abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vdss])))
 let mp0_up = vecmin(1000*(abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vdss])))
@@ -55,6 +59,7 @@ alterparam dnon=1
 reset
 dc vout 0.4 0.7 0.01
 let idn = -i(vout)
+let ipin_dn = i(vpin)
 let mn0_dn = vecmin(1000*(abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmn0.nsg13_lv_nmos[vdss])))
 let mnc_dn = vecmin(1000*(abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vds]) - abs(@n.xtop.xcore.xmnc.nsg13_lv_nmos[vdss])))
 let mp0_dn = vecmin(1000*(abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xmp0.nsg13_lv_pmos[vdss])))
@@ -69,8 +74,28 @@ let share = 200*abs(dc1.iup - idn)/(dc1.iup + idn)
 let worst = vecmax(share)
 let iupmin = vecmin(dc1.iup)*1e6
 let idnmin = vecmin(idn)*1e6
+let iupmax = vecmax(dc1.iup)*1e6
+let idnmax = vecmax(idn)*1e6
 echo "iup_min_ua = $&iupmin"
 echo "idn_min_ua = $&idnmin"
+echo "iup_max_ua = $&iupmax"
+echo "idn_max_ua = $&idnmax"
+
+* one core unit against the current into the IREF pin
+let copy_up = 100*(dc1.iup/(10*dc1.ipin_up) - 1)
+let copy_dn = 100*(idn/(10*ipin_dn) - 1)
+let copy_up_min = vecmin(copy_up)
+let copy_up_max = vecmax(copy_up)
+let copy_dn_min = vecmin(copy_dn)
+let copy_dn_max = vecmax(copy_dn)
+let copy_lo = (copy_up_min + copy_dn_min - abs(copy_up_min - copy_dn_min))/2
+let copy_hi = (copy_up_max + copy_dn_max + abs(copy_up_max - copy_dn_max))/2
+let copy_worst = (abs(copy_lo) + abs(copy_hi) + abs(abs(copy_lo) - abs(copy_hi)))/2
+let ipin = ipin_dn[0]*1e6
+echo "iref_pin_ua = $&ipin"
+echo "copy_min_pct = $&copy_lo"
+echo "copy_max_pct = $&copy_hi"
+echo "copy_pct = $&copy_worst"
 echo "worst_pct = $&worst"
 
 * VDS - VDSAT, smallest over both sweeps

@@ -2,7 +2,7 @@
 * cp_bias.spice -- reference mirror and cascode bias
 * ==============================================================================
 
-.subckt cp_bias VDD VSS EN IREF VBN VCN VCP VPB VNB
+.subckt cp_bias VDD VSS EN IREF REFGATE VBN VCN VCP VPB VNB
 
 * ------------------------------------------------------------------------------
 * Enable inverter
@@ -14,51 +14,60 @@ XinvP  enb   EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 * Reference leg
 * ------------------------------------------------------------------------------
 * Unit copies of the core N source and cascode, with the same finger width,
-* because the sg13_lv threshold depends strongly on it. The reference cascode
-* is in triode except at ss_cold, because its drain sits at one VGS of the
-* source. A core unit then carries 0.5 % (ss_cold) to 5.0 % (ff_hot) more
-* than IREF (operating point of the mismatch bench, OUT = 0.55 V).
-XrefS  nref  IREF  VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; N source unit, gm/ID 18 at 10 uA
+* because the sg13_lv threshold depends strongly on it. The follower lifts
+* IREF one VGS above VBN, so the reference cascode stays saturated like the
+* core cascode and both source drains sit at the same voltage.
+XrefS  nref  VBN   VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; N source unit
 XrefC  IREF  VCN   nref  VSS  sg13_lv_nmos w=20u  l=0.5u  ng=2  ; N cascode unit
 
-* VBN line pass switch
-XpassN VBN   EN    IREF  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1  ; 230 to 580 Ohm over corners
+* VBN follower, about 20 uA into two diode-connected source units
+XrefF  VDD   REFGATE VBN VSS  sg13_lv_nmos w=20u  l=2u    ng=2  ; IREF 0.38 (ff_hot) to 0.70 V (ss_cold)
+XfolA  VBN   VBN   VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; follower sink
+XfolB  VBN   VBN   VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; follower sink
+
+* The reference loop drives about 6.8 pF of core gates on VBN through the
+* follower. The capacitor keeps IREF the dominant pole.
+XrefK  IREF  VSS   cap_cmim     w=40u  l=40u                    ; loop compensation
 
 * ------------------------------------------------------------------------------
 * PMOS bias line VPB
 * ------------------------------------------------------------------------------
-* The sink is left without a cascode so that the bias starts from VBN alone,
-* at the cost of a VDS of 0.6 to 0.9 V against 0.2 V in the core. The VPB,
-* VNB and VCN legs therefore carry 12.3 to 13.9 uA over corners and the VCP
-* leg 11.6 to 13.0 uA, not one core unit, and the amplifiers are sized
-* against those currents.
-XpbS   VPB   VBN   VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; N source unit, 12.9 uA at tt
-XpbD   VPB   VPB   VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=1  ; VPB reference diode, gm/ID 12.2 at tt
+* Every N sink below is a source unit under a cascode unit on VCN, so it
+* carries one core unit.
+XpbS   npb   VBN   VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; N source unit
+XpbC   VPB   VCN   npb   VSS  sg13_lv_nmos w=20u  l=0.5u  ng=2  ; N cascode unit
+XpbD   VPB   VPB   VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=1  ; VPB reference diode
+
+* Start-up. While VCN is low the reference cascode is off, IREF rises to
+* the supply, and this device feeds the VCN leg from the VPB diode. It is
+* off once the bias runs, because IREF then sits within 0.25 V of VCN.
+XsupN  VPB   REFGATE VCN VSS  sg13_lv_nmos w=0.5u l=0.5u  ng=1
 
 * ------------------------------------------------------------------------------
 * NMOS bias line VNB
 * ------------------------------------------------------------------------------
-XnbP   VNB   VPB   VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=1  ; VPB unit, 13.2 uA at tt
-XnbD   VNB   VNB   VSS   VSS  sg13_lv_nmos w=4u   l=1u    ng=1  ; VNB reference diode, gm/ID 12.0 at tt
+XnbP   VNB   VPB   VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=1  ; VPB unit
+XnbD   VNB   VNB   VSS   VSS  sg13_lv_nmos w=4u   l=1u    ng=1  ; VNB reference diode
 
 * ------------------------------------------------------------------------------
 * N cascode bias VCN
 * ------------------------------------------------------------------------------
-* A unit cascode diode sits on the leg current times R, so the core N source
-* VDS is the drop across the resistor and the cascode body effect is copied.
-* The drop is
-* kept near constant over corners on purpose. VDSAT of source and cascode both
-* rise when hot, and a split that tracked one of them would starve the other.
-XcnP   VCN   VPB   VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=1  ; VPB unit, 13.1 uA at tt
+* A unit cascode diode over a triode device sets the core N source VDS. The
+* triode drop tracks the source VDSAT over temperature and, at L = 1 um,
+* moves by under 4 % between ss and ff, which the 16 mV window at ss_hot
+* needs. A drop from a resistor moved 22 % over the rppd corners.
+XcnP   VCN   VPB   VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=1  ; VPB unit
 XcnC   VCN   VCN   ncn   VSS  sg13_lv_nmos w=20u  l=0.5u  ng=2  ; N cascode unit
-XcnR   ncn   VSS   VSS        rppd         w=1u   l=56u   b=0   ; 56 squares, N source VDS 0.19 to 0.20 V
+XcnT   ncn   VCN   VSS   VSS  sg13_lv_nmos w=2u   l=1u    ng=1  ; triode, N source VDS
 
 * ------------------------------------------------------------------------------
 * P cascode bias VCP
 * ------------------------------------------------------------------------------
-XcpR   VDD   pcp   VSS        rppd         w=1u   l=62u   b=0   ; 62 squares, P source VSD 0.20 to 0.21 V
+XcpT   pct   VCP   VDD   VDD  sg13_lv_pmos w=8.5u l=2u    ng=1  ; triode, P source VSD
+XcpR   pct   pcp   VSS        rppd         w=1u   l=15u   b=0   ; 15 squares
 XcpC   VCP   VCP   pcp   VDD  sg13_lv_pmos w=32u  l=0.4u  ng=4  ; P cascode unit
-XcpS   VCP   VBN   VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; N source unit, 12.2 uA at tt
+XcpK   VCP   VCN   ncp   VSS  sg13_lv_nmos w=20u  l=0.5u  ng=2  ; N cascode unit
+XcpS   ncp   VBN   VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; N source unit
 
 * ------------------------------------------------------------------------------
 * Enable gating

@@ -6,7 +6,7 @@
 
 .subckt cp_top VDD VSS EN IREF UP DN OUT
 
-xbias  VDD VSS EN IREF VBN VCN VCP VPB VNB                    cp_bias
+xbias  VDD VSS EN IREF IREF VBN VCN VCP VPB VNB               cp_bias
 xdrv   VDD VSS EN UP DN UPN UPD DNO DND                       cp_drv
 xcore  VDD VSS VBP VBN VCP VCN UPN UPD DNO DND OUT DUM REP   cp_core
 xota   VDD VSS EN REP OUT VBP VPB VNB                         cp_ota
