@@ -34,6 +34,8 @@ xtail5   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail6   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail7   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail8   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
+xtail9   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
+xtail10  tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 
 * ------------------------------------------------------------------------------
 * Cascoded load with resistive common-mode feedback
@@ -103,13 +105,13 @@ xonc4    OUT      vcn      xo       VSS  sg13_lv_nmos w=2u    l=0.25u
 * ------------------------------------------------------------------------------
 * Each leg is one 10 uA unit through about 20 kOhm, so the P and N units under
 * the cascodes keep VDS near 0.25 V at every corner.
-xrbp     VDD      bp       VSS           rppd         w=0.5u  l=50u
+xrbp     VDD      bp       VSS           rppd         w=0.5u  l=65u
 xbpd     vcp      vcp      bp       VDD  sg13_lv_pmos w=4u    l=0.25u
 xbpn     vcp      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 
 xbnp     vcn      VPB      VDD      VDD  sg13_lv_pmos w=16u   l=1u
 xbnd     vcn      vcn      bn       VSS  sg13_lv_nmos w=2u    l=0.25u
-xrbn     bn       VSS      VSS           rppd         w=0.5u  l=50u
+xrbn     bn       VSS      VSS           rppd         w=0.5u  l=65u
 
 * ------------------------------------------------------------------------------
 * Slow offset servo
@@ -124,7 +126,7 @@ xrbn     bn       VSS      VSS           rppd         w=0.5u  l=50u
 * restarts balanced.
 xsa      md       INN      st       VSS  sg13_lv_nmos w=4u    l=4u
 xsb      sx       INP      st       VSS  sg13_lv_nmos w=4u    l=4u
-xst      st       VNB      VSS      VSS  sg13_lv_nmos w=0.5u  l=10u
+xst      st       VNB      VSS      VSS  sg13_lv_nmos w=0.5u  l=7.7u
 xsm1     md       md       VDD      VDD  sg13_lv_pmos w=1u    l=4u
 xsm2     sx       md       VDD      VDD  sg13_lv_pmos w=1u    l=4u
 xcx      sx       md                     cap_cmim     w=57.7u l=57.7u
@@ -137,6 +139,7 @@ xib      dp       md       it       VSS  sg13_lv_nmos w=4u    l=1u
 xit1     it       VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xit2     it       VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xit3     it       VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
+xit4     it       VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 
 * ------------------------------------------------------------------------------
 * Dummy node capacitor

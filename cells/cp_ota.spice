@@ -51,10 +51,10 @@ xbot2    foldn2   mirror   VSS      VSS  sg13_lv_nmos w=6u    l=3u
 * with a cascode replica sets the drop across the source below it.
 xcpsink  cascp    VNB      VSS      VSS  sg13_lv_nmos w=4u    l=2u
 xcpdiode cascp    cascp    cpres    VDD  sg13_lv_pmos w=32u   l=0.5u  ng=4
-xcpres   VDD      cpres    VSS           rppd         w=0.5u  l=49u
+xcpres   VDD      cpres    VSS           rppd         w=0.5u  l=64u
 
 xcnsrc   cascn    VPB      VDD      VDD  sg13_lv_pmos w=16u   l=2u
-xcnres   cascn    cnres    VSS           rppd         w=0.5u  l=108u
+xcnres   cascn    cnres    VSS           rppd         w=0.5u  l=140u
 xcndiode cnres    cnres    VSS      VSS  sg13_lv_nmos w=16u   l=0.5u  ng=4
 
 * ------------------------------------------------------------------------------
@@ -67,7 +67,7 @@ xcndiode cnres    cnres    VSS      VSS  sg13_lv_nmos w=16u   l=0.5u  ng=4
 * its diode at ff_hot and held the clamp half on.
 xlowsns  lowsrc   OUT      VDD      VDD  sg13_lv_pmos w=8u    l=0.6u
 xlowcas  lowcmp   cascp    lowsrc   VDD  sg13_lv_pmos w=32u   l=0.5u  ng=4
-xlowref  lowcmp   VNB      VSS      VSS  sg13_lv_nmos w=4u    l=6u
+xlowref  lowcmp   VNB      VSS      VSS  sg13_lv_nmos w=4u    l=4.8u
 xlowclp  VSS      lowcmp   OUT      VDD  sg13_lv_pmos w=20u   l=1u  ng=2
 xlowoff  lowcmp   EN       VDD      VDD  sg13_lv_pmos w=1u    l=0.13u
 
@@ -75,7 +75,7 @@ xhighsns highsrc  OUT      VDD      VDD  sg13_lv_pmos w=8u    l=0.6u
 xhighcas highdio  cascp    highsrc  VDD  sg13_lv_pmos w=32u   l=0.5u  ng=4
 xhighdio highdio  highdio  VSS      VSS  sg13_lv_nmos w=4u    l=4u
 xhighmir highcmp  highdio  VSS      VSS  sg13_lv_nmos w=4u    l=4u
-xhighref highcmp  VPB      VDD      VDD  sg13_lv_pmos w=16u   l=2u
+xhighref highcmp  VPB      VDD      VDD  sg13_lv_pmos w=16u   l=1.6u
 xhighclp OUT      highcmp  VDD      VDD  sg13_lv_pmos w=8u    l=0.5u
 xhighoff highcmp  EN       VDD      VDD  sg13_lv_pmos w=1u    l=0.13u
 
@@ -85,7 +85,7 @@ xhighoff highcmp  EN       VDD      VDD  sg13_lv_pmos w=1u    l=0.13u
 * For about 0.5 us after EN rises, OUT is tied to a P source unit diode
 * carrying one core unit (VNB at L = 1.25 um), so VBP starts at its nominal
 * value.
-xtmrsrc  timer    VPB      VDD      VDD  sg13_lv_pmos w=1.6u  l=1u
+xtmrsrc  timer    VPB      VDD      VDD  sg13_lv_pmos w=2.1u  l=1u
 xtmrrst  timer    enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 xtmrcap  timer    VSS      cap_cmim w=26u l=26u
 
@@ -98,7 +98,7 @@ xprinvn  presetb  preset   VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 xprinvp  presetb  preset   VDD      VDD  sg13_lv_pmos w=2u    l=0.13u
 
 xprdiode prdiode  prdiode  VDD      VDD  sg13_lv_pmos w=16u   l=0.6u  ng=2
-xprsink  prsink   VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1.25u
+xprsink  prsink   VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xprsw    prdiode  preset   prsink   VSS  sg13_lv_nmos w=2u    l=0.13u
 xprtgn   OUT      preset   prdiode  VSS  sg13_lv_nmos w=2u    l=0.13u
 xprtgp   OUT      presetb  prdiode  VDD  sg13_lv_pmos w=4u    l=0.13u
