@@ -67,7 +67,7 @@ xcndiode cnres    cnres    VSS      VSS  sg13_lv_nmos w=16u   l=0.5u  ng=4
 * its diode at ff_hot and held the clamp half on.
 xlowsns  lowsrc   OUT      VDD      VDD  sg13_lv_pmos w=8u    l=0.6u
 xlowcas  lowcmp   cascp    lowsrc   VDD  sg13_lv_pmos w=32u   l=0.5u  ng=4
-xlowref  lowcmp   VNB      VSS      VSS  sg13_lv_nmos w=4u    l=4.8u
+xlowref  lowcmp   VNB      VSS      VSS  sg13_lv_nmos w=4u    l=5.4u
 xlowclp  VSS      lowcmp   OUT      VDD  sg13_lv_pmos w=20u   l=1u  ng=2
 xlowoff  lowcmp   EN       VDD      VDD  sg13_lv_pmos w=1u    l=0.13u
 
@@ -75,7 +75,7 @@ xhighsns highsrc  OUT      VDD      VDD  sg13_lv_pmos w=8u    l=0.6u
 xhighcas highdio  cascp    highsrc  VDD  sg13_lv_pmos w=32u   l=0.5u  ng=4
 xhighdio highdio  highdio  VSS      VSS  sg13_lv_nmos w=4u    l=4u
 xhighmir highcmp  highdio  VSS      VSS  sg13_lv_nmos w=4u    l=4u
-xhighref highcmp  VPB      VDD      VDD  sg13_lv_pmos w=16u   l=1.6u
+xhighref highcmp  VPB      VDD      VDD  sg13_lv_pmos w=16u   l=1.4u
 xhighclp OUT      highcmp  VDD      VDD  sg13_lv_pmos w=8u    l=0.5u
 xhighoff highcmp  EN       VDD      VDD  sg13_lv_pmos w=1u    l=0.13u
 

@@ -90,7 +90,7 @@ proc otanoise::supplies {corner} {
         "ven    en   0 {vdd}" \
         "iref   vdd  iref $iref" \
         "rref   vdd  iref $rref" \
-        "xbias  vdd  0 en iref vbn vcn vcp vpb vnb cp_bias"]
+        "xbias  vdd  0 en iref iref vbn vcn vcp vpb vnb cp_bias"]
 }
 
 # VBP in normal operation is the gate voltage at which one core P source unit
