@@ -25,7 +25,7 @@ xoffng   ngate    enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 xinp     dp       INP      tail     VSS  sg13_lv_nmos w=24u   l=1u    ng=3
 xinn     dn       INN      tail     VSS  sg13_lv_nmos w=24u   l=1u    ng=3
 
-* tail, eight VNB units (95 uA at tt)
+* tail, ten VNB units (95 uA at tt, 86 to 106 uA over corners)
 xtail1   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail2   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xtail3   tail     VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
@@ -103,8 +103,8 @@ xonc4    OUT      vcn      xo       VSS  sg13_lv_nmos w=2u    l=0.25u
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-* Each leg is one 10 uA unit through about 20 kOhm, so the P and N units under
-* the cascodes keep VDS near 0.25 V at every corner.
+* Each leg is one 10 uA unit through about 26 kOhm, so the P and N units under
+* the cascodes keep VDS at 0.21 to 0.29 V over the corners.
 xrbp     VDD      bp       VSS           rppd         w=0.5u  l=65u
 xbpd     vcp      vcp      bp       VDD  sg13_lv_pmos w=4u    l=0.25u
 xbpn     vcp      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
@@ -118,7 +118,7 @@ xrbn     bn       VSS      VSS           rppd         w=0.5u  l=65u
 * ------------------------------------------------------------------------------
 * A second OTA integrates DUM - INP on Cx and steers a third pair that pulls
 * on dp and dn, so a steady load current on DUM leaves about 2 mV at tt in
-* place of 24 mV. Its 0.26 uA tail makes it slow on purpose (about 7 us at
+* place of 24 mV. Its 0.27 uA tail makes it slow on purpose (about 7 us at
 * tt). A servo acting within one 320 ns burst of lead pulses would null the
 * average error that balances the pulse dip, and the error before each edge
 * would grow by the mean DUM current over the fast transconductance.
@@ -132,8 +132,8 @@ xsm2     sx       md       VDD      VDD  sg13_lv_pmos w=1u    l=4u
 xcx      sx       md                     cap_cmim     w=57.7u l=57.7u
 xspre    sx       EN       md       VDD  sg13_lv_pmos w=1u    l=0.13u
 
-* injection pair, three VNB units, so full steering still covers a steady
-* 100 uA at ss_hot
+* injection pair, four VNB units (39 uA at ss_hot), so full steering still
+* covers a steady 100 uA there
 xia      dn       sx       it       VSS  sg13_lv_nmos w=4u    l=1u
 xib      dp       md       it       VSS  sg13_lv_nmos w=4u    l=1u
 xit1     it       VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
