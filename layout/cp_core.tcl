@@ -170,19 +170,20 @@ proc row {group type w l pattern pitch bottom nets busmap} {
 set nsource2    0.0
 set nsource1   16.0
 set ncascode   32.0
-set nsteer     50.5
-set psteer     63.5
-set pcascode   76.0
-set psource2   88.0
-set psource1  100.0
+set nsteer     54.9
+set psteer     67.9
+set pcascode   84.8
+set psource2   96.8
+set psource1  108.8
 
 set trunk_x {
     VDD  -1.0  VSS   1.0
     psd  -3.0  rpsd  3.0  nsd  -3.0  rnsd  3.0
-    pcd -21.0  rpcd 21.0  ncd -23.0  rncd 23.0
+    pcd -20.5  ncd -22.0  rpcd -23.5  rncd -25.0
     VBP -11.0  VBN -11.0
-    UPN -25.5  UPD  25.5  DNO -27.5  DND  27.5
+    UPN  21.8  UPD  24.2  DNO  26.6  DND  29.0
 }
+set shield_x {20.6 23.0 25.4 27.8 30.2}
 
 # ------------------------------------------------------------------------------
 # P sources
@@ -275,23 +276,40 @@ set columns {
       9.75 main    DUM ncd  DNO DND
      16.25 replica REP rncd VSS VDD
 }
-set gate_order {UPN UPD DNO DND}
+# The drain rails start at their trunks on the left and the gate lines end at
+# theirs on the right, so no gate line crosses or runs beside a drain node.
 # OUT and DUM span the four steering columns alone, to keep their load small.
-set rails {ncd 24.0 rncd 24.0 REP 18.5 DUM 12.2 OUT 12.2 rpcd 24.0 pcd 24.0}
+set rails {ncd 18.5 rncd 18.5 REP 18.5 DUM 12.2 OUT 12.2 rpcd 18.5 pcd 18.5}
 set k 0
 foreach {net reach} $rails {
-    set rail($net) [list [expr {55.3 + 1.1 * $k}] [expr {55.9 + 1.1 * $k}]]
-    hline m3 [list -$reach $reach] $rail($net)
+    set rail($net) [list [expr {$nsteer + 4.8 + 1.1 * $k}] [expr {$nsteer + 5.4 + 1.1 * $k}]]
+    set start [expr {[dict exists $trunk_x $net] ? [dict get $trunk_x $net] - 0.4 : -$reach}]
+    hline m3 [list $start $reach] $rail($net)
     incr k
 }
-foreach net [concat $gate_order VSS] k {0 1 2 3 4} {
-    set top_line($net) [gate_line [expr {$psteer + 4}] 1 $k]
-    hline m3 {-28.5 28.5} $top_line($net)
+
+# Gate lines alternate with supply shields, VSS above and VDD below the
+# gates. Each shield ends at its own VSS trunk, and every gate line at its
+# trunk between two of them.
+set gate_order {UPN UPD DNO DND}
+for {set k 0} {$k < 9} {incr k} {
+    set top [gate_line [expr {$psteer + 4}] 1 $k]
+    set bottom [gate_line $nsteer -1 $k]
+    if {$k % 2} {
+        set net [lindex $gate_order [expr {$k / 2}]]
+        set end [dict get $trunk_x $net]
+        set top_line($net) $top
+        set bottom_line($net) $bottom
+    } else {
+        set end [lindex $shield_x [expr {$k / 2}]]
+        lappend top_shields $top
+        lappend bottom_shields $bottom
+    }
+    hline m3 [list -17.5 [expr {$end + 0.4}]] $top
+    hline m3 [list -17.5 [expr {$end + 0.4}]] $bottom
 }
-foreach net [concat $gate_order VDD] k {0 1 2 3 4} {
-    set bottom_line($net) [gate_line $nsteer -1 $k]
-    hline m3 {-28.5 28.5} $bottom_line($net)
-}
+set top_line(VSS) [lindex $top_shields 0]
+set bottom_line(VDD) [lindex $bottom_shields 0]
 
 set column 0
 foreach {cx role switched drain pgate ngate} $columns {
@@ -316,14 +334,14 @@ foreach {cx role switched drain pgate ngate} $columns {
 # The kit draws both rings from their centre lines. Strips between the rows
 # join the ring sides and keep every diffusion within a few um of a tie.
 
-lassign {-43.5 -4.5 43.5 56.0} pleft pbottom pright ptop
-lassign {-53.5 62.0 53.5 111.5} nleft nbottom nright ntop
+lassign {-43.5 -4.5 43.5 60.4} pleft pbottom pright ptop
+lassign {-53.5 66.4 53.5 120.3} nleft nbottom nright ntop
 box [um $pleft] [um $pbottom] [um $pright] [um $ptop]
 sg13g2::subconn_guard_draw
 box [um $nleft] [um $nbottom] [um $nright] [um $ntop]
 sg13g2::nwell_draw
 foreach y {13.0 29.0} {tie psc psd $pleft $pright $y}
-foreach y {87.0 99.0} {tie nsc nsd $nleft $nright $y}
+foreach y {95.8 107.8} {tie nsc nsd $nleft $nright $y}
 ring_tap [dict get $trunk_x VDD] $ntop 1
 ring_tap [dict get $trunk_x VSS] $pbottom -1
 
@@ -342,8 +360,8 @@ proc span_of {lines} {
 }
 
 set trunk_lines [dict create \
-    VDD  [list [lindex $pline($psource1) 1] [lindex $pline($psource2) 1] $bottom_line(VDD) [list $ntop [expr {$ntop + 2.1}]]] \
-    VSS  [list [lindex $nline($nsource1) 1] [lindex $nline($nsource2) 1] $top_line(VSS) [list [expr {$pbottom - 2.1}] $pbottom]] \
+    VDD  [list [lindex $pline($psource1) 1] [lindex $pline($psource2) 1] {*}$bottom_shields [list $ntop [expr {$ntop + 2.1}]]] \
+    VSS  [list [lindex $nline($nsource1) 1] [lindex $nline($nsource2) 1] {*}$top_shields [list [expr {$pbottom - 2.1}] $pbottom]] \
     psd  [list [lindex $pline($psource1) 0] [lindex $pline($psource2) 0] [lindex $pcascode_bus 1]] \
     rpsd [list [lindex $pline($psource1) 2] [lindex $pline($psource2) 2] [lindex $pcascode_bus 2]] \
     pcd  [list [lindex $pcascode_bus 0] $rail(pcd)] \
@@ -372,6 +390,11 @@ dict for {net lines} $trunk_lines {
     } elseif {$net in {pcd rpcd ncd rncd UPN UPD DNO DND}} {
         foreach line $lines {trunk_tap $x $line}
     }
+}
+
+foreach x $shield_x top $top_shields bottom $bottom_shields {
+    trunk $x {*}[span_of [list $top $bottom]]
+    trunk_tap $x $top
 }
 
 foreach item $vias {
