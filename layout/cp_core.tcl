@@ -183,6 +183,7 @@ set trunk_x {
     VBP -11.0  VBN -11.0
     UPN  21.8  UPD  24.2  DNO  26.6  DND  29.0
 }
+# VSS shields between the gate trunks
 set shield_x {20.6 23.0 25.4 27.8 30.2}
 
 # ------------------------------------------------------------------------------
@@ -276,8 +277,9 @@ set columns {
       9.75 main    DUM ncd  DNO DND
      16.25 replica REP rncd VSS VDD
 }
-# The drain rails start at their trunks on the left and the gate lines end at
-# theirs on the right, so no gate line crosses or runs beside a drain node.
+# Drain trunks sit on the left and gate trunks on the right. Drain rails end
+# short of the gate trunks and gate lines short of the drain trunks, to keep
+# the gate edges off pcd and ncd.
 # OUT and DUM span the four steering columns alone, to keep their load small.
 set rails {ncd 18.5 rncd 18.5 REP 18.5 DUM 12.2 OUT 12.2 rpcd 18.5 pcd 18.5}
 set k 0
@@ -288,16 +290,19 @@ foreach {net reach} $rails {
     incr k
 }
 
-# Gate lines alternate with supply shields, VSS above and VDD below the
-# gates. Each shield ends at its own VSS trunk, and every gate line at its
-# trunk between two of them.
+# Every gate line runs between two supply shields, VSS above the gates and
+# VDD below. Track k ends at trunk k counted from the inside, so no trunk
+# crosses a line. A gate line starts later as its trunk moves out, to give
+# all four the same length (DND just covers the gate tap at -9.75).
 set gate_order {UPN UPD DNO DND}
 for {set k 0} {$k < 9} {incr k} {
     set top [gate_line [expr {$psteer + 4}] 1 $k]
     set bottom [gate_line $nsteer -1 $k]
+    set start -17.5
     if {$k % 2} {
         set net [lindex $gate_order [expr {$k / 2}]]
         set end [dict get $trunk_x $net]
+        set start [expr {$end - 39.3}]
         set top_line($net) $top
         set bottom_line($net) $bottom
     } else {
@@ -305,8 +310,8 @@ for {set k 0} {$k < 9} {incr k} {
         lappend top_shields $top
         lappend bottom_shields $bottom
     }
-    hline m3 [list -17.5 [expr {$end + 0.4}]] $top
-    hline m3 [list -17.5 [expr {$end + 0.4}]] $bottom
+    hline m3 [list $start [expr {$end + 0.4}]] $top
+    hline m3 [list $start [expr {$end + 0.4}]] $bottom
 }
 set top_line(VSS) [lindex $top_shields 0]
 set bottom_line(VDD) [lindex $bottom_shields 0]
