@@ -68,7 +68,7 @@ Cdum is placed inside cp_buf, so the buffer is one block with its own load, and 
 
 ### 2.3 Core layout
 
-The core is drawn by `layout/cp_core.tcl`, a Magic script that places the kit's sg13_lv device generators and paints the wiring itself. `make layout` writes `build/layout/cp_core.gds`. The block measures 107.8 um by 120.4 um (12977 um2). Every PMOS sits in one n-well inside an n-tap ring, every NMOS inside a p-tap ring, and tie strips run between the rows of each stack.
+The core is drawn by `layout/cp_core.tcl`, a Magic script that places the kit's sg13_lv device generators and paints the wiring itself. `make layout` writes `build/layout/cp_core.gds`. The block measures 107.8 um by 129.2 um (13925 um2). Every PMOS sits in one n-well inside an n-tap ring, every NMOS inside a p-tap ring, and tie strips run between the rows of each stack.
 
 ![cp_core layout](doc/cp_core_layout.png)
 
@@ -82,7 +82,7 @@ The table gives the matched groups from top to bottom. A is a main unit and B it
 | N cascodes | 10 A + 10 B, fingers of 10 um, l 0.5 um | one row in ABBA order, each unit on its own diffusion |
 | N sources | 10 A + 10 B, fingers of 12 um, l 2.5 um | two rows in the pattern of the P sources, with dummies |
 
-Metal3 buses run along each row, metal4 trunks join the rows, and the stripes of the steering gates cross a channel of metal3 rails (pcd, rpcd, OUT, DUM, REP, rncd, ncd). OUT and DUM are adjacent rails of equal length. `make layout` also writes the gate-area weighted centroid of each group to `build/layout/cp_core.centroids`, and `tests/layout.test` fails when a main group and its replica are more than 0.005 um apart. In the layout as committed, all five groups have both centroids at x = 0 and at the same y.
+Metal3 buses run along each row, metal4 trunks join the rows, and the stripes of the steering gates cross a channel of metal3 rails (pcd, rpcd, OUT, DUM, REP, rncd, ncd). OUT and DUM are adjacent rails of equal length. The drain trunks of pcd, ncd, rpcd and rncd sit on the left of the channel and the trunks of the gate lines (UPN, UPD, DNO, DND) on the right, and neither the drain rails nor the gate lines reach the other side. Each gate line runs on metal3 between two supply shields (VSS above the gates, VDD below), each gate trunk on metal4 between two VSS shield trunks, and all four gate lines have the same length. The two lines of each complementary pair therefore couple equally to the node they switch. `make layout` also writes the gate-area weighted centroid of each group to `build/layout/cp_core.centroids`, and `tests/layout.test` fails when a main group and its replica are more than 0.005 um apart. In the layout as committed, all five groups have both centroids at x = 0 and at the same y.
 
 The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corners tt, ss_hot and ff_hot and one row on the core alone: the worst |IUP - IDN| over the 0.4 to 0.7 V window as a share of their mean, with the gate lines from cp_bias, cp_ota and cp_comp and with OUT and DUM held by the bench (`benches/core.sp`). The table gives the results of one `signoff run signoff/cp_core.toml`, on the extracted layout.
 
@@ -90,13 +90,13 @@ The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corne
 |---|---|
 | DRC, kit deck in KLayout | no violation |
 | LVS, Magic and netgen | 56 devices and 13 ports match |
-| Extraction, capacitance only | 1185 fF of wiring |
+| Extraction, capacitance only | 1225 fF of wiring |
 | core_mismatch, at most 1.5 % | 0.0013 % (tt), 0.0036 % (ss_hot), 0.0054 % (ff_hot) |
 | Planted fault replica_in_main_slot | caught by tests/layout.test |
 
 Every bench of `signoff/cp.toml` simulates the capacitance-only extraction of the drawn core, and the benches probe only nets of the core (ports and the labelled stack nets psd, pcd, nsd, ncd and their replica twins), because the extraction is flat and renumbered.
 
-Two of the kit's rules are also measured by the project's own script, `meas/rules.tcl`, which `make rules` runs on the core's GDS inside `make test`: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside a wide line holds the wide-metal limits of Metal1 to Metal5 and TopMetal2. The geometry (merging, spacing checks, growing the substrate ties) is done in `meas/rules.py` with KLayout's `klayout.db` module run by `$PYTHON_EXE`, because Tcl has no polygon library. On the core as committed it gives a worst LU.b distance of 12.85 um and no wide-line violation (smallest spaces beside wide lines 0.50 um on Metal3 and 1.20 um on Metal4; Metal1 and Metal2 carry no wide line where the rule applies).
+Two of the kit's rules are also measured by the project's own script, `meas/rules.tcl`, which `make rules` runs on the core's GDS inside `make test`: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside a wide line holds the wide-metal limits of Metal1 to Metal5 and TopMetal2. The geometry (merging, spacing checks, growing the substrate ties) is done in `meas/rules.py` with KLayout's `klayout.db` module run by `$PYTHON_EXE`, because Tcl has no polygon library. On the core as committed it gives a worst LU.b distance of 12.85 um and no wide-line violation (smallest spaces beside wide lines 0.50 um on Metal3 and 0.40 um on Metal4; Metal1 and Metal2 carry no wide line where the rule applies).
 
 ## 3. Results
 
