@@ -183,7 +183,7 @@ set trunk_x {
     VBP -11.0  VBN -11.0
     UPN  21.8  UPD  24.2  DNO  26.6  DND  29.0
 }
-# VSS shields between the gate trunks
+# VSS shield trunks beside every gate trunk
 set shield_x {20.6 23.0 25.4 27.8 30.2}
 
 # ------------------------------------------------------------------------------
