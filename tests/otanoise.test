@@ -230,20 +230,20 @@ test otanoise-4.1 {real run: every device of both cells is read} -body {
     list [llength $real_devices] \
         [llength [otanoise::devices [file join $root cells cp_ota.spice] xota]] \
         [llength [otanoise::devices [file join $root cells cp_bias.spice] xbias]]
-} -result {65 46 19}
+} -result {72 46 26}
 
-test otanoise-4.2 {real run: shares sum to one, clamp sense device largest} -body {
+test otanoise-4.2 {real run: shares sum to one, folded-cascode top source largest} -body {
     set result [otanoise::analyse $real $real_devices]
     set sum [tcl::mathop::+ {*}[dict values [dict get $result shares]]]
     list [near $sum 1.0 1e-9] [lindex [otanoise::largest [dict get $result shares] 1] 0 0]
-} -result {1 xota.xhighsns}
+} -result {1 xota.xtop2}
 
 test otanoise-4.3 {real run: predicted and simulated corners of that run} -body {
     set result [otanoise::analyse $real $real_devices]
     list [format %.1f [expr {[dict get $result predicted] / 1e3}]] \
         [format %.1f [expr {[dict get $result simulated] / 1e3}]] \
         [expr {[dict get $result channel] > 0.99 && [dict get $result channel] < 1.01}]
-} -result {187.5 187.8 1}
+} -result {134.5 134.4 1}
 
 test otanoise-4.4 {real run: operating point of an input device} -body {
     set result [otanoise::analyse $real $real_devices]
