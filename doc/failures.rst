@@ -147,10 +147,12 @@ one core unit, because their N sinks run uncascoded at a VDS of 0.6 to
 core N unit carries 0.5 % (ss_cold) to 5.0 % (ff_hot) more than IREF, and
 the pump current at ff_hot is 5 to 6 % high before any switching error.
 
-Fix so far: the servo and the buffer were sized against the measured leg
-currents, and the function row holds at every corner (5.68 % at ff_hot
-against 10 %). The legs themselves are not cascoded yet, and the reference
-cascode is not yet matched to the core, so the open fix is in ``cp_bias``.
+Fix: the reference leg drives VBN through a follower, so its cascode sits in
+saturation like the core cascode, and every bias leg is cascoded from VCN
+(section 12 gives the steps that missed on the way). A core unit then copies
+the current into the IREF pin within 1 % at the four corners and the five
+crossings (worst -0.81 % at ss_cold, mismatch bench, schematic core), and
+the function bench gives 1.86 % at tt and 2.35 % at ff_hot (schematic core).
 
 11. Port labels left beside shortened rails
 ===========================================
@@ -162,3 +164,50 @@ and LVS saw the three ports open.
 
 Fix: the labels were placed on the rails themselves, and DRC and LVS of the
 core then passed.
+
+12. Bias repair steps that missed
+=================================
+
+Three steps of the ``cp_bias`` repair missed before the design in place, each
+in a scratch DC run or a bench run on the schematic core.
+
+- The first N source VDS split was a triode device of L = 4 um with its gate
+  on VCN. Its drop rose by about 100 mV from ss_cold to ss_hot, while the
+  window that keeps 30 mV on both the N source and its cascode at ss_hot is
+  only 194 to 210 mV wide. A triode device of L = 1 um, with no resistor,
+  moves by under 4 % between ss and ff at 105 C and is in the design.
+- The VPB leg, cascoded from IREF, ran 9 % high at tt, because its source
+  sat at 0.30 V against 0.17 V in the reference leg. It is cascoded from VCN,
+  with a start-up device that feeds the VCN leg while VCN is still 0.
+- With the lines at 10 uA, the servo's high VBP clamp was half on at
+  ff_hot: the replica servo unity-gain frequency fell to 0.54 to 0.93 MHz
+  (stability bench), the replica N cascode margin to -43 mV at ff_hot_wcs
+  and ``worst_pct`` rose to 0.62 % (mismatch bench). The clamp references
+  had been set by length against 13 uA lines. Their lengths and the servo's
+  cascode bias resistors were rescaled for 10 uA, and the unity-gain
+  frequency returned to 5.0 to 7.6 MHz.
+
+13. Gate lines coupled into the cascode drains
+==============================================
+
+The first drawn core passed DRC, LVS and its own row, but the qnet bench
+on its extraction gave -1.55 fC per cycle at tt and OUT = 0.40 V, against
+-0.40 fC on the schematic core and the limit of 1.5 fC. Scratch runs that
+added groups of the extracted capacitors to the schematic core traced it to
+the steering gate lines. The pcd and ncd trunks crossed the gate lines of
+the other stack (2.0 fF in all, -0.63 fC), the two lines of a pair coupled
+unequally to the node they switch (UPN to pcd 1.34 fF against UPD to pcd
+0.88 fF, -0.55 fC), so the feedthrough that the drivers cancel by crossing
+the pair together no longer cancelled, and the four gate lines ran side by
+side (about 9.8 fF between neighbours, -0.5 fC).
+
+Fix: the gate-line trunks were moved to one side of the core and the
+cascode-drain trunks to the other, so no drain trunk crosses a gate line,
+every gate line runs between two supply shields, and the four lines were
+given equal lengths. Each pair now couples equally to its node (0.76 and
+0.76 fF on pcd, 0.75 and 0.75 fF on ncd), and the same scratch check gives
+-0.13 fC at 0.40 V and +0.15 fC at 0.70 V. Two layout attempts on the way
+missed: one moved the P steering row twice as far as the N row, which
+lengthened the channel and added 5 fF from OUT and DUM to pcd and ncd, and
+one left the nested gate lines unequal in length by 2.4 to 2.6 fF within a
+pair.
