@@ -116,13 +116,19 @@ the configuration unless the row says otherwise.
        passives the N source margin is 9.2 mV (mismatch bench at the
        crossing ss_hot_bcs, schematic, first cut).
      - serious
-     - TBD_T2
+     - The N split is a unit cascode diode over a triode device (L = 1 um,
+       gate on VCN), which tracks the source VDSAT and does not depend on
+       rppd. The P split is a triode PMOS in series with 15 squares of
+       rppd. Margins of 32.4 mV or more at the four corners and five
+       crossings (mismatch bench, schematic core).
      - crossings table (section 4), own row ``stack_margin``
    * - T3
      - A bias leg cascoded from VCN never starts, because VCN comes from a
        leg whose own cascode needs VCN.
      - serious
-     - TBD_T3
+     - Every leg is cascoded from VCN. A small start-up device between VPB
+       and VCN, gated from the reference follower, conducts while VCN is
+       still 0 and carries 3.1 nA or less once the bias runs.
      - startup bench at every corner, and from enable at ss_cold with 30
        mismatch seeds (section 4)
    * - T4
@@ -145,7 +151,11 @@ the configuration unless the row says otherwise.
    * - T6
      - CI time about doubles with the extracted core.
      - minor
-     - TBD_T6
+     - The hold run of the function bench became the recovery bench and
+       runs with a 100 ps maximum step (same figure as 10 ps at tt). The
+       qnet runs measure six cycles after eight (within 0.008 fC of ten
+       after ten). A 20 or 100 ps maximum step on the charge benches moved
+       the charge per cycle by up to 0.09 fC, so they keep 10 ps.
      - whole CI run on a clean clone
    * - T7
      - Cascodes interleaved in pairs (AABB) are not common centroid, and
