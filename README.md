@@ -66,6 +66,8 @@ The servo OTA's noise corner is predicted as the weighted per-device sum of that
 
 Cdum is placed inside cp_buf, so the buffer is one block with its own load, and it is tied from DUM to OUT rather than to ground. DUM then rides OUT through every pulse and every ramp of the filter, and the buffer only has to remove the charge of the lead. Below the buffer's bandwidth Cdum carries no signal and does not load the filter. The servo's Cc and Rz stay in cp_top, between REP and VBP, because a probe between REP and the servo input must leave them on the replica side to break every loop. cp_buf has a separate sense input INN, tied to its output in cp_top, so the stability bench can open the buffer loop. In the same way cp_bias has a separate input REFGATE, the gate of its VBN follower, tied to IREF in cp_top for the reference loop. The steering switches are transmission gates, because at 1.14 V neither device type alone conducts across the whole window.
 
+The bias block copies IREF into every line with one core unit of current. IREF drives the gate line VBN through a follower, which lifts the reference cascode's drain one VGS above VBN, so that cascode is saturated like the core cascode, and every leg that feeds VPB, VNB, VCN and VCP is cascoded from VCN. A small start-up device feeds the VCN leg while VCN is still at 0 V. The VDS of the N sources comes from a unit cascode diode over a triode device (L = 1 um, gate on VCN), which tracks the source VDSAT and does not depend on the resistor corner, and the VSD of the P sources from a triode PMOS in series with 15 squares of rppd. The reference loop (follower, 2.4 pF on IREF, about 6.8 pF of gates on VBN) has a row of its own, bias_loop_pm, and the copy of IREF into a core unit the row bias_copy (1 %).
+
 ### 2.3 Core layout
 
 The core is drawn by `layout/cp_core.tcl`, a Magic script that places the kit's sg13_lv device generators and paints the wiring itself. `make layout` writes `build/layout/cp_core.gds`. The block measures 107.8 um by 129.2 um (13925 um2). Every PMOS sits in one n-well inside an n-tap ring, every NMOS inside a p-tap ring, and tie strips run between the rows of each stack.
