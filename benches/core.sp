@@ -20,7 +20,7 @@ vensrc ensrc 0 {vdd}
 * ------------------------------------------------------------------------------
 .param upon=1 dnon=0
 
-xbias  vdda 0 en iref vbn vcn vcp vpb vnb                 cp_bias
+xbias  vdda 0 en iref iref vbn vcn vcp vpb vnb            cp_bias
 xcore  vdda 0 vbp vbn vcp vcn upn upd dno dnd out dum rep cp_core
 xota   vdda 0 en rep out vbp vpb vnb                      cp_ota
 xcomp  vbp rep 0                                          cp_comp

@@ -27,7 +27,7 @@ XfolB  VBN   VBN   VSS   VSS  sg13_lv_nmos w=24u  l=2.5u  ng=2  ; follower sink
 
 * The reference loop drives about 6.8 pF of core gates on VBN through the
 * follower. The capacitor keeps IREF the dominant pole, for a phase margin
-* of 73.7 to 76.4 deg at 2.5 to 3.7 MHz (stability bench, four corners).
+* of 73.5 to 76.4 deg at 2.5 to 3.7 MHz (stability bench, four corners).
 XrefK  IREF  VSS   cap_cmim     w=40u  l=40u                    ; 2.4 pF
 
 * ------------------------------------------------------------------------------
@@ -66,7 +66,13 @@ XnbD   VNB   VNB   VSS   VSS  sg13_lv_nmos w=4u   l=1u    ng=1  ; VNB reference 
 * 22 % over its corners.
 XcnP   VCN   VPB   VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=1  ; VPB unit
 XcnC   VCN   VCN   ncn   VSS  sg13_lv_nmos w=20u  l=0.5u  ng=2  ; N cascode unit
-XcnT   ncn   VCN   VSS   VSS  sg13_lv_nmos w=2u   l=1u    ng=1  ; triode, 151 to 208 mV
+* The triode drop follows its own threshold almost volt for volt, so it is
+* drawn as two series pairs of the 2u/1u unit, which keeps W/L and quarters
+* the mismatch variance of the drop.
+XcnT1  ncn   VCN   ncm1  VSS  sg13_lv_nmos w=2u   l=1u    ng=1  ; triode, upper
+XcnT2  ncm1  VCN   VSS   VSS  sg13_lv_nmos w=2u   l=1u    ng=1  ; triode, lower
+XcnT3  ncn   VCN   ncm2  VSS  sg13_lv_nmos w=2u   l=1u    ng=1  ; triode, upper
+XcnT4  ncm2  VCN   VSS   VSS  sg13_lv_nmos w=2u   l=1u    ng=1  ; triode, lower
 
 * ------------------------------------------------------------------------------
 * P cascode bias VCP
