@@ -7,7 +7,7 @@ TCLSH    ?= tclsh
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all function test unit signoff layout rules picture gmid otanoise clean
+.PHONY: all function test unit signoff layout rules extract picture gmid otanoise clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -20,7 +20,7 @@ function:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: layout rules unit signoff
+test: layout rules extract unit signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -46,6 +46,11 @@ layout:
 	test -s build/layout/cp_core.gds
 	$(TCLSH) layout/centroid.tcl build/layout/cp_core.placement > build/layout/cp_core.centroids
 	cat build/layout/cp_core.centroids
+
+extract: layout
+	$(SIGNOFF) extract signoff/cp_core.toml cp_core
+	$(TCLSH) layout/merge.tcl cells/cp_core.spice build/extracted/cp_core.spice \
+	    build/extracted/cp_core_merged.spice
 
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/cp_core.gds doc/cp_core_layout.png

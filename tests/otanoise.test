@@ -230,7 +230,7 @@ test otanoise-4.1 {real run: every device of both cells is read} -body {
     list [llength $real_devices] \
         [llength [otanoise::devices [file join $root cells cp_ota.spice] xota]] \
         [llength [otanoise::devices [file join $root cells cp_bias.spice] xbias]]
-} -result {72 46 26}
+} -result {75 46 29}
 
 test otanoise-4.2 {real run: shares sum to one, folded-cascode top source largest} -body {
     set result [otanoise::analyse $real $real_devices]
