@@ -8,7 +8,9 @@ apus-pump design review table
 The plan was reviewed before design work by working concrete cases through
 it at the worst corner, and the plan was fixed. A second review of the plan
 added cases S1 and S2, and a review of the layout, the model and the
-revisions after the first cut added T1 to T7. The table gives each failing case, its severity, the
+revisions after the first cut added T1 to T7. The repaired bias had a
+review of its own, given the specification and the change, which added
+B1 to B5. The table gives each failing case, its severity, the
 fix and the run that covers it. A bench named here is a deck in
 ``benches/`` that ``signoff run signoff/cp.toml`` runs at every corner of
 the configuration unless the row says otherwise.
@@ -163,6 +165,49 @@ the configuration unless the row says otherwise.
      - minor
      - ABBA order with the diffusion broken at every A-B boundary.
      - centroid report of the layout script, ``tests/layout.test``
+   * - B1
+     - The repaired bias has a new port (REFGATE), but the core's own bench
+       still placed ``cp_bias`` with nine nodes, so the row of
+       ``signoff/cp_core.toml`` gave no value and CI failed.
+     - serious
+     - The core bench ties REFGATE to IREF as ``cp_top`` does.
+     - ``signoff run signoff/cp_core.toml``
+   * - B2
+     - The recorded OTA noise run in ``tests/cases`` was made with the first
+       bias, so ``tests/otanoise.test`` failed and its corner figures no
+       longer described the design.
+     - serious
+     - The case was written again from the repaired bias.
+     - ``tests/otanoise.test``
+   * - B3
+     - The N source VDS split of one 2u/1u triode device follows its own
+       threshold almost volt for volt. With 30 mismatch seeds at ss_cold,
+       five seeds left the N source under 30 mV (lowest 25.4 mV), while
+       the nominal margin met the row.
+     - minor
+     - The split is a 2 by 2 array of the same unit, which keeps W/L and
+       quarters the mismatch variance. The same 30 seeds then give 28.1 to
+       34.4 mV (sigma 1.39 mV) against a nominal 31.8 mV. The row
+       ``stack_margin`` is judged at nominal, so the seeds under 30 mV
+       stand as a known residue.
+     - mismatch bench with 30 seeds at ss_cold, outside CI
+   * - B4
+     - The startup bench's reference is an ideal 10 uA source behind
+       10 MEG, so during the supply ramp IREF rises to 4.7 V, which no real
+       reference can do.
+     - minor
+     - None in the benches. A PMOS mirror as the bench reference would add
+       its own current noise, ten times over, to the noise rows. Scratch
+       runs with a kit PMOS mirror as the reference settle in 1.0 us (1 us
+       ramp, ss_cold, seeds 1 to 4) and 0.6 us from enable.
+     - scratch runs of the review, outside CI
+   * - B5
+     - The README results and one bias comment still gave figures of the
+       first bias (stack margin 62.3 mV at tt, loop margin from 73.7 deg).
+     - minor
+     - Comment corrected, README results taken from the whole sign-off run
+       of the design as committed.
+     - README section 3
 
 2. First runs
 =============
