@@ -17,7 +17,6 @@ xoffcp   vcp      EN       VDD      VDD  sg13_lv_pmos w=1u    l=0.13u
 xoffcn   vcn      enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 xoffng   ngate    enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 xoffbt   bt       enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
-xoffbo   bo       enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Input pairs
@@ -139,19 +138,11 @@ xrbn     bn       VSS      VSS           rppd         w=0.5u  l=36u
 * restarts balanced.
 xsa      md       INN      st       VSS  sg13_lv_nmos w=4u    l=4u
 xsb      sx       INP      st       VSS  sg13_lv_nmos w=4u    l=4u
-xst      st       bt       VSS      VSS  sg13_lv_nmos w=1u    l=1u
-xsm1     md       md       VDD      VDD  sg13_lv_pmos w=4u    l=4u
-xsm2     sx       md       VDD      VDD  sg13_lv_pmos w=4u    l=4u
+xst      st       bt       VSS      VSS  sg13_lv_nmos w=0.5u  l=7.7u
+xsm1     md       md       VDD      VDD  sg13_lv_pmos w=1u    l=4u
+xsm2     sx       md       VDD      VDD  sg13_lv_pmos w=1u    l=4u
 xcx      sx       md                     cap_cmim     w=57.7u l=57.7u
 xspre    sx       EN       md       VDD  sg13_lv_pmos w=1u    l=0.13u
-
-* Dummy pair, fed with the rest of the bump current, so md carries the same
-* current whether the servo runs or is frozen. Cutting the tail alone moved
-* md by 0.1 V, and the charge that Cx shared with the gates on sx shifted the
-* stored offset by about 1 mV at DUM.
-xda      md       INP      dt       VSS  sg13_lv_nmos w=4u    l=4u
-xdb      sx       INP      dt       VSS  sg13_lv_nmos w=4u    l=4u
-xdt      dt       bo       VSS      VSS  sg13_lv_nmos w=1u    l=1u
 
 * injection pair, four VNB units, so full steering still covers a steady
 * 100 uA at ss_hot
@@ -170,7 +161,8 @@ xit4     it       VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 * the servo's time constant, and DUM stays mV off OUT. The servo tail is
 * therefore a copy of the middle leg of a bump circuit on an amplified
 * DUM - INP. It halves at about 10 mV (ss_cold) to 20 mV (ss_hot) and falls
-* under 5 % beyond 20 to 40 mV, at any input level (block runs).
+* to its floor of about 5 % beyond 20 to 50 mV, at any input level (block
+* runs).
 
 * Folded preamplifier, gain of 5 to 8. The outputs sit about 0.25 V above
 * VSS whatever the input level, and the NMOS pair runs out of tail below
@@ -185,18 +177,16 @@ xfcb     fb       vcp      ftb      VDD  sg13_lv_pmos w=4u    l=0.25u
 xfra     fa       VSS      VSS           rppd         w=0.5u  l=100u
 xfrb     fb       VSS      VSS           rppd         w=0.5u  l=100u
 
-* Bump on one bias unit, 2 uA in the middle leg at zero difference. The
-* middle leg runs at ten times the servo tail, so bt falls within a few ns.
-xba      bo       fa       bs       VDD  sg13_lv_pmos w=8u    l=1u
-xbb      bo       fb       bs       VDD  sg13_lv_pmos w=8u    l=1u
-xbc      bmid     fa       bs       VDD  sg13_lv_pmos w=8u    l=1u
-xbd      bt       fb       bmid     VDD  sg13_lv_pmos w=8u    l=1u
-xbt      bs       VPB      VDD      VDD  sg13_lv_pmos w=16u   l=1u
-xbdn     bt       bt       VSS      VSS  sg13_lv_nmos w=4u    l=1u
-xbdo     bo       bo       VSS      VSS  sg13_lv_nmos w=4u    l=1u
+* bump, about 1.3 uA, a fifth of it in the middle leg at zero difference
+xba      VSS      fa       bs       VDD  sg13_lv_pmos w=2u    l=1u
+xbb      VSS      fb       bs       VDD  sg13_lv_pmos w=2u    l=1u
+xbc      bmid     fa       bs       VDD  sg13_lv_pmos w=2u    l=1u
+xbd      bt       fb       bmid     VDD  sg13_lv_pmos w=2u    l=1u
+xbt      bs       VPB      VDD      VDD  sg13_lv_pmos w=2u    l=1u
+xbdn     bt       bt       VSS      VSS  sg13_lv_nmos w=0.5u  l=7.7u
 
-* A floor of about 1 nA in the servo tail keeps one DC solution, with DUM at
-* INP. Without it the operating point at ss_cold settled with the servo
+* A floor of about 12 nA in the servo tail keeps one DC solution, with DUM
+* at INP. Without it the operating point at ss_cold settled with the servo
 * frozen and DUM 46 mV below INP.
 xbfl     bt       VPB      VDD      VDD  sg13_lv_pmos w=0.5u  l=40u
 
