@@ -130,7 +130,10 @@ the configuration unless the row says otherwise.
        range, and DUM is still 24 to 26 mV off OUT five cycles after release
        at the 1.14 V corners.
      - serious
-     - TBD_T4
+     - Fourth buffer design: complementary input pairs folded as in
+       ``cp_ota``, an uncascoded P output, and a bump circuit on an
+       amplified DUM - INP whose middle leg is the servo tail, so the servo
+       stops integrating while the difference is large.
      - function bench, own row ``dum_recovery`` at every corner and
        crossing
    * - T5
@@ -166,9 +169,11 @@ highest. For ``cp_ota`` (bias from ``cp_bias``) both inputs move together
 with a 1 mV differential and VBP held at 0.65 V, and Gm1 is the change of
 output current. For ``cp_buf`` (bias from two 10 uA reference diodes) the
 figure is the follower's transconductance G, the loop gain at 1 MHz times
-the admittance of Cdum. The buffer sweep was run on the first buffer design
-and again on the third, which is the one in the design. All are schematic
-block runs outside the benches. The table gives them in steps of 0.05 V.
+the admittance of Cdum. The buffer sweep was run on the first buffer
+design, again on the third, and on the fourth, which is the one in the
+design. For the fourth, G was read as the real part of the output current
+per volt with DUM driven at 1 MHz. All are schematic block runs outside the
+benches. The table gives them in steps of 0.05 V.
 
 .. list-table::
    :header-rows: 1
@@ -213,14 +218,27 @@ block runs outside the benches. The table gives them in steps of 0.05 V.
      - 3.47
      - 3.50
      - 3.52
+   * - ``cp_buf`` G, fourth design (mS)
+     - 4.33
+     - 5.05
+     - 5.37
+     - 5.49
+     - 5.55
+     - 5.52
+     - 5.25
+     - 4.72
+     - 4.15
 
 Gm1 stays above zero over the whole range, so one pair or both conduct at
 every point. Its lowest value, 198 uS at 0.75 V, sets Cc at 5 pF for a
 servo unity-gain frequency of at least 3 MHz at every corner and window
-point. The buffer has one NMOS pair, whose tail is in triode at the bottom
-of the range (27 mV across it at 0.35 V in the third design), so its G is
-lowest there. G stays above zero over the range, and DUM - INP stays within
-0.02 mV.
+point. The third buffer design has one NMOS pair, whose tail is in triode
+at the bottom of the range (27 mV across it at 0.35 V), so its G is lowest
+there. G stays above zero over the range, and DUM - INP stays within
+0.02 mV. Above the range its G fell to 0.32 mS at 1.05 V (ss_cold), where
+a held UP takes OUT. The fourth design folds an NMOS and a PMOS pair into one load,
+and the same block run continued to 1.05 V gives G of 3.46 mS there at
+ss_cold and 2.02 mS at ss_hot (lowest over 0.35 to 1.05 V at ss_hot).
 
 2.2 Stack headroom at ss_hot
 ----------------------------
@@ -282,7 +300,13 @@ DUM far from OUT under a steady load (doc/failures.rst, item 9). The third
 buffer ties Cdum from DUM to OUT, so DUM rides the OUT jump and ramp and the
 charge sharing at the trailing edge falls with it, and adds a slow offset
 servo for the static error. It brings the edge error to 1.5 to 2.2 mV over
-the corners. The rows ``dum_tracking`` and ``dum_recovery`` stay on the
+the corners. The fourth buffer adds an input stage and an output that
+follow OUT to about 1.0 V after a held UP, and a freeze of the servo. In
+the hold run of the function bench (extracted core, 10 uA bias lines) DUM
+is 2.6 mV off OUT at ss_cold and 9.3 mV at ss_hot five cycles after
+release, against 24 mV for the third design at ss_hot (on the earlier
+bias lines). What remains is DUM lagging the falling OUT, which drops by
+about 6 mV/ns at that point. The rows ``dum_tracking`` and ``dum_recovery`` stay on the
 pending list with their figures.
 
 Case S2 was simulated in the qnet bench, which now also runs UP and then DN
