@@ -22,7 +22,13 @@ xtop   vdda 0 en iref up dn out cp_top
 xlf    out lfgnd cp_lf
 xvco   out lfgnd cap_cmim w=11.5u l=11.5u
 vlf    lfgnd 0 0
-.ic v(out)={vset} v(xlf.mid)={vset}
+
+* The bench holds OUT at vset through 10 MEG, as the loop does at DC. With
+* .ic alone the operating point at ss_cold fell back to a transient start,
+* which left the buffer's offset servo frozen with DUM 52 mV below OUT.
+* vlf does not see the hold current.
+vhold  hold 0 {vset}
+rhold  hold out 10meg
 
 .control
 set wr_singlescale
