@@ -28,11 +28,12 @@ vout   out 0 0.55
 
 * A few mismatch samples at ss_cold find no operating point from the
 * default start, so the bias lines start near their values and the solver
-* runs with tighter absolute tolerances.
+* runs with tighter absolute tolerances. Samples 3 and 4 at ff_hot still
+* failed with vntol=1e-5 and abstol=1e-11 on the extracted core.
 .nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
 .nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
 .nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
-.option vntol=1e-5 abstol=1e-11
+.option vntol=1e-6 abstol=1e-12
 
 * ------------------------------------------------------------------------------
 * VDSAT twins
