@@ -9,11 +9,13 @@ The plan was reviewed before design work by working concrete cases through
 it at the worst corner, and the plan was fixed. A second review of the plan
 added cases S1 and S2, and a review of the layout, the model and the
 revisions after the first cut added T1 to T7. The repaired bias had a
-review of its own, given the specification and the change, which added
-B1 to B5. The table gives each failing case, its severity, the
-fix and the run that covers it. A bench named here is a deck in
-``benches/`` that ``signoff run signoff/cp.toml`` runs at every corner of
-the configuration unless the row says otherwise.
+review of its own, given the specification and the change, which added B1
+to B5, and so had the fourth buffer design, which added U1 to U12. The runs
+at the crossings and on the extracted core added C1 to C3. The table gives
+each failing case, its severity, the fix and the run that covers it. A
+bench named here is a deck in ``benches/`` that ``signoff run
+signoff/cp.toml`` runs at every corner of the configuration unless the row
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -208,9 +210,122 @@ the configuration unless the row says otherwise.
      - The README results and one bias comment still gave figures of the
        first bias (stack margin 62.3 mV at tt, loop margin from 73.7 deg).
      - minor
-     - Comment corrected, README results taken from the whole sign-off run
-       of the design as committed.
+     - Comment corrected, README results taken again from bench runs of
+       the design as committed, on the extracted core.
      - README section 3
+   * - U1
+     - The fourth buffer design misses the own row ``dum_tracking`` at the
+       1.14 V corners: 2.48 mV at ss_hot (function bench), 3.69 mV at
+       ss_hot_bcs and 1.80 mV at ss_cold_bcs.
+     - serious
+     - None yet. The row stays on the pending list with its figures.
+     - function bench, row ``dum_tracking``
+   * - U2
+     - DN held for 320 ns takes OUT to 0.10 V. DUM is then 2.96 mV off OUT
+       five cycles after release at ss_hot and up to 6.32 mV ten cycles
+       after at ss_hot_bcs. At ss_cold the fifth cycle lands on a zero
+       crossing (-0.25 mV) while DUM is 3.1 mV off over cycles 10 to 16.
+       No row covers a held DN or later cycles.
+     - serious
+     - None yet, listed in ``signoff/pending``.
+     - scratch run of the review, outside CI
+   * - U3
+     - After the held UP of the recovery bench DUM settles 1.2 mV above OUT
+       at ss_hot and 1.3 mV at ss_hot_bcs (cycles 60 to 149), against
+       0.2 mV without the hold, and decays over tens of microseconds. The
+       servo floor keeps integrating during the hold.
+     - serious
+     - None yet, listed in ``signoff/pending``.
+     - scratch run of the review (recovery bench run to 150 cycles)
+   * - U4
+     - At ss_hot_bcs the buffer cannot sink 100 uA. With DN held and OUT
+       forced, DUM is 55.9 mV above OUT at 0.40 V and 44 mV at 0.50 V, with
+       the servo at the end of its range, and the buffer loop's unity-gain
+       frequency falls to 5.3 MHz at 0.40 V.
+     - serious
+     - None yet. Two scratch changes missed: six injection units in place
+       of four (50.7 mV) and the N output with its diode at twice the width
+       (45.8 mV). Listed in ``signoff/pending``.
+     - scratch DC sweep of the review, outside CI
+   * - U5
+     - The servo's DC gain is about 30. At ss_hot a steady 100 uA leaves
+       -2.6 to -3.5 mV sourcing and +4.5 to +5.0 mV sinking inside the
+       window, which feeds U1.
+     - moderate
+     - None yet, with U1.
+     - scratch DC sweep of the review, outside CI
+   * - U6
+     - The frozen servo still integrates on its floor. After UP held for
+       10 us at 1.05 V (ss_hot) DUM is 3.4 mV off OUT 1 us after release
+       and under 1 mV only after about 20 us.
+     - moderate
+     - None yet, listed in ``signoff/pending`` with U3.
+     - scratch run of the review, outside CI
+   * - U7
+     - DUM sits near 0 V while disabled, so enable moves Cdum times V(OUT)
+       onto the filter. The startup bench prints 6192 fC and a 47.6 mV step
+       of OUT at ss_hot, and no row judges them. From OUT = 1.09 V, OUT
+       peaks at 1.32 V (ss_hot) and 1.48 V (ss_cold), above VDD.
+     - moderate
+     - None yet, listed in ``signoff/pending``.
+     - startup bench (printed figures ``q_enable_fc``, ``out_step_mv``),
+       scratch runs of the review
+   * - U8
+     - Cx is shorted while EN is low, so the servo restarts from zero after
+       every enable: DUM is 2.7 mV off OUT 1 us after enable and 1.18 mV
+       after 12 us at ss_hot.
+     - moderate
+     - None yet, listed in ``signoff/pending`` with U7.
+     - scratch run of the review, outside CI
+   * - U9
+     - Servo mismatch alone gives a static DUM - OUT of sigma 1.32 mV at
+       ss_hot (30 seeds, pump idle), and 14 seeds exceed 1 mV. The row
+       ``dum_tracking`` is judged at nominal only.
+     - serious
+     - None yet, listed in ``signoff/pending``.
+     - scratch run of the review with 30 seeds, outside CI
+   * - U10
+     - Unloaded, DUM is more than 1 mV off OUT above 0.98 V at ss_hot, at
+       0.82 to 0.965 V at ss_hot_bcs and below 0.115 V at ss_cold. Inside
+       the window it stays within 0.46 mV.
+     - minor
+     - None, outside the window.
+     - scratch DC sweep of the review, outside CI
+   * - U11
+     - The README gave the buffer phase margin of the third design
+       (73.2 deg), against 57.5 deg at ss_cold for the fourth.
+     - minor
+     - README results taken again from runs of this design.
+     - README section 3
+   * - U12
+     - While EN is low DUM discharges by about 24 mV/us and drags OUT
+       through Cdum (11 mV in 5 us at ss_hot), and OUT overshoots by up to
+       210 mV at the next enable.
+     - moderate
+     - None yet, listed in ``signoff/pending`` with U7.
+     - scratch run of the review, outside CI
+   * - C1
+     - At ss_cold the operating point of the qnet bench, with OUT set by
+       ``.ic``, fell back to a transient start that left the buffer servo
+       frozen, and the bench gave -30 fC per cycle.
+     - serious
+     - The bench holds OUT through 10 MEG from a source (doc/failures.rst,
+       item 15). 1.00 fC at ss_cold.
+     - qnet bench, row ``charge_per_cycle``
+   * - C2
+     - At ss_cold and OUT = 0.70 V the noise bench found no operating
+       point, so the noise rows had no value.
+     - serious
+     - The noise bench starts from the bias values of the mismatch bench.
+     - noise bench, rows ``noise_1mhz`` and ``noise_10khz``
+   * - C3
+     - With the extracted core, mismatch samples 3 and 4 at ff_hot found no
+       operating point, so the rows ``mismatch_random`` had no value.
+     - serious
+     - The mismatch bench runs with vntol of 1e-6 V and abstol of 1e-12 A.
+       Every sample then converges at the four corners, and the nominal
+       figures do not move.
+     - mismatch bench with 30 seeds at every corner
 
 2. First runs
 =============
@@ -357,12 +472,14 @@ charge sharing at the trailing edge falls with it, and adds a slow offset
 servo for the static error. It brings the edge error to 1.5 to 2.2 mV over
 the corners. The fourth buffer adds an input stage and an output that
 follow OUT to about 1.0 V after a held UP, and a freeze of the servo. In
-the hold run of the function bench (extracted core, 10 uA bias lines) DUM
-is 2.6 mV off OUT at ss_cold and 9.3 mV at ss_hot five cycles after
-release, against 24 mV for the third design at ss_hot (on the earlier
-bias lines). What remains is DUM lagging the falling OUT, which drops by
-about 6 mV/ns at that point. The rows ``dum_tracking`` and ``dum_recovery`` stay on the
-pending list with their figures.
+the recovery bench on the extracted core (``signoff sim signoff/cp.toml
+recovery``, one corner a run) DUM is 2.3 mV off OUT at ss_cold and 8.9 mV
+at ss_hot five cycles after release, against 24 mV for the third design at
+ss_hot on the earlier bias lines. What remains is DUM lagging the falling
+OUT, which drops by about 6 mV/ns at that point. In the function bench on
+the extracted core the edge error is 1.69 mV at tt and 1.28 to 2.48 mV over
+the other corners. The rows ``dum_tracking`` and ``dum_recovery`` stay on
+the pending list with their figures (doc/failures.rst, item 14).
 
 Case S2 was simulated in the qnet bench, which now also runs UP and then DN
 leading by 40 ps at each window point, and the own row ``lead_response``
@@ -370,3 +487,158 @@ holds the change of net charge to 4 fC within 10 %. The second driver design
 swallowed short pulses at the ss corners (lead error up to 223 % at
 ss_hot), so the case holds. The third design meets the row at tt and ff_hot
 and misses it at the ss corners (doc/failures.rst, item 7).
+
+4. Crossings
+============
+
+Each block's shortest bench was run once, outside CI, at the crossings that
+the supply and temperature ranges allow, with the core extracted. The
+corners are kept in ``benches/crossings.toml``, and every figure below comes
+from one run of
+
+``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0``
+
+for each bench and corner, on the design as committed. The qnet figures
+come from the bench with the fix of case C1. The other benches ran before
+the fix of case C2, whose start values do not move a converged operating
+point (the tt figures are the same to five digits), and every crossing
+converged. The table gives the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_bcs
+     - ss
+     - 1.14 V
+     - -20 C
+     - bcs
+   * - ss_hot_bcs
+     - ss
+     - 1.14 V
+     - 105 C
+     - bcs
+   * - ff_lowv
+     - ff
+     - 1.14 V
+     - 105 C
+     - bcs
+   * - ff_lowv_wcs
+     - ff
+     - 1.14 V
+     - 105 C
+     - wcs
+   * - ff_hot_wcs
+     - ff
+     - 1.26 V
+     - 105 C
+     - wcs
+
+The benches cover ``cp_bias`` and ``cp_core`` (mismatch), ``cp_ota`` and the
+reference loop (stability), ``cp_buf`` (recovery and stability), ``cp_drv``
+and the steering gates (qnet), the start-up of the whole pump (startup) and
+its supply current (idd). The function bench was not run at the crossings.
+The noise estimates come from ``.noise`` on a frozen switch state. The table
+gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - ss_cold_bcs
+     - ss_hot_bcs
+     - ff_lowv
+     - ff_lowv_wcs
+     - ff_hot_wcs
+   * - worst_pct (mismatch_systematic, at most 1.5 %)
+     - 0.0009
+     - 0.0034
+     - 0.0059
+     - 0.0085
+     - 0.0094
+   * - margin_mv (stack_margin, at least 30 mV)
+     - 31.9
+     - 33.5
+     - 37.2
+     - 37.6
+     - 39.7
+   * - copy_pct (bias_copy, at most 1 %)
+     - 0.81
+     - 0.53
+     - 0.78
+     - 0.78
+     - 0.79
+   * - replica_pm_deg (replica_loop_pm, at least 45 deg)
+     - 86.7
+     - 83.6
+     - 83.0
+     - 88.3
+     - 88.5
+   * - buffer_pm_deg (buffer_loop_pm, at least 45 deg)
+     - 61.8
+     - 70.2
+     - 66.1
+     - 62.7
+     - 61.6
+   * - bias_pm_deg (bias_loop_pm, at least 45 deg)
+     - 73.9
+     - 74.1
+     - 73.4
+     - 75.4
+     - 75.4
+   * - in_1m_est_pa (noise_1mhz, at most 25 pA/rtHz)
+     - 11.9
+     - 12.3
+     - 12.3
+     - 12.3
+     - 12.3
+   * - in_10k_est_pa (noise_10khz, at most 150 pA/rtHz)
+     - 59.6
+     - 56.8
+     - 54.3
+     - 54.3
+     - 54.4
+   * - settle_us (startup, at most 10 us)
+     - 1.32
+     - 1.28
+     - 1.25
+     - 1.47
+     - 1.43
+   * - supply_ma (supply_current, at most 1.0 mA at tt)
+     - 0.745
+     - 0.758
+     - 0.802
+     - 0.804
+     - 0.838
+   * - dum_hold_mv (dum_recovery, at most 1 mV)
+     - 0.56
+     - **8.74**
+     - **4.33**
+     - **5.95**
+     - 0.11
+   * - worst_fc (charge_per_cycle, at most 1.5 fC)
+     - 1.04
+     - 0.64
+     - 0.23
+     - 0.17
+     - 0.28
+   * - lead_err_pct (lead_response, at most 10 %)
+     - **16.7**
+     - **19.0**
+     - 4.35
+     - 4.96
+     - 4.18
+
+Figures in bold miss their row. Every bench gives its figures at every
+crossing, while case U4 shows the buffer short of sinking current at
+ss_hot_bcs in a scratch sweep. The misses are the own rows ``dum_recovery`` and ``lead_response``, which also
+miss at the ss sign-off corners and stand in ``signoff/pending`` with the
+crossing figures. No crossing was added to ``signoff/cp.toml``, because the
+sign-off corners ss_cold and ss_hot already fail the same rows by as much.
+The first qnet run at ss_cold_bcs gave 26.2 fC per cycle, from the same
+operating point fault as case C1. The supply current row holds at tt only,
+and the crossings give it for reference.

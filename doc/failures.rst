@@ -211,3 +211,46 @@ missed: one moved the P steering row twice as far as the N row, which
 lengthened the channel and added 5 fF from OUT and DUM to pcd and ncd, and
 one left the nested gate lines unequal in length by 2.4 to 2.6 fF within a
 pair.
+
+14. Dummy node late after a held UP
+===================================
+
+Fifty cycles of UP held high lift OUT to about 1.05 V at 1.14 V, above the
+input range of the third buffer design, and its slow servo winds up against
+the load while DUM cannot follow. Five cycles after release DUM was still 24
+to 26 mV off OUT at ss_cold and ss_hot (row ``dum_recovery``, limit 1 mV).
+Three attempts missed the row. The figures of the second and third come from
+the recovery bench on the extracted core.
+
+- Freezing the servo of the third design while DUM is far from OUT, with the
+  same input stage, left 28 mV.
+- The fourth design, with complementary folded input pairs, an uncascoded P
+  output and a bump circuit of 2 uA whose middle leg set the servo tail,
+  left 4.0 mV at ss_cold and 10.5 mV at ss_hot.
+- The same design with a bump of 1.3 uA, a 12 nA floor in the servo tail
+  and smaller servo mirrors, which is the one in place, leaves 2.3 mV at
+  ss_cold and 8.9 mV at ss_hot. Of the crossings, ff_lowv and ff_lowv_wcs
+  give 4.3 and 6.0 mV and ss_hot_bcs 8.7 mV.
+
+What remains is DUM lagging OUT, which still falls by about 6 mV/ns five
+cycles after release, while the servo is frozen. The row stays on the
+pending list.
+
+15. Operating point of the charge bench at ss_cold
+==================================================
+
+With the fourth buffer design the qnet bench gave -30 fC per cycle at
+ss_cold and OUT = 0.40 V, far outside the 1.5 fC row. Its log showed that
+the operating point, with OUT set by ``.ic``, failed gmin and source stepping
+and fell back to a transient start. That start left the buffer's servo
+frozen with DUM 52 mV below OUT, and a frozen servo recovers in
+microseconds, against the 90 ns of each run. A DC sweep of the pump with OUT
+held by a source gives DUM 0.1 mV above OUT at the same corner, and a
+scratch run with an ideal follower on DUM gave -0.35 fC.
+
+Fix: the bench holds OUT at the window point through 10 MEG from a source,
+in place of ``.ic``, and the operating point then converges by gmin stepping
+at every corner. The bench gives 1.00 fC at ss_cold and 0.14 fC at tt.
+The startup bench (row ``startup``) still shows only the settling of the
+replica loop from enable. How long DUM takes to reach OUT after a frozen
+start is listed in doc/design_review.rst.

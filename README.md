@@ -96,36 +96,38 @@ The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corne
 | core_mismatch, at most 1.5 % | 0.0013 % (tt), 0.0036 % (ss_hot), 0.0054 % (ff_hot) |
 | Planted fault replica_in_main_slot | caught by tests/layout.test |
 
-Every bench of `signoff/cp.toml` simulates the capacitance-only extraction of the drawn core, and the benches probe only nets of the core (ports and the labelled stack nets psd, pcd, nsd, ncd and their replica twins), because the extraction is flat and renumbered.
+Every bench of `signoff/cp.toml` simulates the capacitance-only extraction of the drawn core, and the benches probe only nets of the core (ports and the labelled stack nets psd, pcd, nsd, ncd and their replica twins), because the extraction is flat and renumbered. `make extract` runs the extraction of `signoff/cp_core.toml` and then `layout/merge.tcl`, which merges the extracted fingers back into the devices of the schematic and keeps every extracted capacitor, because one device a finger doubled the time of every transient. `tests/merge.test` checks the merge on a small typed-in case.
 
 Two of the kit's rules are also measured by the project's own script, `meas/rules.tcl`, which `make rules` runs on the core's GDS inside `make test`: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside a wide line holds the wide-metal limits of Metal1 to Metal5 and TopMetal2. The geometry (merging, spacing checks, growing the substrate ties) is done in `meas/rules.py` with KLayout's `klayout.db` module run by `$PYTHON_EXE`, because Tcl has no polygon library. On the core as committed it gives a worst LU.b distance of 12.85 um and no wide-line violation (smallest spaces beside wide lines 0.50 um on Metal3 and 0.40 um on Metal4; Metal1 and Metal2 carry no wide line where the rule applies).
 
 ## 3. Results
 
-The table gives each row at the typical corner and its worst over the corners tt, ss_cold, ss_hot and ff_hot. Every figure comes from the schematic with estimated wire loads and junction areas, in one `signoff run signoff/cp.toml` of the design as committed; no figure comes from an extracted layout or from the model, which do not exist yet. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis. Rows marked own are the project's own, from the headroom rule of the design and from a second review of the plan.
+The table gives each row at the typical corner and its worst over the corners tt, ss_cold, ss_hot and ff_hot. Every figure comes from `signoff sim signoff/cp.toml BENCH --corner NAME`, one bench and one corner a run, on the design as committed. The core in those runs is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. No figure comes from the model, which does not exist yet. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis. The random mismatch rows take 30 fixed seeds. Rows marked own are the project's own, from the headroom rule of the design and from the reviews.
 
 | Row | Limit | tt | Worst over the corners | Status |
 |---|---|---|---|---|
-| mismatch_systematic | at most 1.5 % | 0.0012 % | 0.0053 % (ff_hot) | met on the schematic |
-| mismatch_random (mean plus 3 sigma, 30 seeds) | at most 4 % | 1.81 % | 2.03 % (ss_cold) | met on the schematic |
-| mismatch_random_stretch | at most 2.5 % | 1.81 % | 2.03 % (ss_cold) | met on the schematic |
-| noise_1mhz (estimate) | at most 25 pA/rtHz | 12.2 pA/rtHz | 12.7 pA/rtHz (ss_hot) | met on the schematic |
-| noise_10khz (estimate) | at most 150 pA/rtHz | 58.0 pA/rtHz | 60.6 pA/rtHz (ss_cold) | met on the schematic |
-| noise_10khz_stretch (estimate) | at most 80 pA/rtHz | 58.0 pA/rtHz | 60.6 pA/rtHz (ss_cold) | met on the schematic |
-| charge_per_cycle | at most 1.5 fC | 0.40 fC | 0.81 fC (ss_cold) | met on the schematic |
-| supply_current | at most 1.0 mA | 0.78 mA | tt only | met on the schematic |
-| function_typical | at most 5 % | 2.95 % | tt only | met on the schematic |
-| function | at most 10 % | 2.95 % | 5.68 % (ff_hot) | met on the schematic |
-| replica_loop_pm | at least 45 deg | 88.2 deg | 82.1 deg (ff_hot) | met on the schematic |
-| buffer_loop_pm | at least 45 deg | 73.9 deg | 73.2 deg (ss_cold) | met on the schematic |
-| startup | at most 10 us | 1.34 us | 1.60 us (ss_cold) | met on the schematic |
+| mismatch_systematic | at most 1.5 % | 0.0015 % | 0.0067 % (ff_hot) | met, extracted core |
+| mismatch_random (mean plus 3 sigma, 30 seeds) | at most 4 % | 1.39 % | 1.55 % (ss_cold) | met, extracted core |
+| mismatch_random_stretch | at most 2.5 % | 1.39 % | 1.55 % (ss_cold) | met, extracted core |
+| noise_1mhz (estimate) | at most 25 pA/rtHz | 12.0 pA/rtHz | 12.4 pA/rtHz (ss_hot) | met, extracted core |
+| noise_10khz (estimate) | at most 150 pA/rtHz | 57.3 pA/rtHz | 59.7 pA/rtHz (ss_cold) | met, extracted core |
+| noise_10khz_stretch (estimate) | at most 80 pA/rtHz | 57.3 pA/rtHz | 59.7 pA/rtHz (ss_cold) | met, extracted core |
+| charge_per_cycle | at most 1.5 fC | 0.14 fC | 1.00 fC (ss_cold) | met, extracted core |
+| supply_current | at most 1.0 mA | 0.79 mA | tt only | met, extracted core |
+| function_typical | at most 5 % | 2.43 % | tt only | met, extracted core |
+| function | at most 10 % | 2.43 % | 2.97 % (ff_hot) | met, extracted core |
+| replica_loop_pm | at least 45 deg | 88.6 deg | 83.1 deg (ff_hot) | met, extracted core |
+| buffer_loop_pm | at least 45 deg | 60.4 deg | 57.5 deg (ss_cold) | met, extracted core |
+| startup | at most 10 us | 1.32 us | 1.56 us (ss_cold) | met, extracted core |
 | model_agreement | at most 0.5 fC | | not measured | pending, no model yet |
-| stack_margin (own) | at least 30 mV | 62.3 mV | 31.9 mV (ss_hot) | met on the schematic |
-| dum_tracking (own) | at most 1 mV | 1.52 mV | 2.21 mV (ss_hot) | pending |
-| dum_recovery (own) | at most 1 mV | 0.03 mV | 25.8 mV (ss_hot) | pending |
-| lead_response (own) | at most 10 % | 7.1 % | 18.6 % (ss_hot) | pending |
+| stack_margin (own) | at least 30 mV | 35.7 mV | 31.9 mV (ss_cold) | met, extracted core |
+| bias_copy (own) | at most 1 % | 0.48 % | 0.81 % (ss_cold) | met, extracted core |
+| bias_loop_pm (own) | at least 45 deg | 74.7 deg | 73.4 deg (ff_hot) | met, extracted core |
+| dum_tracking (own) | at most 1 mV | 1.69 mV | 2.48 mV (ss_hot) | pending |
+| dum_recovery (own) | at most 1 mV | 0.04 mV | 8.88 mV (ss_hot) | pending |
+| lead_response (own) | at most 10 % | 6.6 % | 19.9 % (ss_hot) | pending |
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons.
+The same benches at five crossings of process, supply, temperature and passives are tabled in doc/design_review.rst, section 4. The rows not yet met, the faults found by the reviews that are not mended, and the parts not yet built are listed in `signoff/pending` with their reasons.
 
 ## 4. Set-up
 
@@ -136,4 +138,4 @@ export PDK_ROOT=/opt/pdk
 make test
 ```
 
-`make` runs the main job, the function bench at the typical corner. `make test` runs the Tcl measurement tests and `signoff run` on each configuration in `signoff/`. `make layout` draws the core with Magic and writes its centroid table, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+`make` runs the main job, the function bench at the typical corner. `make test` runs the Tcl measurement tests and `signoff run` on each configuration in `signoff/`. `make layout` draws the core with Magic and writes its centroid table, `make extract` extracts and merges it, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
