@@ -251,6 +251,6 @@ scratch run with an ideal follower on DUM gave -0.35 fC.
 Fix: the bench holds OUT at the window point through 10 MEG from a source,
 in place of ``.ic``, and the operating point then converges by gmin stepping
 at every corner. The bench gives 1.00 fC at ss_cold and 0.14 fC at tt.
-The startup bench (row ``startup``) still shows only the settling of the
-replica loop from enable. How long DUM takes to reach OUT after a frozen
-start is listed in doc/design_review.rst.
+The startup bench (row ``startup``) still judges only the settling of the
+replica loop from enable. How DUM settles after enable is given by review
+cases U7 and U8 in doc/design_review.rst.

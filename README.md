@@ -86,14 +86,14 @@ The table gives the matched groups from top to bottom. A is a main unit and B it
 
 Metal3 buses run along each row, metal4 trunks join the rows, and the stripes of the steering gates cross a channel of metal3 rails (pcd, rpcd, OUT, DUM, REP, rncd, ncd). OUT and DUM are adjacent rails of equal length. The drain trunks of pcd, ncd, rpcd and rncd sit on the left of the channel and the trunks of the gate lines (UPN, UPD, DNO, DND) on the right, and neither the drain rails nor the gate lines reach the other side. Each gate line runs on metal3 between two supply shields (VSS above the gates, VDD below), each gate trunk on metal4 between two VSS shield trunks, and all four gate lines have the same length. The two lines of each complementary pair therefore couple equally to the node they switch. `make layout` also writes the gate-area weighted centroid of each group to `build/layout/cp_core.centroids`, and `tests/layout.test` fails when a main group and its replica are more than 0.005 um apart. In the layout as committed, all five groups have both centroids at x = 0 and at the same y.
 
-The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corners tt, ss_hot and ff_hot and one row on the core alone: the worst |IUP - IDN| over the 0.4 to 0.7 V window as a share of their mean, with the gate lines from cp_bias, cp_ota and cp_comp and with OUT and DUM held by the bench (`benches/core.sp`). The table gives the results of one `signoff run signoff/cp_core.toml`, on the extracted layout.
+The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corners tt, ss_hot and ff_hot and one row on the core alone: the worst |IUP - IDN| over the 0.4 to 0.7 V window as a share of their mean, with the gate lines from cp_bias, cp_ota and cp_comp and with OUT and DUM held by the bench (`benches/core.sp`). The table gives the results of `signoff run signoff/cp_core.toml` in one run of `.ci/run` on a clean clone of the design as committed, on the extracted layout.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck in KLayout | no violation |
 | LVS, Magic and netgen | 56 devices and 13 ports match |
 | Extraction, capacitance only | 1225 fF of wiring |
-| core_mismatch, at most 1.5 % | 0.0013 % (tt), 0.0036 % (ss_hot), 0.0054 % (ff_hot) |
+| core_mismatch, at most 1.5 % | 0.0018 % (tt), 0.0044 % (ss_hot), 0.0065 % (ff_hot) |
 | Planted fault replica_in_main_slot | caught by tests/layout.test |
 
 Every bench of `signoff/cp.toml` simulates the capacitance-only extraction of the drawn core, and the benches probe only nets of the core (ports and the labelled stack nets psd, pcd, nsd, ncd and their replica twins), because the extraction is flat and renumbered. `make extract` runs the extraction of `signoff/cp_core.toml` and then `layout/merge.tcl`, which merges the extracted fingers back into the devices of the schematic and keeps every extracted capacitor, because one device a finger doubled the time of every transient. `tests/merge.test` checks the merge on a small typed-in case.
@@ -102,7 +102,7 @@ Two of the kit's rules are also measured by the project's own script, `meas/rule
 
 ## 3. Results
 
-The table gives each row at the typical corner and its worst over the corners tt, ss_cold, ss_hot and ff_hot. Every figure comes from `signoff sim signoff/cp.toml BENCH --corner NAME`, one bench and one corner a run, on the design as committed. The core in those runs is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. No figure comes from the model, which does not exist yet. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis. The random mismatch rows take 30 fixed seeds. Rows marked own are the project's own, from the headroom rule of the design and from the reviews.
+The table gives each row at the typical corner and its worst over the corners tt, ss_cold, ss_hot and ff_hot. Every figure comes from `signoff sim signoff/cp.toml BENCH --corner NAME`, one bench and one corner a run, on the design as committed. The core in those runs is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. No figure comes from the model, which does not exist yet. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis. The random mismatch rows take 30 fixed seeds. Rows marked own are the project's own, from the headroom rule of the design and from the reviews. The whole `signoff run signoff/cp.toml` in one run of `.ci/run` on a clean clone gave the same figures. Its table labels them "on the schematic", because the configuration is of kind models, while the core netlist in every bench is the extraction.
 
 | Row | Limit | tt | Worst over the corners | Status |
 |---|---|---|---|---|
@@ -138,4 +138,4 @@ export PDK_ROOT=/opt/pdk
 make test
 ```
 
-`make` runs the main job, the function bench at the typical corner. `make test` runs the Tcl measurement tests and `signoff run` on each configuration in `signoff/`. `make layout` draws the core with Magic and writes its centroid table, `make extract` extracts and merges it, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+`make` runs the main job, the function bench at the typical corner. `make test` runs the Tcl measurement tests and `signoff run` on each configuration in `signoff/`. `make layout` draws the core with Magic and writes its centroid table, `make extract` extracts and merges it, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`. A whole `.ci/run` took 7 minutes on 8 cores. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
