@@ -187,26 +187,37 @@ set trunk_x {
 set shield_x {20.6 23.0 25.4 27.8 30.2}
 
 # ------------------------------------------------------------------------------
-# P sources
+# Source rows
 # ------------------------------------------------------------------------------
-# Sources drain on the middle stripe, cascodes share the middle stripe as
-# their drain, so psd and rpsd see the same diffusion on both devices.
+# Two rows per source, each with a shorted dummy at both ends. Sources drain
+# on the middle stripe, cascodes share the middle stripe as their drain, so
+# the main and replica drains see the same diffusion on both devices.
 
-set psource_nets {A {VDD psd} B {VDD rpsd} D {VDD VDD}}
-foreach {bottom pattern} [list $psource1 DABBAABBAABD $psource2 DBAABBAABBAD] {
-    lassign [buses $bottom 8 3] psd VDD rpsd
-    set span [row psource pmos 8 0.6 $pattern 3.6 $bottom $psource_nets \
-        [dict create psd $psd VDD $VDD rpsd $rpsd]]
-    set line [gate_line [expr {$bottom + 8}] 1 0]
-    gate_tap 0 [lindex $span 2] $line 1
-    hline m3 {-19.0 19.0} $line
-    foreach net {psd VDD rpsd} {
-        hline m3 {-21.2 21.2} [set $net]
-        trunk_tap [dict get $trunk_x $net] [set $net]
+proc source_rows {group type w l pitch rows rail main replica direction gate_span bus_span gate_trunk} {
+    global trunk_x
+    set nets [dict create A [list $rail $main] B [list $rail $replica] D [list $rail $rail]]
+    set lines {}
+    foreach {bottom pattern} $rows {
+        lassign [buses $bottom $w 3] drain supply replica_drain
+        set span [row $group $type $w $l $pattern $pitch $bottom $nets \
+            [dict create $main $drain $rail $supply $replica $replica_drain]]
+        set edge [expr {$direction > 0 ? $bottom + $w : $bottom}]
+        set line [gate_line $edge $direction 0]
+        gate_tap 0 [lindex $span 2] $line $direction
+        hline m3 [list -$gate_span $gate_span] $line
+        foreach bus [list $drain $supply $replica_drain] net [list $main $rail $replica] {
+            hline m3 [list -$bus_span $bus_span] $bus
+            trunk_tap [dict get $trunk_x $net] $bus
+        }
+        trunk_tap [dict get $trunk_x $gate_trunk] $line
+        dict set lines $bottom [list $drain $supply $replica_drain $line]
     }
-    trunk_tap [dict get $trunk_x VBP] $line
-    set pline($bottom) [list $psd $VDD $rpsd $line]
+    return $lines
 }
+
+# P sources
+array set pline [source_rows psource pmos 8 0.6 3.6 \
+    [list $psource1 DABBAABBAABD $psource2 DBAABBAABBAD] VDD psd rpsd 1 19.0 21.2 VBP]
 
 # ------------------------------------------------------------------------------
 # P cascodes
@@ -229,21 +240,8 @@ set pcascode_bus [list $pcd $psd $rpsd $rpcd]
 # N sources
 # ------------------------------------------------------------------------------
 
-set nsource_nets {A {VSS nsd} B {VSS rnsd} D {VSS VSS}}
-foreach {bottom pattern} [list $nsource1 DABBAABBAABD $nsource2 DBAABBAABBAD] {
-    lassign [buses $bottom 12 3] nsd VSS rnsd
-    set span [row nsource nmos 12 2.5 $pattern 7.0 $bottom $nsource_nets \
-        [dict create nsd $nsd VSS $VSS rnsd $rnsd]]
-    set line [gate_line $bottom -1 0]
-    gate_tap 0 [lindex $span 2] $line -1
-    hline m3 {-38.0 38.0} $line
-    foreach net {nsd VSS rnsd} {
-        hline m3 {-41.8 41.8} [set $net]
-        trunk_tap [dict get $trunk_x $net] [set $net]
-    }
-    trunk_tap [dict get $trunk_x VBN] $line
-    set nline($bottom) [list $nsd $VSS $rnsd $line]
-}
+array set nline [source_rows nsource nmos 12 2.5 7.0 \
+    [list $nsource1 DABBAABBAABD $nsource2 DBAABBAABBAD] VSS nsd rnsd -1 38.0 41.8 VBN]
 
 # ------------------------------------------------------------------------------
 # N cascodes
