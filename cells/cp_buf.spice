@@ -145,7 +145,8 @@ xcx      sx       md                     cap_cmim     w=57.7u l=57.7u
 xspre    sx       EN       md       VDD  sg13_lv_pmos w=1u    l=0.13u
 
 * injection pair, four VNB units, so full steering still covers a steady
-* 100 uA at ss_hot
+* 100 uA at ss_hot. At ss_hot with bcs passives it does not cover 100 uA of
+* sinking, and DUM sits 56 mV above OUT at 0.40 V (scratch DC sweep).
 xia      un       sx       it       VSS  sg13_lv_nmos w=4u    l=1u
 xib      up       md       it       VSS  sg13_lv_nmos w=4u    l=1u
 xit1     it       VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
@@ -161,8 +162,8 @@ xit4     it       VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 * the servo's time constant, and DUM stays mV off OUT. The servo tail is
 * therefore a copy of the middle leg of a bump circuit on an amplified
 * DUM - INP. It halves at about 10 mV (ss_cold) to 20 mV (ss_hot) and falls
-* to its floor of about 5 % beyond 20 to 50 mV, at any input level (block
-* runs).
+* to its floor of about 5 % beyond 20 to 50 mV, at any input level above
+* about 0.45 V (block runs).
 
 * Folded preamplifier, gain of 5 to 8. The outputs sit about 0.25 V above
 * VSS whatever the input level, and the NMOS pair runs out of tail below
@@ -187,7 +188,9 @@ xbdn     bt       bt       VSS      VSS  sg13_lv_nmos w=0.5u  l=7.7u
 
 * A floor of about 12 nA in the servo tail keeps one DC solution, with DUM
 * at INP. Without it the operating point at ss_cold settled with the servo
-* frozen and DUM 46 mV below INP.
+* frozen and DUM 46 mV below INP. A transient start, which ngspice takes
+* when its DC stepping fails, can still leave the servo frozen for
+* microseconds (52 mV at ss_cold).
 xbfl     bt       VPB      VDD      VDD  sg13_lv_pmos w=0.5u  l=40u
 
 * ------------------------------------------------------------------------------
