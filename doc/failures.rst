@@ -218,12 +218,13 @@ pair.
 Fifty cycles of UP held high lift OUT to about 1.05 V at 1.14 V, above the
 input range of the third buffer design, and its slow servo winds up against
 the load while DUM cannot follow. Five cycles after release DUM was still 24
-to 26 mV off OUT at ss_cold and ss_hot (row ``dum_recovery``, limit 1 mV).
-Three attempts missed the row. The figures of the second and third come from
+to 26 mV off OUT at ss_cold and ss_hot (row ``dum_recovery``, limit 1 mV,
+hold run of the function bench on the schematic core). Three attempts
+missed the row. The figures of the second and third come from
 the recovery bench on the extracted core.
 
 - Freezing the servo of the third design while DUM is far from OUT, with the
-  same input stage, left 28 mV.
+  same input stage, left 28 mV (the figure of review case T4).
 - The fourth design, with complementary folded input pairs, an uncascoded P
   output and a bump circuit of 2 uA whose middle leg set the servo tail,
   left 4.0 mV at ss_cold and 10.5 mV at ss_hot.
@@ -250,7 +251,7 @@ scratch run with an ideal follower on DUM gave -0.35 fC.
 
 Fix: the bench holds OUT at the window point through 10 MEG from a source,
 in place of ``.ic``, and the operating point then converges by gmin stepping
-at every corner. The bench gives 1.00 fC at ss_cold and 0.14 fC at tt.
-The startup bench (row ``startup``) still judges only the settling of the
+at every corner. The bench gives 1.00 fC at ss_cold and 0.14 fC at tt on
+the extracted core. The startup bench (row ``startup``) still judges only the settling of the
 replica loop from enable. How DUM settles after enable is given by review
 cases U7 and U8 in doc/design_review.rst.
