@@ -29,6 +29,8 @@ hout   nout 0 vout 1
 .option vntol=1e-5 abstol=1e-11
 
 .control
+set wr_singlescale
+set wr_vecnames
 let worst1m = 0
 let worst10k = 0
 foreach point 0.40 0.55 0.70
@@ -36,6 +38,7 @@ foreach point 0.40 0.55 0.70
   reset
   noise v(nout) iiref dec 10 1k 10meg
   setplot noise1
+  wrdata noise_{$point}.txt onoise_spectrum
   let n10k = onoise_spectrum[10]*1e12
   let n1m = onoise_spectrum[30]*1e12
   echo "point $point V: $&n10k pA/rtHz at 10 kHz, $&n1m pA/rtHz at 1 MHz"
