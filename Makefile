@@ -7,7 +7,8 @@ TCLSH    ?= tclsh
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all function test unit signoff layout rules extract picture gmid otanoise clean
+.PHONY: all function test unit signoff layout rules extract picture gmid otanoise \
+        model-test linearity ripple clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -20,7 +21,7 @@ function:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: layout rules extract unit signoff
+test: layout rules extract unit model-test signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -60,6 +61,36 @@ picture: layout
 # ------------------------------------------------------------------------------
 rules: layout
 	$(TCLSH) meas/rules.tcl --gds build/layout/cp_core.gds --cell cp_core
+
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+IVERILOG ?= iverilog
+VVP      ?= vvp
+TABLES   ?= tests/cases/model
+MODEL    := model/cp_steer_timing.sv model/cp_pump_model.sv model/cp_lf_model.sv \
+            model/cp_model.sv model/cp_pulse_source.sv
+
+# Icarus has no option that turns warnings into errors, so the log must be empty
+model-test:
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -Wall -s cp_model_check -o build/model/check.vvp $(MODEL) \
+	    model/cp_model_check.sv > build/model/check.log 2>&1 || { cat build/model/check.log; exit 1; }
+	@if test -s build/model/check.log; then cat build/model/check.log; exit 1; fi
+	$(VVP) -n build/model/check.vvp
+
+linearity:
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -Wall -s linearity_tb -o build/model/linearity.vvp $(MODEL) \
+	    model/linearity_tb.sv
+	$(VVP) -n build/model/linearity.vvp +tables=$(TABLES) +out=build/model/linearity.txt
+	$(TCLSH) meas/linearity.tcl build/model/linearity.txt
+
+ripple:
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -Wall -s ripple_tb -o build/model/ripple.vvp $(MODEL) model/ripple_tb.sv
+	$(VVP) -n build/model/ripple.vvp +tables=$(TABLES) +out=build/model/ripple.txt
+	cat build/model/ripple.txt
 
 # ------------------------------------------------------------------------------
 # Sizing charts and noise corner
