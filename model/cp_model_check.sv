@@ -253,7 +253,7 @@ module cp_model_check;
         skew.advance();
         check("skew lone UP 800 ps, charge less leakage",
               (skew.q_filter_c - start_c - SKEW_LEAK_A * (PERIOD_S + 30e-9)) * 1e15,
-              95.8, 1e-3, "fC");
+              95.78, 1e-3, "fC");
 
         // lone DN, 80 ps, below the narrowest
         start_c  = skew.q_filter_c;
@@ -265,7 +265,7 @@ module cp_model_check;
         skew.advance();
         check("skew lone DN 80 ps, charge less leakage",
               (skew.q_filter_c - start_c - SKEW_LEAK_A * (PERIOD_S + 30e-9)) * 1e15,
-              -10.5, 1e-3, "fC");
+              -10.498, 1e-3, "fC");
 
         // equal pulses and 40 ps leads
         qnet_skew(0.0, 0.0, skew_fc, seeded_fc);

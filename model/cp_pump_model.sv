@@ -268,8 +268,12 @@ module cp_pump_model #(
                + (position - point) * (buffer[column][point+1] - buffer[column][point]);
     endfunction
 
+    // Change of the OUT current as a side turns on. The state with both
+    // sides steered to DUM already carries the leakage.
     function automatic real side_current(input int side, input real v);
-        return sweep_at(side == UP ? IUP : IDN, v);
+        if (side == UP)
+            return sweep_at(IUP, v) - sweep_at(ILEAK, v);
+        return sweep_at(IDN, v) + sweep_at(ILEAK, v);
     endfunction
 
     // Charge of a lone pulse at one window point. Outside the tabled widths
