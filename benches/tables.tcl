@@ -1,0 +1,288 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# tables.tcl -- block runs that fill the model tables
+# ==============================================================================
+
+namespace eval tables {
+    variable benches [file dirname [file normalize [info script]]]
+}
+source [file join [file dirname $tables::benches] meas tables.tcl]
+
+namespace eval tables {
+    variable samples 30
+    variable points  {0.40 0.55 0.70}
+    variable timing  0.55
+
+    # windows of tables_pulse.sp
+    variable lead    2e-9
+    variable slot    19.2e-9
+    variable widths  4
+
+    # quiet time before the packet of tables_buffer.sp
+    variable quiet   3e-9
+
+    # log lines that void a run
+    variable fatal {
+        {error}
+        {timestep too small}
+        {failed}
+        {transient op finished}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+proc tables::slurp {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Copy of a bench deck with the header and netlist included after its title,
+# its relative includes made absolute and the given .param lines replaced
+proc tables::deck {name header netlist folder {params {}}} {
+    variable benches
+    set lines [split [string trimright [slurp [file join $benches $name.sp]] \n] \n]
+    set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    set seen {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> target]
+                && [file pathtype $target] eq "relative"} {
+            set line ".include [file normalize [file join $benches $target]]"
+        }
+        if {[regexp {^\.param\s+(\w+)\s*=\s*\S+\s*$} $line -> key] && [dict exists $params $key]} {
+            set line ".param $key=[dict get $params $key]"
+            dict incr seen $key
+        }
+        lappend out $line
+    }
+    dict for {key value} $params {
+        if {![dict exists $seen $key] || [dict get $seen $key] != 1} {
+            error "$name.sp: no single '.param $key=' line to set"
+        }
+    }
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    set f [open $path w]
+    puts $f [join $out \n]
+    close $f
+    return $path
+}
+
+# Header of one mismatch sample: the mos, res, cap and hbt sections become
+# their _mismatch sections and the seed is set. Diodes and the bond pad stay.
+proc tables::sample_header {header seed path} {
+    set out {}
+    set changed 0
+    foreach line [split [string trimright [slurp $header] \n] \n] {
+        if {[regexp -nocase {^(\.lib\s+\S+\s+)((mos|res|cap|hbt)_\w+)\s*$} $line -> head section]} {
+            if {![string match *_mismatch $section]} {
+                set section ${section}_mismatch
+            }
+            set line $head$section
+            incr changed
+        } elseif {[regexp -nocase {^\.options?\M} $line]} {
+            regsub -all -nocase {\s+seed\s*=\s*\S+} $line "" line
+            if {[regexp -nocase {^\.options?\s*$} $line]} {
+                continue
+            }
+        }
+        lappend out $line
+    }
+    if {$changed != 5} {
+        error "$header: found $changed of the mos, mos, res, cap and hbt .lib lines"
+    }
+    lappend out ".option seed=$seed"
+    set f [open $path w]
+    puts $f [join $out \n]
+    close $f
+    return $path
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# Folder whose .spiceinit every run reads. It must set one thread.
+proc tables::init_folder {dir} {
+    if {[info exists ::env(SPICE_USERINIT_DIR)] && $::env(SPICE_USERINIT_DIR) ne ""} {
+        set folder $::env(SPICE_USERINIT_DIR)
+    } else {
+        set folder $dir
+    }
+    set path [file join $folder .spiceinit]
+    if {![file isfile $path]} {
+        error "no .spiceinit in $folder: set SPICE_USERINIT_DIR or place one in $dir"
+    }
+    if {![regexp -line {^\s*set\s+num_threads\s*=\s*1\s*$} [slurp $path]]} {
+        error "$path does not set num_threads=1"
+    }
+    return [file normalize $folder]
+}
+
+# Runs one deck in its folder and fails on a bad exit or a fatal log line.
+# Returns the run time in seconds.
+proc tables::run {deck} {
+    set folder [file dirname $deck]
+    set name [file rootname [file tail $deck]]
+    set here [pwd]
+    set start [clock milliseconds]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp -o $name.log > $name.out 2>@1} message]
+    cd $here
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    if {$status} {
+        error "$deck: ngspice failed ([lindex [split $message \n] 0]), see $name.log"
+    }
+    check_log [file join $folder $name.log]
+    check_log [file join $folder $name.out]
+    return $seconds
+}
+
+proc tables::check_log {path} {
+    variable fatal
+    set number 0
+    foreach line [split [slurp $path] \n] {
+        incr number
+        foreach pattern $fatal {
+            if {[string match -nocase *$pattern* $line]} {
+                error "$path:$number: $line"
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Whole set
+# ------------------------------------------------------------------------------
+
+proc tables::tag {vout} {
+    return [string map {. p} [format %.2f $vout]]
+}
+
+proc tables::make {header netlist dir} {
+    variable samples
+    variable points
+    variable timing
+    variable lead
+    variable slot
+    variable widths
+    variable quiet
+
+    foreach path [list $header $netlist] {
+        if {![file isfile $path]} {
+            error "$path: no such file"
+        }
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, and the bench harness includes the kit's cells through it"
+    }
+    set header [file normalize $header]
+    set netlist [file normalize $netlist]
+    set dir [file normalize $dir]
+    file mkdir $dir
+    set init [init_folder $dir]
+
+    # decks, each in its own folder
+    set decks [list [deck tables_dc $header $netlist [file join $dir dc]]]
+    foreach vout $points {
+        lappend decks [deck tables_pulse $header $netlist \
+            [file join $dir pulse_[tag $vout]] [list vset $vout]]
+    }
+    lappend decks [deck tables_buffer $header $netlist [file join $dir buffer]]
+    lappend decks [deck tables_filter $header $netlist [file join $dir filter]]
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set folder [file join $dir mismatch [format %02d $seed]]
+        file mkdir $folder
+        set own [sample_header $header $seed [file join $folder header.spice]]
+        lappend decks [deck tables_mismatch $own $netlist $folder]
+    }
+
+    # runs, one at a time
+    set before [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? [list $::env(SPICE_USERINIT_DIR)] : {}}]
+    set ::env(SPICE_USERINIT_DIR) $init
+    set log [open [file join $dir tables.log] w]
+    set status [catch {
+        foreach path $decks {
+            set seconds [run $path]
+            puts $log [format "%-40s %8.1f s" [string range $path [string length $dir/] end] $seconds]
+            flush $log
+        }
+    } message options]
+    close $log
+    if {[llength $before]} {
+        set ::env(SPICE_USERINIT_DIR) [lindex $before 0]
+    } else {
+        unset ::env(SPICE_USERINIT_DIR)
+    }
+    if {$status} {
+        return -options $options $message
+    }
+
+    # tables
+    set pulses {}
+    foreach vout $points {
+        lappend pulses [list $vout [file join $dir pulse_[tag $vout] tables_pulse.txt]]
+    }
+    set steps {}
+    foreach vout $points {
+        lappend steps [list $vout [file join $dir buffer tables_buffer_[tag $vout].txt]]
+    }
+    set spread {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lappend spread [file join $dir mismatch [format %02d $seed] tables_mismatch.txt]
+    }
+    set rows [dict create \
+        currents [currents [file join $dir dc tables_dc.txt] $spread] \
+        timing   [timing [file join $dir pulse_[tag $timing] tables_pulse.txt]] \
+        charge   [charge $pulses $lead $slot $widths] \
+        buffer   [buffer $steps $quiet] \
+        filter   [filter [file join $dir filter tables_filter_low.txt] \
+                         [file join $dir filter tables_filter_high.txt]]]
+
+    set written {}
+    dict for {name table} $rows {
+        set path [write [file join $dir tables] $name $table]
+        puts "table $name written to $path"
+        lappend written $path
+    }
+    return $written
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+proc tables::main {argv} {
+    set options {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        if {$word ni {--header --netlist --dir}} {
+            error "unknown argument '$word'"
+        }
+        if {![llength $argv]} {
+            error "$word needs a value"
+        }
+        set argv [lassign $argv value]
+        dict set options $word $value
+    }
+    foreach word {--header --netlist --dir} {
+        if {![dict exists $options $word]} {
+            error "usage: tables.tcl --header FILE --netlist FILE --dir FOLDER"
+        }
+    }
+    make [dict get $options --header] [dict get $options --netlist] [dict get $options --dir]
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {tables::main $::argv} message]} {
+        puts stderr "tables.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,483 @@
+# ==============================================================================
+# tables.tcl -- model tables from the block runs
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] charge.tcl]
+
+namespace eval tables {
+    # rows each table must hold
+    variable counts {currents 13 timing 4 charge 24 buffer 3 filter 1}
+
+    variable headers {
+        currents {vout_v  iup_a  idn_a  ileak_a  sigma_a}
+        timing   {edge  delay_s}
+        charge   {side  vout_v  width_s  charge_c}
+        buffer   {vout_v  tau_s  cdum_f}
+        filter   {r1_ohm  c1_f  c2_f}
+    }
+
+    # DC sweep of OUT
+    variable sweep_first 0.30
+    variable sweep_step  0.05
+}
+
+# ------------------------------------------------------------------------------
+# Waveform helpers
+# ------------------------------------------------------------------------------
+
+# Crossings of y through level as {time direction}, direction 1 rising and -1
+# falling. A sample exactly at the level counts as above it.
+proc tables::crossings {xs ys level} {
+    set found {}
+    set x0 [lindex $xs 0]
+    set y0 [lindex $ys 0]
+    foreach x [lrange $xs 1 end] y [lrange $ys 1 end] {
+        set below0 [expr {$y0 < $level}]
+        set below1 [expr {$y < $level}]
+        if {$below0 != $below1} {
+            set t [expr {$x0 + ($level - $y0) * ($x - $x0) / ($y - $y0)}]
+            lappend found [list $t [expr {$below0 ? 1 : -1}]]
+        }
+        set x0 $x
+        set y0 $y
+    }
+    return $found
+}
+
+proc tables::extremes {ys} {
+    set low [lindex $ys 0]
+    set high $low
+    foreach y $ys {
+        set low [expr {min($low, $y)}]
+        set high [expr {max($high, $y)}]
+    }
+    return [list $low $high]
+}
+
+# Pulses of a logic pin as {rise fall} at half its swing. The pin must start
+# low and end low.
+proc tables::pulses {xs ys name} {
+    lassign [extremes $ys] low high
+    if {$high - $low < 0.5} {
+        error "$name swings by only [format %.3g [expr {$high - $low}]] V"
+    }
+    set level [expr {0.5 * ($low + $high)}]
+    set found {}
+    set rise ""
+    foreach crossing [crossings $xs $ys $level] {
+        lassign $crossing t direction
+        if {$direction > 0} {
+            if {$rise ne ""} {
+                error "$name rises twice without falling (at $rise and $t)"
+            }
+            set rise $t
+        } else {
+            if {$rise eq ""} {
+                error "$name falls at $t without a rise before it"
+            }
+            lappend found [list $rise $t]
+            set rise ""
+        }
+    }
+    if {$rise ne ""} {
+        error "$name rises at $rise and never falls"
+    }
+    return $found
+}
+
+# Sample standard deviation (n - 1)
+proc tables::deviation {values} {
+    set n [llength $values]
+    if {$n < 2} {
+        error "standard deviation needs two values or more, got $n"
+    }
+    set sum 0.0
+    foreach v $values {
+        set sum [expr {$sum + $v}]
+    }
+    set mean [expr {$sum / $n}]
+    set squares 0.0
+    foreach v $values {
+        set squares [expr {$squares + ($v - $mean) ** 2}]
+    }
+    return [expr {sqrt($squares / ($n - 1))}]
+}
+
+# ------------------------------------------------------------------------------
+# Currents
+# ------------------------------------------------------------------------------
+
+# Sweep column of a DC file, checked against 0.30 to 0.90 V in 0.05 V steps
+proc tables::sweep {data} {
+    variable counts
+    variable sweep_first
+    variable sweep_step
+    set path [dict get $data path]
+    set vout [wrdata::real $data vout]
+    set rows [dict get $counts currents]
+    if {[llength $vout] != $rows} {
+        error "$path: [llength $vout] sweep points, expected $rows"
+    }
+    set k 0
+    foreach v $vout {
+        set expected [expr {$sweep_first + $k * $sweep_step}]
+        if {abs($v - $expected) > 1e-6} {
+            error "$path: sweep point [expr {$k + 1}] is $v V, expected $expected V"
+        }
+        incr k
+    }
+    return $vout
+}
+
+# Rows of currents.tbl. nominal holds iup, idn and ileak, each sample idiff
+# with both sides on.
+proc tables::currents {nominal samples} {
+    set data [wrdata::read $nominal]
+    set vout [sweep $data]
+    set iup [wrdata::real $data iup]
+    set idn [wrdata::real $data idn]
+    set ileak [wrdata::real $data ileak]
+
+    set columns {}
+    foreach path $samples {
+        set sample [wrdata::read $path]
+        sweep $sample
+        lappend columns [wrdata::real $sample idiff]
+    }
+
+    set rows {}
+    set k 0
+    foreach v $vout up $iup dn $idn leak $ileak {
+        if {!($up > 0) || !($dn > 0)} {
+            error "$nominal: IUP $up A and IDN $dn A at $v V must both be positive"
+        }
+        set spread {}
+        foreach column $columns {
+            lappend spread [lindex $column $k]
+        }
+        lappend rows [list $v $up $dn $leak [deviation $spread]]
+        incr k
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+# Delays from the pin edges of every pulse to the crossings of the steering
+# pair, as {width rise fall}. The k-th crossing of the pair belongs to the
+# k-th pin edge, and the pair must first cross in the direction given by
+# sense.
+proc tables::delays {data pin first second sense} {
+    set path [dict get $data path]
+    set time [wrdata::scale $data time]
+    set found [pulses $time [wrdata::real $data $pin] "$path: $pin"]
+
+    set difference {}
+    foreach a [wrdata::real $data $first] b [wrdata::real $data $second] {
+        lappend difference [expr {$a - $b}]
+    }
+    set cross [crossings $time $difference 0.0]
+    if {[llength $cross] != 2 * [llength $found]} {
+        error "$path: $first and $second cross [llength $cross] times for\
+               [llength $found] pulses of $pin"
+    }
+
+    set rows {}
+    set k 0
+    foreach pulse $found {
+        set row [list [expr {[lindex $pulse 1] - [lindex $pulse 0]}]]
+        foreach edge $pulse expected [list $sense [expr {-$sense}]] {
+            lassign [lindex $cross $k] t direction
+            if {$direction != $expected} {
+                error "$path: $first - $second crosses the wrong way at $t"
+            }
+            if {$t <= $edge} {
+                error "$path: $first and $second cross at $t, before the $pin edge at $edge"
+            }
+            lappend row [expr {$t - $edge}]
+            incr k
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Delays of the widest pulse. On the 100 ps pulse the falling edge starts
+# before the rising one has settled, and its delay came out 20 ps short at tt.
+proc tables::widest {rows} {
+    if {![llength $rows]} {
+        error "no pulses"
+    }
+    set best [lindex $rows 0]
+    foreach row $rows {
+        if {[lindex $row 0] > [lindex $best 0]} {
+            set best $row
+        }
+    }
+    return [lrange $best 1 2]
+}
+
+# Rows of timing.tbl. UPN falls below UPD as UP rises, and DNO rises above
+# DND as DN rises.
+proc tables::timing {path} {
+    set data [wrdata::read $path]
+    lassign [widest [delays $data vup upn upd -1]] uprise upfall
+    lassign [widest [delays $data vdn dno dnd 1]] dnrise dnfall
+    return [list [list up_rise $uprise] [list up_fall $upfall] \
+                 [list dn_rise $dnrise] [list dn_fall $dnfall]]
+}
+
+# ------------------------------------------------------------------------------
+# Charge
+# ------------------------------------------------------------------------------
+
+# Lone pulses of one side as {width charge}. Window k of length slot starts at
+# lead + k * slot. Window 0 holds no pulse and gives the baseline, and every
+# pulse must lie alone in a later window.
+proc tables::lone {data side lead slot} {
+    set path [dict get $data path]
+    set time [wrdata::scale $data time]
+    set iout [wrdata::real $data iout]
+    set end [lindex $time end]
+
+    set windows {}
+    foreach pin {vup vdn} {
+        foreach pulse [pulses $time [wrdata::real $data $pin] "$path: $pin"] {
+            lassign $pulse rise fall
+            set k [expr {int(floor(($rise - $lead) / $slot))}]
+            set start [expr {$lead + $k * $slot}]
+            if {$k < 1 || $fall >= $start + $slot} {
+                error "$path: $pin pulse at $rise does not lie within a window after the first"
+            }
+            if {$start + $slot > $end} {
+                error "$path: window of the $pin pulse at $rise runs past the end of the run"
+            }
+            if {[dict exists $windows $k]} {
+                error "$path: two pulses in the window starting at $start"
+            }
+            dict set windows $k [list $pin $rise $fall]
+        }
+    }
+
+    set baseline [charge::integrate $time $iout $lead [expr {$lead + $slot}]]
+    set sign [dict get {up 1.0 dn -1.0} $side]
+    set pin [dict get {up vup dn vdn} $side]
+    set found {}
+    foreach k [lsort -integer [dict keys $windows]] {
+        lassign [dict get $windows $k] which rise fall
+        if {$which ne $pin} {
+            continue
+        }
+        set start [expr {$lead + $k * $slot}]
+        set q [expr {$sign * ([charge::integrate $time $iout $start [expr {$start + $slot}]] - $baseline)}]
+        if {!($q > 0)} {
+            error "$path: $side pulse at $rise gives [format %.4g $q] C, the wrong sign"
+        }
+        lappend found [list [expr {$fall - $rise}] $q]
+    }
+    return $found
+}
+
+# Rows of charge.tbl from runs given as a list of {vout path}, UP first
+proc tables::charge {runs lead slot pulses} {
+    set rows {}
+    foreach side {up dn} {
+        foreach run $runs {
+            lassign $run vout path
+            set found [lone [wrdata::read $path] $side $lead $slot]
+            if {[llength $found] != $pulses} {
+                error "$path: [llength $found] lone $side pulses, expected $pulses"
+            }
+            foreach pair $found {
+                lappend rows [list $side $vout {*}$pair]
+            }
+        }
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------------------
+# Buffer
+# ------------------------------------------------------------------------------
+
+# Time constant and capacitance of the dummy node from a charge packet. The
+# offset of DUM - OUT before the packet is removed first. The response must
+# have fallen below 2 % of its peak by the end of the run.
+proc tables::step {data quiet} {
+    set path [dict get $data path]
+    set time [wrdata::scale $data time]
+    set ipacket [wrdata::real $data ipacket]
+    set difference [wrdata::real $data vdiff]
+    set first [lindex $time 0]
+    set end [lindex $time end]
+
+    lassign [extremes $ipacket] low high
+    if {!($high > 0) || $low < -0.01 * $high} {
+        error "$path: packet current must be positive, found $low to $high A"
+    }
+    set start ""
+    foreach t $time i $ipacket {
+        if {$i > 0.01 * $high} {
+            set start $t
+            break
+        }
+    }
+    set q [charge::integrate $time $ipacket $first $end]
+    set moment {}
+    foreach t $time i $ipacket {
+        lappend moment [expr {$t * $i}]
+    }
+    set centre [expr {[charge::integrate $time $moment $first $end] / $q}]
+
+    set from [expr {$start - $quiet}]
+    if {$from < $first} {
+        error "$path: packet at $start leaves less than $quiet s of quiet time before it"
+    }
+    set offset [expr {[charge::integrate $time $difference $from $start] / $quiet}]
+    set response {}
+    set peak 0.0
+    foreach e $difference {
+        set value [expr {$e - $offset}]
+        lappend response $value
+        set peak [expr {max($peak, abs($value))}]
+    }
+    if {abs([lindex $response end]) > 0.02 * $peak} {
+        error "$path: DUM - OUT has not settled by the end of the run\
+               ([format %.3g [lindex $response end]] V of [format %.3g $peak] V)"
+    }
+
+    set weighted {}
+    foreach t $time value $response {
+        lappend weighted [expr {($t - $centre) * $value}]
+    }
+    set area [charge::integrate $time $response $centre $end]
+    if {!($area > 0)} {
+        error "$path: DUM - OUT does not rise after a positive packet"
+    }
+    set tau [expr {[charge::integrate $time $weighted $centre $end] / $area}]
+    set whole [charge::integrate $time $response $start $end]
+    return [list $tau [expr {$q * $tau / abs($whole)}]]
+}
+
+# Rows of buffer.tbl from runs given as a list of {vout path}
+proc tables::buffer {runs quiet} {
+    set rows {}
+    foreach run $runs {
+        lassign $run vout path
+        lappend rows [list $vout {*}[step [wrdata::read $path] $quiet]]
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------
+
+proc tables::inverse {re im} {
+    set m [expr {$re * $re + $im * $im}]
+    if {$m == 0} {
+        error "admittance is zero"
+    }
+    return [list [expr {$re / $m}] [expr {-$im / $m}]]
+}
+
+# R1, C1 and C2 of C2 in parallel with R1 in series with C1, from the
+# admittance at a frequency far below the zero and one far above it. The
+# first guesses are the textbook ones, and five rounds of correction make the
+# inversion exact for the three-element network.
+proc tables::elements {low ylow high yhigh} {
+    set wl [expr {2 * acos(-1) * $low}]
+    set wh [expr {2 * acos(-1) * $high}]
+    lassign $ylow gl bl
+    lassign $yhigh gh bh
+    if {!($gh > 0) || !($bl > 0) || !($bh > 0)} {
+        error "admittance at $low Hz and $high Hz is not that of an RC filter"
+    }
+    set c2 [expr {$bh / $wh}]
+    set r1 [expr {1.0 / $gh}]
+    set c1 [expr {$bl / $wl - $c2}]
+    for {set round 0} {$round < 5} {incr round} {
+        # C1 branch at the high frequency, then C2 from what is left
+        lassign [inverse $r1 [expr {-1.0 / ($wh * $c1)}]] branch_g branch_b
+        set c2 [expr {($bh - $branch_b) / $wh}]
+        lassign [inverse $gh [expr {$bh - $wh * $c2}]] zr zi
+        set r1 $zr
+        lassign [inverse $gl [expr {$bl - $wl * $c2}]] zr zi
+        set c1 [expr {-1.0 / ($wl * $zi)}]
+    }
+    foreach value [list $r1 $c1 $c2] {
+        if {!($value > 0)} {
+            error "filter element comes out at $value"
+        }
+    }
+    return [list $r1 $c1 $c2]
+}
+
+# Admittance of a one-point AC file as {frequency {re im}}
+proc tables::admittance {path} {
+    set data [wrdata::read $path]
+    if {[dict get $data rows] != 1} {
+        error "$path: [dict get $data rows] rows, expected one frequency"
+    }
+    set frequency [lindex [wrdata::real $data frequency] 0]
+    set y [lindex [wrdata::complex $data y] 0]
+    return [list $frequency $y]
+}
+
+proc tables::filter {low high} {
+    lassign [admittance $low] fl yl
+    lassign [admittance $high] fh yh
+    if {!($fh > 100 * $fl)} {
+        error "filter frequencies $fl Hz and $fh Hz are less than a factor of 100 apart"
+    }
+    return [list [elements $fl $yl $fh $yh]]
+}
+
+# ------------------------------------------------------------------------------
+# Table files
+# ------------------------------------------------------------------------------
+
+proc tables::field {value} {
+    if {[string is double -strict $value]} {
+        if {$value != $value || abs($value) > 1e300} {
+            error "not a finite number: $value"
+        }
+        return [format %.6e $value]
+    }
+    if {![regexp {^[a-z_]+$} $value]} {
+        error "not a table word: '$value'"
+    }
+    return $value
+}
+
+proc tables::write {folder name rows} {
+    variable counts
+    variable headers
+    if {![dict exists $counts $name]} {
+        error "no table called $name"
+    }
+    set expected [dict get $counts $name]
+    if {[llength $rows] != $expected} {
+        error "$name: [llength $rows] rows, expected $expected"
+    }
+    set width [llength [dict get $headers $name]]
+    set lines [list "# [dict get $headers $name]"]
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            error "$name: row '$row' has [llength $row] fields, expected $width"
+        }
+        set fields {}
+        foreach value $row {
+            lappend fields [field $value]
+        }
+        lappend lines [join $fields "  "]
+    }
+    file mkdir $folder
+    set path [file join $folder $name.tbl]
+    set f [open $path w]
+    puts $f [join $lines \n]
+    close $f
+    return $path
+}
