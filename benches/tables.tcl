@@ -21,11 +21,12 @@ namespace eval tables {
     # quiet time before the packet of tables_buffer.sp
     variable quiet   3e-9
 
-    # log lines that void a run
+    # log lines that void a run. A failed gmin or source stepping that ends
+    # in a fallback transient start is caught by the last one.
     variable fatal {
         {error}
         {timestep too small}
-        {failed}
+        {meas.*fail}
         {transient op finished}
     }
 }
@@ -44,12 +45,16 @@ proc tables::slurp {path} {
     return $text
 }
 
-# Copy of a bench deck with the header and netlist included after its title,
-# its relative includes made absolute and the given .param lines replaced
-proc tables::deck {name header netlist folder {params {}}} {
+# Copy of a bench deck with the header, netlist and extra files included after
+# its title, its relative includes made absolute and the given .param lines
+# replaced
+proc tables::deck {name header netlist folder {params {}} {extra {}}} {
     variable benches
     set lines [split [string trimright [slurp [file join $benches $name.sp]] \n] \n]
     set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    foreach path $extra {
+        lappend out ".include $path"
+    }
     set seen {}
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> target]
@@ -151,7 +156,7 @@ proc tables::check_log {path} {
     foreach line [split [slurp $path] \n] {
         incr number
         foreach pattern $fatal {
-            if {[string match -nocase *$pattern* $line]} {
+            if {[regexp -nocase $pattern $line]} {
                 error "$path:$number: $line"
             }
         }
@@ -189,57 +194,36 @@ proc tables::make {header netlist dir} {
     file mkdir $dir
     set init [init_folder $dir]
 
-    # decks, each in its own folder
-    set decks [list [deck tables_dc $header $netlist [file join $dir dc]]]
-    foreach vout $points {
-        lappend decks [deck tables_pulse $header $netlist \
-            [file join $dir pulse_[tag $vout]] [list vset $vout]]
-    }
-    lappend decks [deck tables_buffer $header $netlist [file join $dir buffer]]
-    lappend decks [deck tables_filter $header $netlist [file join $dir filter]]
-    for {set seed 1} {$seed <= $samples} {incr seed} {
-        set folder [file join $dir mismatch [format %02d $seed]]
-        file mkdir $folder
-        set own [sample_header $header $seed [file join $folder header.spice]]
-        lappend decks [deck tables_mismatch $own $netlist $folder]
-    }
-
-    # runs, one at a time
-    set before [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? [list $::env(SPICE_USERINIT_DIR)] : {}}]
+    set before [array get ::env SPICE_USERINIT_DIR]
     set ::env(SPICE_USERINIT_DIR) $init
     set log [open [file join $dir tables.log] w]
-    set status [catch {
-        foreach path $decks {
-            set seconds [run $path]
-            puts $log [format "%-40s %8.1f s" [string range $path [string length $dir/] end] $seconds]
-            flush $log
-        }
-    } message options]
+    set status [catch {runs $header $netlist $dir $log} message options]
     close $log
-    if {[llength $before]} {
-        set ::env(SPICE_USERINIT_DIR) [lindex $before 0]
-    } else {
-        unset ::env(SPICE_USERINIT_DIR)
-    }
+    unset ::env(SPICE_USERINIT_DIR)
+    array set ::env $before
     if {$status} {
         return -options $options $message
     }
 
     # tables
     set pulses {}
-    foreach vout $points {
-        lappend pulses [list $vout [file join $dir pulse_[tag $vout] tables_pulse.txt]]
-    }
     set steps {}
     foreach vout $points {
-        lappend steps [list $vout [file join $dir buffer tables_buffer_[tag $vout].txt]]
+        lappend pulses [list $vout [file join $dir pulse_[tag $vout] tables_pulse.txt]]
+        lappend steps [list $vout [file join $dir buffer_[tag $vout] tables_buffer.txt]]
+    }
+    set halves {}
+    foreach half {low high} {
+        lappend halves [file join $dir dc tables_dc_$half.txt]
     }
     set spread {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
-        lappend spread [file join $dir mismatch [format %02d $seed] tables_mismatch.txt]
+        set folder [file join $dir mismatch [format %02d $seed]]
+        lappend spread [list [file join $folder tables_mismatch_low.txt] \
+                             [file join $folder tables_mismatch_high.txt]]
     }
     set rows [dict create \
-        currents [currents [file join $dir dc tables_dc.txt] $spread] \
+        currents [currents $halves $spread] \
         timing   [timing [file join $dir pulse_[tag $timing] tables_pulse.txt]] \
         charge   [charge $pulses $lead $slot $widths] \
         buffer   [buffer $steps $quiet] \
@@ -253,6 +237,65 @@ proc tables::make {header netlist dir} {
         lappend written $path
     }
     return $written
+}
+
+# Every deck, one at a time. The DC run comes first, because its node
+# voltages seed the transient decks.
+proc tables::runs {header netlist dir log} {
+    variable samples
+    variable points
+
+    set dc [file join $dir dc]
+    timed $log $dir [deck tables_dc $header $netlist $dc]
+    set nodes [list [file join $dc tables_dc_nodes_low.txt] [file join $dc tables_dc_nodes_high.txt]]
+
+    foreach vout $points {
+        set seeds [nodesets $nodes $vout [file join $dc nodesets_[tag $vout].spice]]
+        foreach name {tables_pulse tables_buffer} folder {pulse buffer} {
+            timed $log $dir [deck $name $header $netlist [file join $dir ${folder}_[tag $vout]] \
+                [list vset $vout] [list $seeds]]
+        }
+    }
+
+    timed $log $dir [deck tables_filter $header $netlist [file join $dir filter]]
+
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set folder [file join $dir mismatch [format %02d $seed]]
+        file mkdir $folder
+        set own [sample_header $header $seed [file join $folder header.spice]]
+        timed $log $dir [deck tables_mismatch $own $netlist $folder]
+    }
+}
+
+proc tables::timed {log dir path} {
+    set seconds [run $path]
+    puts $log [format "%-40s %8.1f s" [string range $path [string length $dir/] end] $seconds]
+    flush $log
+}
+
+# .nodeset lines for every circuit node at one sweep point of the DC node
+# files. Branch currents and the inner nodes of compact models are left out.
+proc tables::nodesets {paths vout path} {
+    foreach file $paths {
+        set data [wrdata::read $file]
+        set k 0
+        foreach v [wrdata::real $data out] {
+            if {abs($v - $vout) < 1e-6} {
+                set lines {}
+                foreach name [dict get $data names] column [dict get $data columns] {
+                    if {[regexp {^[A-Za-z0-9_][A-Za-z0-9_.]*$} $name] && ![string match n.* $name]} {
+                        lappend lines ".nodeset v($name)=[format %.9g [lindex $column $k]]"
+                    }
+                }
+                set f [open $path w]
+                puts $f [join $lines \n]
+                close $f
+                return $path
+            }
+            incr k
+        }
+    }
+    error "no DC node voltages at $vout V in [join $paths { or }]"
 }
 
 # ------------------------------------------------------------------------------

@@ -3,12 +3,13 @@ tables buffer bench: dummy node response to a charge packet
 * tables_buffer.sp -- dummy node response to a charge packet
 * ==============================================================================
 * Both sides are steered to DUM, and a 30 fC packet into DUM moves it about
-* 3 mV off OUT, which the buffer then drains. One run at each window point.
+* 3 mV off OUT, which the buffer then drains.
 
 .include harness.spice
 .include ../cells/cp_top.spice
 
-.param vset=0.55 edge=40p at=5n
+.param vset=0.55
+.param edge=40p at=5n
 
 vupsrc upsrc 0 0
 vdnsrc dnsrc 0 0
@@ -21,35 +22,16 @@ vout    out 0 {vset}
 ipacket 0 packet pwl(0 0 {at} 0 {at+edge} 100u {at+300p} 100u {at+300p+edge} 0)
 vpacket packet xtop.dum 0
 
-.nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
-.nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
-.nodeset v(xtop.dum)={vset} v(xtop.rep)={vset}
+* nodesets from the DC run, added by the driver as for tables_pulse.sp
 
 * A 100 ps step gave tau and Cdum within 0.3 % of a 5 ps run at tt.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xtop.dum) i(vpacket)
-
-alterparam vset=0.40
-reset
 tran 100p 40n 0 100p
 let vdiff = v(xtop.dum) - v(out)
 let ipacket = i(vpacket)
-wrdata tables_buffer_0p40.txt vdiff ipacket
-
-alterparam vset=0.55
-reset
-tran 100p 40n 0 100p
-let vdiff = v(xtop.dum) - v(out)
-let ipacket = i(vpacket)
-wrdata tables_buffer_0p55.txt vdiff ipacket
-
-alterparam vset=0.70
-reset
-tran 100p 40n 0 100p
-let vdiff = v(xtop.dum) - v(out)
-let ipacket = i(vpacket)
-wrdata tables_buffer_0p70.txt vdiff ipacket
+wrdata tables_buffer.txt vdiff ipacket
 .endc
 .end

@@ -17,40 +17,51 @@ vensrc ensrc 0 {vdd}
 xtop   vdda 0 en iref up dn out cp_top
 
 * bench fixture holding OUT
-vout   out 0 0.3
+vout   out 0 0.55
 
 * Nodesets and tolerances as in the mismatch bench, which needed them at
-* ss_cold and ff_hot. DUM and REP start at the first sweep point, because
-* one mismatch sample at tt found no operating point at 0.30 V from 0.55 V.
+* ss_cold and ff_hot. Each state is swept from 0.55 V down to 0.30 V and
+* again up to 0.90 V, because at ss_cold no operating point was found at
+* 0.30 or 0.40 V, with DUM and REP set to 0.55 V or to 0.30 V.
 .nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
 .nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
-.nodeset v(xtop.dum)=0.3 v(xtop.rep)=0.3
+.nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
 .option vntol=1e-6 abstol=1e-12
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vout) v(out)
 
 * UP alone
-dc vout 0.3 0.9 0.05
+dc vout 0.55 0.3 -0.05
+let iup = i(vout)
+dc vout 0.55 0.9 0.05
 let iup = i(vout)
 
 * DN alone
 alterparam upon=0
 alterparam dnon=1
 reset
-dc vout 0.3 0.9 0.05
+dc vout 0.55 0.3 -0.05
+let idn = -i(vout)
+dc vout 0.55 0.9 0.05
 let idn = -i(vout)
 
-* both sides off
+* both sides off, every node kept for the nodesets of the transient decks
 alter vdnsrc dc=0
-dc vout 0.3 0.9 0.05
-let ileak = i(vout)
-
+dc vout 0.55 0.3 -0.05
+wrdata tables_dc_nodes_low.txt all
 let vout = v(out)
 let iup = dc1.iup
-let idn = dc2.idn
-wrdata tables_dc.txt vout iup idn ileak
+let idn = dc3.idn
+let ileak = i(vout)
+wrdata tables_dc_low.txt vout iup idn ileak
+dc vout 0.55 0.9 0.05
+wrdata tables_dc_nodes_high.txt all
+let vout = v(out)
+let iup = dc2.iup
+let idn = dc4.idn
+let ileak = i(vout)
+wrdata tables_dc_high.txt vout iup idn ileak
 .endc
 .end

@@ -2,11 +2,11 @@ tables mismatch bench: IUP - IDN of one mismatch sample against VOUT
 * ==============================================================================
 * tables_mismatch.sp -- IUP - IDN of one sample against VOUT
 * ==============================================================================
-* Both sides drive OUT, so i(vout) is IUP - IDN plus the leakage at OUT in a
-* single sweep. Separate UP and DN sweeps took about 8.6 s a sample at tt,
-* against 2 s. At tt (seed 7) the two ways differed by 0.11 to 0.65 nA over
-* the sweep, which is the leakage of 0.12 to 0.65 nA, against a sample spread
-* of about 1 uA.
+* Both sides drive OUT, so i(vout) is IUP - IDN plus the leakage at OUT. At
+* tt (seed 7) this differed from separate UP and DN sweeps by 0.11 to
+* 0.65 nA over the sweep, which is the leakage of 0.12 to 0.65 nA, against a
+* sample spread of 0.55 uA. Separate sweeps took 8.6 s a sample at tt. The
+* sweeps start at 0.55 V, as in tables_dc.sp.
 
 .include harness.spice
 .include ../cells/cp_top.spice
@@ -18,20 +18,24 @@ vensrc ensrc 0 {vdd}
 xtop   vdda 0 en iref up dn out cp_top
 
 * bench fixture holding OUT
-vout   out 0 0.3
+vout   out 0 0.55
 
 .nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
 .nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
-.nodeset v(xtop.dum)=0.3 v(xtop.rep)=0.3
+.nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
 .option vntol=1e-6 abstol=1e-12
 
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vout) v(out)
-dc vout 0.3 0.9 0.05
+dc vout 0.55 0.3 -0.05
 let vout = v(out)
 let idiff = i(vout)
-wrdata tables_mismatch.txt vout idiff
+wrdata tables_mismatch_low.txt vout idiff
+dc vout 0.55 0.9 0.05
+let vout = v(out)
+let idiff = i(vout)
+wrdata tables_mismatch_high.txt vout idiff
 .endc
 .end

@@ -39,9 +39,9 @@ xtop   vdda 0 en iref up dn out cp_top
 * bench fixture holding OUT
 vout   out 0 {vset}
 
-.nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
-.nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
-.nodeset v(xtop.dum)={vset} v(xtop.rep)={vset}
+* The driver adds a nodeset for every node from the DC run at the same point.
+* At ss_cold, 0.40 V, the operating point was found from no fewer, and a
+* transient start would leave the buffer's servo off its DC state.
 
 * The default chgtol of 10 fC lets the step control drift by up to 0.25 fC a
 * pulse at a 100 ps step, and by 0.09 fC even at 5 ps. With chgtol=1e-18 and

@@ -19,6 +19,9 @@ namespace eval tables {
     # DC sweep of OUT
     variable sweep_first 0.30
     variable sweep_step  0.05
+
+    # accuracy of the pulse runs, in C
+    variable noise       0.05e-15
 }
 
 # ------------------------------------------------------------------------------
@@ -129,18 +132,68 @@ proc tables::sweep {data} {
     return $vout
 }
 
-# Rows of currents.tbl. nominal holds iup, idn and ileak, each sample idiff
-# with both sides on.
+# One data set from DC files that sweep parts of the range, each from its own
+# start. Rows are sorted by vout, and a point swept twice is kept once.
+proc tables::joined {paths} {
+    if {![llength $paths]} {
+        error "no DC files to join"
+    }
+    set names ""
+    set rows {}
+    foreach path $paths {
+        set data [wrdata::read $path]
+        if {$names eq ""} {
+            set names [dict get $data names]
+        } elseif {[dict get $data names] ne $names} {
+            error "$path: columns '[dict get $data names]' differ from '$names'"
+        }
+        set position [lindex [wrdata::positions $data vout] 0]
+        set columns [dict get $data columns]
+        for {set k 0} {$k < [dict get $data rows]} {incr k} {
+            set row {}
+            foreach column $columns {
+                lappend row [lindex $column $k]
+            }
+            lappend rows $row
+        }
+    }
+
+    set kept {}
+    set last ""
+    foreach row [lsort -real -index $position $rows] {
+        set v [lindex $row $position]
+        if {$last ne "" && abs($v - $last) < 1e-9} {
+            continue
+        }
+        lappend kept $row
+        set last $v
+    }
+    set columns {}
+    foreach name $names {
+        lappend columns {}
+    }
+    foreach row $kept {
+        set index 0
+        foreach value $row {
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+    return [dict create path [join $paths " + "] names $names columns $columns rows [llength $kept]]
+}
+
+# Rows of currents.tbl. nominal lists the files with iup, idn and ileak, and
+# each entry of samples those of one sample with idiff, both sides on.
 proc tables::currents {nominal samples} {
-    set data [wrdata::read $nominal]
+    set data [joined $nominal]
     set vout [sweep $data]
     set iup [wrdata::real $data iup]
     set idn [wrdata::real $data idn]
     set ileak [wrdata::real $data ileak]
 
     set columns {}
-    foreach path $samples {
-        set sample [wrdata::read $path]
+    foreach paths $samples {
+        set sample [joined $paths]
         sweep $sample
         lappend columns [wrdata::real $sample idiff]
     }
@@ -149,7 +202,7 @@ proc tables::currents {nominal samples} {
     set k 0
     foreach v $vout up $iup dn $idn leak $ileak {
         if {!($up > 0) || !($dn > 0)} {
-            error "$nominal: IUP $up A and IDN $dn A at $v V must both be positive"
+            error "[dict get $data path]: IUP $up A and IDN $dn A at $v V must both be positive"
         }
         set spread {}
         foreach column $columns {
@@ -166,9 +219,9 @@ proc tables::currents {nominal samples} {
 # ------------------------------------------------------------------------------
 
 # Delays from the pin edges of every pulse to the crossings of the steering
-# pair, as {width rise fall}. The k-th crossing of the pair belongs to the
-# k-th pin edge, and the pair must first cross in the direction given by
-# sense.
+# pair, as {width rise fall}. The pair must cross twice between a pulse and
+# the next, first in the direction given by sense. A pulse too short to make
+# the pair cross at all (90 ps at ss_cold) gives {width}.
 proc tables::delays {data pin first second sense} {
     set path [dict get $data path]
     set time [wrdata::scale $data time]
@@ -179,25 +232,31 @@ proc tables::delays {data pin first second sense} {
         lappend difference [expr {$a - $b}]
     }
     set cross [crossings $time $difference 0.0]
-    if {[llength $cross] != 2 * [llength $found]} {
-        error "$path: $first and $second cross [llength $cross] times for\
-               [llength $found] pulses of $pin"
+    if {[llength $cross] && [lindex $cross 0 0] <= [lindex $found 0 0]} {
+        error "$path: $first and $second cross at [lindex $cross 0 0], before the first $pin pulse"
     }
 
     set rows {}
     set k 0
-    foreach pulse $found {
-        set row [list [expr {[lindex $pulse 1] - [lindex $pulse 0]}]]
-        foreach edge $pulse expected [list $sense [expr {-$sense}]] {
-            lassign [lindex $cross $k] t direction
-            if {$direction != $expected} {
-                error "$path: $first - $second crosses the wrong way at $t"
-            }
-            if {$t <= $edge} {
-                error "$path: $first and $second cross at $t, before the $pin edge at $edge"
-            }
-            lappend row [expr {$t - $edge}]
+    foreach pulse $found next [lrange $found 1 end] {
+        lassign $pulse rise fall
+        set end [expr {$next eq "" ? [lindex $time end] : [lindex $next 0]}]
+        set own {}
+        while {$k < [llength $cross] && [lindex $cross $k 0] < $end} {
+            lappend own [lindex $cross $k]
             incr k
+        }
+        set row [list [expr {$fall - $rise}]]
+        if {[llength $own] == 2} {
+            foreach crossing $own edge $pulse expected [list $sense [expr {-$sense}]] {
+                lassign $crossing t direction
+                if {$direction != $expected} {
+                    error "$path: $first - $second crosses the wrong way at $t"
+                }
+                lappend row [expr {$t - $edge}]
+            }
+        } elseif {[llength $own]} {
+            error "$path: $first and $second cross [llength $own] times after the $pin pulse at $rise"
         }
         lappend rows $row
     }
@@ -215,6 +274,9 @@ proc tables::widest {rows} {
         if {[lindex $row 0] > [lindex $best 0]} {
             set best $row
         }
+    }
+    if {[llength $best] != 3} {
+        error "the widest pulse ([lindex $best 0] s) never switches the steering pair"
     }
     return [lrange $best 1 2]
 }
@@ -235,8 +297,11 @@ proc tables::timing {path} {
 
 # Lone pulses of one side as {width charge}. Window k of length slot starts at
 # lead + k * slot. Window 0 holds no pulse and gives the baseline, and every
-# pulse must lie alone in a later window.
+# pulse must lie alone in a later window. A pulse that the drivers swallow
+# gives a charge within the run's accuracy of zero, which may come out
+# slightly negative and is kept as measured.
 proc tables::lone {data side lead slot} {
+    variable noise
     set path [dict get $data path]
     set time [wrdata::scale $data time]
     set iout [wrdata::real $data iout]
@@ -272,7 +337,7 @@ proc tables::lone {data side lead slot} {
         }
         set start [expr {$lead + $k * $slot}]
         set q [expr {$sign * ([charge::integrate $time $iout $start [expr {$start + $slot}]] - $baseline)}]
-        if {!($q > 0)} {
+        if {$q < -$noise} {
             error "$path: $side pulse at $rise gives [format %.4g $q] C, the wrong sign"
         }
         lappend found [list [expr {$fall - $rise}] $q]

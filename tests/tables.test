@@ -181,7 +181,7 @@ test tables-2.4 {steering pair crossing the wrong way fails} -body {
 test tables-2.5 {pin and pair swapped fails} -body {
     set data [wrdata::read $run]
     tables::delays $data vdn upn upd -1
-} -returnCodes error -match glob -result {*upn and upd cross at *, before the vdn edge at *}
+} -returnCodes error -match glob -result {*upn and upd cross at *, before the first vdn pulse}
 
 test tables-2.6 {pair that crosses once less than the pin edges fails} -body {
     set data [wrdata::read $run]
@@ -202,7 +202,40 @@ test tables-2.6 {pair that crosses once less than the pin edges fails} -body {
     lset columns 4 $upd
     dict set data columns $columns
     tables::delays $data vup upn upd -1
-} -returnCodes error -match glob -result {*upn and upd cross 7 times for 4 pulses of vup}
+} -returnCodes error -match glob -result {*upn and upd cross 1 times after the vup pulse at *}
+
+test tables-2.7 {pulse that never switches the pair is left out} -body {
+    set data [wrdata::read $run]
+    set columns [dict get $data columns]
+    set time [lindex $columns 0]
+    set upn [lindex $columns 3]
+    set upd [lindex $columns 4]
+    # no switching during the first UP pulse
+    set k 0
+    foreach t $time {
+        if {$t > [at 1] - 0.1e-9 && $t < [at 1] + 1e-9} {
+            lset upn $k 1.2
+            lset upd $k 0.0
+        }
+        incr k
+    }
+    lset columns 3 $upn
+    lset columns 4 $upd
+    dict set data columns $columns
+    set rows {}
+    foreach row [tables::delays $data vup upn upd -1] {
+        set line {}
+        foreach value $row {
+            lappend line [format %.1f [expr {1e12 * $value}]]
+        }
+        lappend rows $line
+    }
+    set rows
+} -result {100.0 {150.0 200.0 150.0} {300.0 200.0 150.0} {600.0 200.0 150.0}}
+
+test tables-2.8 {widest pulse that never switches the pair fails} -body {
+    tables::widest {{100e-12 1 2} {600e-12} {150e-12 5 6}}
+} -returnCodes error -match glob -result {*never switches the steering pair}
 
 # ------------------------------------------------------------------------------
 # Charge
@@ -229,39 +262,46 @@ test tables-3.3 {a slow tail is counted within the window} -body {
     format %.3f [expr {1e15 * $q}]
 } -result 61.000
 
-test tables-3.4 {an UP pulse that removes charge fails} -body {
+test tables-3.4 {a swallowed pulse within the accuracy of zero is kept} -body {
+    set small [lreplace $::ups 0 0 [list [at 1] 100e-12 -0.04e-15]]
+    set path [pulse_run [file join $::scratch small.txt] $small $::downs]
+    set q [lindex [tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4] 0 3]
+    format %.3f [expr {1e15 * $q}]
+} -result -0.040
+
+test tables-3.5 {an UP pulse that removes charge fails} -body {
     set wrong [lreplace $::ups 2 2 [list [at 3] 300e-12 -31e-15]]
     set path [pulse_run [file join $::scratch sign.txt] $wrong $::downs]
     tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4
 } -returnCodes error -match glob -result {*up pulse at * the wrong sign}
 
-test tables-3.5 {three DN pulses for four fails} -body {
+test tables-3.6 {three DN pulses for four fails} -body {
     set path [pulse_run [file join $::scratch short.txt] $::ups [lrange $::downs 0 2]]
     tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4
 } -returnCodes error -match glob -result {*3 lone dn pulses, expected 4}
 
-test tables-3.6 {pulse in the baseline window fails} -body {
+test tables-3.7 {pulse in the baseline window fails} -body {
     set early [lreplace $::ups 0 0 [list 5e-9 100e-12 7e-15]]
     set path [pulse_run [file join $::scratch early.txt] $early $::downs]
     tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4
 } -returnCodes error -match glob -result {*does not lie within a window after the first}
 
-test tables-3.7 {two pulses in one window fail} -body {
+test tables-3.8 {two pulses in one window fail} -body {
     set double [lreplace $::downs 0 0 [list [expr {[at 4] + 5e-9}] 100e-12 6e-15]]
     set path [pulse_run [file join $::scratch double.txt] $::ups $double]
     tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4
 } -returnCodes error -match glob -result {*two pulses in the window*}
 
-test tables-3.8 {run that stops inside the last window fails} -body {
+test tables-3.9 {run that stops inside the last window fails} -body {
     set path [pulse_run [file join $::scratch cut.txt] $::ups $::downs -0.3e-9 0.2 170e-9]
     tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4
 } -returnCodes error -match glob -result {*runs past the end of the run}
 
-test tables-3.9 {missing pulse file fails} -body {
+test tables-3.10 {missing pulse file fails} -body {
     tables::charge [list [list 0.40 [file join $::scratch none.txt]]] 2e-9 19.2e-9 4
 } -returnCodes error -match glob -result {*none.txt: no such file}
 
-test tables-3.10 {garbled pulse file fails} -body {
+test tables-3.11 {garbled pulse file fails} -body {
     set path [signals::replace_line $run [file join $::scratch garbled.txt] 40 " 1.0e-9 0.0 zzz"]
     tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4
 } -returnCodes error -match glob -result {*garbled.txt:40:*}
@@ -373,68 +413,118 @@ test tables-5.4 {real admittance column alone fails} -body {
 # Currents
 # ------------------------------------------------------------------------------
 
-proc dc_file {name {count 13} {first 0.30}} {
-    set rows {}
+# Sweep points of the lower half, 0.55 V down, and of the upper half, 0.55 V
+# up, as the decks write them
+proc halves {count first} {
+    set low {}
+    set high {}
     for {set k 0} {$k < $count} {incr k} {
         set v [expr {$first + 0.05 * $k}]
-        lappend rows [list $v $v [expr {100e-6 + 1e-6 * $k}] [expr {99e-6 + 1e-6 * $k}] [expr {-1e-10 * $k}]]
+        if {$v < 0.549} {
+            set low [linsert $low 0 [list $k $v]]
+        } elseif {$v < 0.551} {
+            set low [linsert $low 0 [list $k $v]]
+            lappend high [list $k $v]
+        } else {
+            lappend high [list $k $v]
+        }
     }
-    signals::write [file join $::scratch $name] {v-sweep vout iup idn ileak} $rows
+    return [list $low $high]
 }
 
-# Sample s of 30 gives (s odd ? 1 : -1) * spread_k at row k, plus 5 nA
-proc sample_files {prefix {count 13}} {
+# Nominal DC files with IUP of 100 uA + k uA at row k, IDN 1 uA lower and a
+# leakage of -0.1 nA * k
+proc dc_files {name {count 13} {first 0.30}} {
     set paths {}
-    for {set s 1} {$s <= 30} {incr s} {
+    foreach half {low high} points [halves $count $first] {
         set rows {}
-        for {set k 0} {$k < $count} {incr k} {
-            set v [expr {0.30 + 0.05 * $k}]
-            set sign [expr {$s % 2 ? 1.0 : -1.0}]
-            lappend rows [list $v $v [expr {5e-9 + $sign * 1e-6 * (1 + 0.1 * $k)}]]
+        foreach point $points {
+            lassign $point k v
+            lappend rows [list $v $v [expr {100e-6 + 1e-6 * $k}] [expr {99e-6 + 1e-6 * $k}] [expr {-1e-10 * $k}]]
         }
-        lappend paths [signals::write [file join $::scratch ${prefix}_$s.txt] {v-sweep vout idiff} $rows]
+        lappend paths [signals::write [file join $::scratch ${name}_$half.txt] {v-sweep vout iup idn ileak} $rows]
     }
     return $paths
 }
 
+# Sample s of 30 gives (s odd ? 1 : -1) * (1 + 0.1 k) uA at row k, plus 5 nA
+proc sample_files {prefix {count 13}} {
+    set samples {}
+    for {set s 1} {$s <= 30} {incr s} {
+        set paths {}
+        foreach half {low high} points [halves $count 0.30] {
+            set rows {}
+            foreach point $points {
+                lassign $point k v
+                set sign [expr {$s % 2 ? 1.0 : -1.0}]
+                lappend rows [list $v $v [expr {5e-9 + $sign * 1e-6 * (1 + 0.1 * $k)}]]
+            }
+            lappend paths [signals::write [file join $::scratch ${prefix}_${s}_$half.txt] {v-sweep vout idiff} $rows]
+        }
+        lappend samples $paths
+    }
+    return $samples
+}
+
 test tables-6.1 {currents and sigma per row} -body {
-    set rows [tables::currents [dc_file dc.txt] [sample_files sample]]
+    set rows [tables::currents [dc_files dc] [sample_files sample]]
     lassign [lindex $rows 12] v up dn leak sigma
     set expected [expr {2.2e-6 * sqrt(30.0 / 29.0)}]
     list [llength $rows] [format %.2f $v] [near $up 112e-6 1e-12] [near $dn 111e-6 1e-12] \
         [near $leak -1.2e-9 1e-9] [near $sigma $expected 1e-9]
 } -result {13 0.90 1 1 1 1}
 
-test tables-6.2 {twelve sweep points fail} -body {
-    tables::currents [dc_file dc12.txt 12] [sample_files sample]
+test tables-6.2 {halves joined in sweep order with 0.55 V once} -body {
+    set data [tables::joined [dc_files dc]]
+    set points {}
+    foreach v [wrdata::real $data vout] up [wrdata::real $data iup] {
+        lappend points [format %.2f $v] [format %.0f [expr {1e6 * $up}]]
+    }
+    set points
+} -result {0.30 100 0.35 101 0.40 102 0.45 103 0.50 104 0.55 105 0.60 106 0.65 107 0.70 108 0.75 109 0.80 110 0.85 111 0.90 112}
+
+test tables-6.3 {halves given the other way round join the same} -body {
+    set data [tables::joined [lreverse [dc_files dc]]]
+    list [dict get $data rows] [lindex [wrdata::real $data iup] 0] [lindex [wrdata::real $data iup] end]
+} -result {13 0.0001 0.000112}
+
+test tables-6.4 {halves with different columns fail} -body {
+    lassign [dc_files dc] low high
+    tables::joined [list $low [lindex [lindex [sample_files odd] 0] 1]]
+} -returnCodes error -match glob -result {*odd_1_high.txt: columns 'v-sweep vout idiff' differ*}
+
+test tables-6.5 {twelve sweep points fail} -body {
+    tables::currents [dc_files dc12 12] [sample_files sample]
 } -returnCodes error -match glob -result {*12 sweep points, expected 13}
 
-test tables-6.3 {sample with twelve points fails} -body {
-    set paths [sample_files sample]
-    lset paths 7 [lindex [sample_files short 12] 7]
-    tables::currents [dc_file dc.txt] $paths
-} -returnCodes error -match glob -result {*short_8.txt: 12 sweep points, expected 13}
+test tables-6.6 {sample with twelve points fails} -body {
+    set samples [sample_files sample]
+    lset samples 7 [lindex [sample_files short 12] 7]
+    tables::currents [dc_files dc] $samples
+} -returnCodes error -match glob -result {*short_8_high.txt: 12 sweep points, expected 13}
 
-test tables-6.4 {sweep starting at 0.25 V fails} -body {
-    tables::currents [dc_file shifted.txt 13 0.25] [sample_files sample]
+test tables-6.7 {sweep starting at 0.25 V fails} -body {
+    tables::currents [dc_files shifted 13 0.25] [sample_files sample]
 } -returnCodes error -match glob -result {*sweep point 1 is 0.25 V, expected 0.3 V}
 
-test tables-6.5 {garbled sample fails} -body {
-    set paths [sample_files sample]
-    lset paths 3 [signals::replace_line [lindex $paths 3] [file join $::scratch bad.txt] 5 " 0.5 0.5 nan"]
-    tables::currents [dc_file dc.txt] $paths
+test tables-6.8 {garbled sample fails} -body {
+    set samples [sample_files sample]
+    set bad [signals::replace_line [lindex $samples 3 0] [file join $::scratch bad.txt] 5 " 0.4 0.4 nan"]
+    lset samples 3 0 $bad
+    tables::currents [dc_files dc] $samples
 } -returnCodes error -match glob -result {*bad.txt:5: not a finite number*}
 
-test tables-6.6 {missing sample fails} -body {
-    set paths [sample_files sample]
-    lappend paths [file join $::scratch gone.txt]
-    tables::currents [dc_file dc.txt] $paths
+test tables-6.9 {missing sample half fails} -body {
+    set samples [sample_files sample]
+    lset samples 29 1 [file join $::scratch gone.txt]
+    tables::currents [dc_files dc] $samples
 } -returnCodes error -match glob -result {*gone.txt: no such file}
 
-test tables-6.7 {negative IDN fails} -body {
-    set path [signals::replace_line [dc_file dc.txt] [file join $::scratch sign.txt] 3 \
-        " 0.35 0.35 1e-4 -1e-4 0.0"]
-    tables::currents $path [sample_files sample]
+test tables-6.10 {negative IDN fails} -body {
+    lassign [dc_files dc] low high
+    set path [signals::replace_line $low [file join $::scratch sign.txt] 3 \
+        " 0.5 0.5 1e-4 -1e-4 0.0"]
+    tables::currents [list $path $high] [sample_files sample]
 } -returnCodes error -match glob -result {*must both be positive}
 
 # ------------------------------------------------------------------------------
@@ -512,27 +602,59 @@ test tables-8.4 {unknown deck parameter fails} -body {
     tables::deck tables_pulse /h.spice /n.spice [file join $scratch deck] {vhold 0.40}
 } -returnCodes error -match glob -result {*no single '.param vhold=' line*}
 
-test tables-8.5 {clean log passes} -body {
+test tables-8.5 {nodesets for plain nodes at the asked point} -body {
+    set path [signals::write [file join $::scratch nodes.txt] \
+        {v-sweep out xtop.dum vout#branch n.xtop.xcore.x0.nsg13_lv_pmos#GP xtop.xbuf.sx} \
+        {{0.55 0.55 0.5501 -1e-10 0.3 0.71} {0.4 0.4 0.4001 -2e-10 0.2 0.65}}]
+    text [tables::nodesets [list $path] 0.40 [file join $::scratch nodes.spice]]
+} -result ".nodeset v(out)=0.4\n.nodeset v(xtop.dum)=0.4001\n.nodeset v(xtop.xbuf.sx)=0.65\n"
+
+test tables-8.6 {nodesets found in the second file} -body {
+    set low [signals::write [file join $::scratch low.txt] {v-sweep out} {{0.55 0.55} {0.5 0.5}}]
+    set high [signals::write [file join $::scratch high.txt] {v-sweep out} {{0.55 0.55} {0.7 0.7}}]
+    text [tables::nodesets [list $low $high] 0.70 [file join $::scratch nodes.spice]]
+} -result ".nodeset v(out)=0.7\n"
+
+test tables-8.7 {point missing from the node files fails} -body {
+    set low [signals::write [file join $::scratch low.txt] {v-sweep out} {{0.55 0.55} {0.5 0.5}}]
+    tables::nodesets [list $low] 0.40 [file join $::scratch nodes.spice]
+} -returnCodes error -match glob -result {no DC node voltages at 0.40 V in *low.txt}
+
+test tables-8.8 {deck includes extra files after the netlist} -body {
+    set path [tables::deck tables_buffer /h.spice /n.spice [file join $::scratch deck] {vset 0.70} {/s.spice}]
+    set lines [split [text $path] \n]
+    list [lrange $lines 1 3] [lsearch -all -inline -regexp $lines {^\.param vset}]
+} -result {{{.include /h.spice} {.include /n.spice} {.include /s.spice}} {{.param vset=0.70}}}
+
+test tables-8.9 {clean log passes} -body {
     tables::check_log [save clean.log "Circuit: x\nNo. of Data Rows : 2671\nNote: Dynamic gmin stepping completed\n"]
 } -result {}
 
-test tables-8.6 {log with a fallback operating point fails} -body {
+test tables-8.10 {log with a fallback operating point fails} -body {
     tables::check_log [save fallback.log "Circuit: x\nNote: Transient op finished successfully\n"]
 } -returnCodes error -match glob -result {*fallback.log:2:*}
 
-test tables-8.7 {log with a step failure fails} -body {
+test tables-8.11 {log with a step failure fails} -body {
     tables::check_log [save step.log "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n"]
 } -returnCodes error -match glob -result {*step.log:1:*}
 
-test tables-8.8 {log with an error fails} -body {
+test tables-8.12 {log with an error fails} -body {
     tables::check_log [save error.log "x\nError: no such vector iout\n"]
 } -returnCodes error -match glob -result {*error.log:2:*}
 
-test tables-8.9 {missing log fails} -body {
+test tables-8.13 {log with a failed measure fails} -body {
+    tables::check_log [save measure.log "x\nmeasure tdelay: failed!\n"]
+} -returnCodes error -match glob -result {*measure.log:2:*}
+
+test tables-8.14 {gmin stepping that fails before a later method succeeds passes} -body {
+    tables::check_log [save gmin.log "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"]
+} -result {}
+
+test tables-8.15 {missing log fails} -body {
     tables::check_log [file join $scratch absent.log]
 } -returnCodes error -match glob -result {*absent.log: no such file}
 
-test tables-8.10 {.spiceinit without one thread fails} -body {
+test tables-8.16 {.spiceinit without one thread fails} -body {
     set folder [file join $scratch init]
     file mkdir $folder
     save init/.spiceinit "set ngbehavior=hs\n"
