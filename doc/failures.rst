@@ -255,3 +255,18 @@ at every corner. The bench gives 1.00 fC at ss_cold and 0.14 fC at tt on
 the extracted core. The startup bench (row ``startup``) still judges only the settling of the
 replica loop from enable. How DUM settles after enable is given by review
 cases U7 and U8 in doc/design_review.rst.
+
+16. Model refused a swallowed pulse
+===================================
+
+The first model bench run at ss_cold stopped before the comparison. The
+model read its charge table and rejected the row of the 100 ps UP pulse at
+0.40 V, whose charge was -4.2e-20 C. At ss_cold the 100 ps source pulse
+reaches the pin as 90 ps, the drivers swallow it, and the steering pair
+never switches, so the measured charge is zero to within the integration
+error. The model had taken every charge at or below zero as a garbled row.
+
+Fix: the model accepts a lone charge down to -0.05 fC, the same bound at
+which ``meas/tables.tcl`` fails a measurement, and ``tests/model.test`` holds
+both sides of that bound. The same bench then gave 0.17 fC of model error
+at ss_cold.

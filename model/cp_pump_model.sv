@@ -173,6 +173,8 @@ module cp_pump_model #(
         real   vout_v, width, charge;
         int    side, point, slot;
 
+        // A pulse that the drivers swallow delivers nothing, and its
+        // measured charge can sit a few aC below zero.
         load("charge.tbl", 2 * POINTS * WIDTHS);
         for (int side_index = 0; side_index < 2; side_index++)
             for (int p = 0; p < POINTS; p++)
@@ -181,7 +183,7 @@ module cp_pump_model #(
             if ($sscanf(row_text(row), "%s %g %g %g %s",
                         side_name, vout_v, width, charge, extra) != 4
                     || !finite(vout_v) || !finite(width) || !finite(charge)
-                    || width <= 0.0 || charge <= 0.0)
+                    || width <= 0.0 || charge < -0.05e-15)
                 bad_row("charge.tbl", row);
             if (side_name == "up")
                 side = UP;

@@ -1,0 +1,79 @@
+# ==============================================================================
+# agreement.test -- model against transistors
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas agreement.tcl]
+
+proc cases {eq up dn} {
+    set charges {}
+    foreach kind {eq up dn} {
+        foreach point {0p40 0p55 0p70} q [set $kind] {
+            dict set charges "$kind $point" $q
+        }
+    }
+    return $charges
+}
+
+set spice  [cases {0.1 -0.2 0.3} {4.1 3.9 4.2} {-3.9 -4.1 -4.0}]
+set close  [cases {0.2 -0.2 0.3} {4.1 3.6 4.2} {-3.9 -4.1 -4.0}]
+set later  [cases {0.1 -0.2 0.3} {4.1 3.9 4.2} {-3.9 -4.1 -4.7}]
+
+# ------------------------------------------------------------------------------
+# Model output
+# ------------------------------------------------------------------------------
+
+test agreement-1.1 {one q_fc line is read} -body {
+    agreement::model_fc "VCD info: nothing\nq_fc = -0.8125\n"
+} -result -0.8125
+
+test agreement-1.2 {no q_fc line fails} -body {
+    agreement::model_fc "q_c = 1\n"
+} -returnCodes error -match glob -result {*0 q_fc lines*}
+
+test agreement-1.3 {two q_fc lines fail} -body {
+    agreement::model_fc "q_fc = 1\nq_fc = 2\n"
+} -returnCodes error -match glob -result {*2 q_fc lines*}
+
+test agreement-1.4 {a garbled value fails} -body {
+    agreement::model_fc "q_fc = nan\n"
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# ------------------------------------------------------------------------------
+# Worst difference
+# ------------------------------------------------------------------------------
+
+test agreement-2.1 {worst difference in an UP lead case} -body {
+    format %.3f [agreement::worst_fc $close $spice]
+} -result 0.300
+
+test agreement-2.2 {the same with model and transistors swapped} -body {
+    format %.3f [agreement::worst_fc $spice $close]
+} -result 0.300
+
+test agreement-2.3 {worst difference in the last case} -body {
+    format %.3f [agreement::worst_fc $later $spice]
+} -result 0.700
+
+test agreement-2.4 {a negative difference counts by its size} -body {
+    format %.3f [agreement::worst_fc [cases {-0.5 -0.2 0.3} {4.1 3.9 4.2} {-3.9 -4.1 -4.0}] $spice]
+} -result 0.600
+
+test agreement-2.5 {a case missing from the model fails} -body {
+    agreement::worst_fc [dict remove $close "dn 0p70"] $spice
+} -returnCodes error -match glob -result {*differ*}
+
+test agreement-2.6 {an empty comparison fails} -body {
+    agreement::worst_fc {} {}
+} -returnCodes error -match glob -result {*no cases*}
+
+test agreement-2.7 {figures name both sides and the worst} -body {
+    set figures [agreement::figures $close $spice]
+    list [dict get $figures model_eq_0p40_fc] [dict get $figures spice_eq_0p40_fc] \
+        [format %.3f [dict get $figures worst_fc]] [format %.3f [dict get $figures qnet_err_fc]]
+} -result {0.2 0.1 0.300 0.300}
+
+cleanupTests
