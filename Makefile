@@ -8,7 +8,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all function test unit signoff layout rules extract picture gmid otanoise \
-        model-test linearity ripple clean
+        model-test linearity ripple records plots clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -68,6 +68,7 @@ rules: layout
 IVERILOG ?= iverilog
 VVP      ?= vvp
 TABLES   ?= tests/cases/model
+RECORD   ?= build/model
 MODEL    := model/cp_steer_timing.sv model/cp_pump_model.sv model/cp_lf_model.sv \
             model/cp_model.sv model/cp_pulse_source.sv
 
@@ -80,17 +81,40 @@ model-test:
 	$(VVP) -n build/model/check.vvp
 
 linearity:
-	mkdir -p build/model
-	$(IVERILOG) -g2012 -Wall -s linearity_tb -o build/model/linearity.vvp $(MODEL) \
+	mkdir -p $(RECORD)
+	$(IVERILOG) -g2012 -Wall -s linearity_tb -o $(RECORD)/linearity.vvp $(MODEL) \
 	    model/linearity_tb.sv
-	$(VVP) -n build/model/linearity.vvp +tables=$(TABLES) +out=build/model/linearity.txt
-	$(TCLSH) meas/linearity.tcl build/model/linearity.txt
+	$(VVP) -n $(RECORD)/linearity.vvp +tables=$(TABLES) +out=$(RECORD)/linearity.txt
+	$(TCLSH) meas/linearity.tcl $(RECORD)/linearity.txt | tee $(RECORD)/slopes.txt
 
 ripple:
-	mkdir -p build/model
-	$(IVERILOG) -g2012 -Wall -s ripple_tb -o build/model/ripple.vvp $(MODEL) model/ripple_tb.sv
-	$(VVP) -n build/model/ripple.vvp +tables=$(TABLES) +out=build/model/ripple.txt
-	cat build/model/ripple.txt
+	mkdir -p $(RECORD)
+	$(IVERILOG) -g2012 -Wall -s ripple_tb -o $(RECORD)/ripple.vvp $(MODEL) model/ripple_tb.sv
+	$(VVP) -n $(RECORD)/ripple.vvp +tables=$(TABLES) +out=$(RECORD)/ripple.txt
+	cat $(RECORD)/ripple.txt
+
+# ------------------------------------------------------------------------------
+# Records and datasheet plots from fresh runs
+# ------------------------------------------------------------------------------
+# The model bench at every corner leaves its tables and its transistor points
+# in its run folder. The records run the model on those tables.
+CORNERS := tt ss_cold ss_hot ff_hot
+RUNS_MODEL := build/signoff/cp.sim.model/spec/model
+RUNS_NOISE := build/signoff/cp.sim.noise/spec/noise/tt
+
+records:
+	$(SIGNOFF) sim signoff/cp.toml model
+	for corner in $(CORNERS); do \
+	    $(MAKE) --no-print-directory linearity ripple TABLES=$(RUNS_MODEL)/$$corner/tables \
+	        RECORD=build/model/$$corner || exit 1; \
+	done
+
+plots: records picture
+	$(SIGNOFF) sim signoff/cp.toml noise --corner tt
+	$(TCLSH) doc/plots.tcl --out doc \
+	    $(foreach corner,$(CORNERS),--currents $(corner)=$(RUNS_MODEL)/$(corner)/tables/currents.tbl) \
+	    $(foreach point,0.40 0.55 0.70,--noise $(point)=$(RUNS_NOISE)/noise_$(point).txt) \
+	    --model build/model/tt/linearity.txt --transistors $(RUNS_MODEL)/tt/transistor_points.txt
 
 # ------------------------------------------------------------------------------
 # Sizing charts and noise corner

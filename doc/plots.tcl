@@ -26,8 +26,8 @@ proc plots::finite {path number field} {
     return [expr {double($field)}]
 }
 
-# Table with one comment line of column names, then rows of numbers. Returns
-# a list of rows.
+# Table with a comment line of column names first, then rows of numbers and
+# further comments. Returns a list of rows.
 proc plots::read_table {path names} {
     if {![file isfile $path]} {
         error "$path: no such file"
@@ -53,6 +53,9 @@ proc plots::read_table {path names} {
             if {$header ne $names} {
                 error "$path:$number: columns are '$header', expected '$names'"
             }
+            continue
+        }
+        if {[string match #* $line]} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]

@@ -79,6 +79,21 @@ test plots-1.3 {charge in fC against phase in ns, one curve per VOUT} -body {
         [near $early -0.04 1e-9] [near $lag -3.9 1e-6]
 } -result {{0.40 0.55 0.70} 1 1 1 1}
 
+test plots-1.5 {comment lines after the column names are passed over} -body {
+    set path [file join [tcltest::temporaryDirectory] linearity_comments.tbl]
+    set f [open $path w]
+    puts $f "# phase_s vout_v q_c"
+    puts $f "# tables of one corner"
+    puts $f "-2.0e-09  0.40  -1.998e-13"
+    puts $f "# middle"
+    puts $f " 2.0e-09  0.40   2.004e-13"
+    close $f
+    set rows [dict get [plots::read_charges $path] 0.40]
+    list [llength $rows] [near [lindex $rows end 1] 200.4 1e-6]
+} -cleanup {
+    file delete $path
+} -result {2 1}
+
 test plots-1.4 {inset tick step} -body {
     list [plots::tick_step {-4.1 4.3}] [plots::tick_step {-0.3 0.5}] [plots::tick_step {0 31}]
 } -result {5 0.2 10}
