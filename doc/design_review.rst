@@ -151,10 +151,13 @@ says otherwise.
        fitting it to pulse totals makes the model agreement true by
        construction.
      - serious
-     - Timing read at the steering gates, charge tables at widths other
-       than 200 ps, DUM - OUT as a state of the model. Taken up with the
-       model, which is not built yet.
-     - model bench (not built, listed in ``signoff/pending``)
+     - Timing read where each steering pair's lines cross, whole charge of
+       lone pulses tabled at 100, 150, 300 and 600 ps, DUM - OUT a state of
+       the model with tau(VOUT) from a charge packet into DUM. The model is
+       compared over equal pulses and both 40 ps leads at three window
+       points.
+     - model bench, row ``model_agreement`` at every corner; ``make
+       model-test``
    * - T6
      - CI time about doubles with the extracted core.
      - minor
