@@ -26,11 +26,21 @@ test: layout rules extract unit model-test signoff
 unit:
 	$(TCLSH) tests/all.tcl
 
+# The other configurations run beside cp, which keeps most cores busy, and
+# their logs are printed after it.
+SIDE := $(filter-out signoff/cp.toml,$(RUNS))
+
 signoff:
 	@cat signoff/pending
-	@status=0; for config in $(RUNS); do \
-	    $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(SIDE); do \
+	    $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run signoff/cp.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Core layout and its centroid table

@@ -66,42 +66,37 @@ proc model::run_model {binary tables} {
 # Transistors, the deck of the qnet bench
 # ------------------------------------------------------------------------------
 
-# The deck runs beside the block runs, in its own folder and on one thread,
-# because it takes as long as all of them together.
+# The deck is split into one run for each window point. The runs go into the
+# queue ahead of the block runs, because together they take about as long.
 proc model::start_spice {header netlist folder} {
-    set deck [tables::deck qnet $header $netlist $folder]
-    set init [tables::init_folder $folder]
-    set before [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? [list $::env(SPICE_USERINIT_DIR)] : {}}]
-    set here [pwd]
-    set ::env(SPICE_USERINIT_DIR) $init
-    cd $folder
-    set status [catch {open "|ngspice -b qnet.sp -o qnet.log >& qnet.out" w} pipe]
-    cd $here
-    if {[llength $before]} {
-        set ::env(SPICE_USERINIT_DIR) [lindex $before 0]
-    } else {
-        unset ::env(SPICE_USERINIT_DIR)
+    set full [tables::deck qnet $header $netlist $folder]
+    set lines [split [tables::slurp $full] \n]
+    file delete $full
+    set starts [lsearch -all -regexp $lines {^alterparam\s+vset\s*=}]
+    set end [lsearch -regexp $lines {^\.endc}]
+    if {[llength $starts] != 3 || $end < 0} {
+        error "qnet.sp: expected three 'alterparam vset=' sections in .control"
     }
-    if {$status} {
-        error "qnet deck: ngspice did not start: $pipe"
+    set head [lrange $lines 0 [lindex $starts 0]-1]
+    set tail [lrange $lines $end end]
+    set decks {}
+    foreach first $starts last [concat [lrange $starts 1 end] $end] {
+        regexp {vset\s*=\s*(\S+)} [lindex $lines $first] -> vout
+        set path [file join $folder qnet_[tables::tag $vout].sp]
+        set f [open $path w]
+        puts $f [join [concat $head [lrange $lines $first $last-1] $tail] \n]
+        close $f
+        tables::submit $path
+        lappend decks $path
     }
-    return $pipe
+    return $decks
 }
 
-proc model::stop_spice {pipe} {
-    catch {exec kill {*}[pid $pipe]}
-    catch {close $pipe}
-}
-
-proc model::finish_spice {pipe folder} {
+proc model::finish_spice {decks folder} {
     variable period
     variable start
     variable cycles
-    if {[catch {close $pipe} message]} {
-        error "qnet deck: ngspice failed ([lindex [split $message \n] 0]), see [file join $folder qnet.log]"
-    }
-    tables::check_log [file join $folder qnet.log]
-    tables::check_log [file join $folder qnet.out]
+    tables::wait $decks
     return [qnet::measure $folder $period $start $cycles]
 }
 
@@ -140,16 +135,17 @@ proc model::main {argv} {
     set dir ${--dir}
 
     set folder [file join $dir qnet]
-    set pipe [start_spice $header $netlist $folder]
+    set ::env(SPICE_USERINIT_DIR) [tables::init_folder $dir]
     if {[catch {
+        set decks [start_spice $header $netlist $folder]
         tables::make $header $netlist $dir
         set binary [compile [file join $dir model]]
         set model [run_model $binary [file join $dir tables]]
+        set spice [finish_spice $decks $folder]
     } message options]} {
-        stop_spice $pipe
+        tables::stop
         return -options $options $message
     }
-    set spice [finish_spice $pipe $folder]
     write_points $spice [file join $dir transistor_points.txt]
     charge::report [agreement::figures $model $spice]
 }

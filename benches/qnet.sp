@@ -7,6 +7,10 @@ qnet bench: net charge per cycle with equal and leading pulses
 * together. Eight cycles settle, and meas/qnet.tcl measures the next six.
 * Cycles 9 to 14 gave the figures of cycles 11 to 20 within 0.008 fC at tt
 * (schematic), in 70 % of the time.
+*
+* The step is held to 20 ps. Against a 5 ps limit (tt, extracted core, OUT at
+* 0.40 and 0.70 V) the charges moved by up to 0.044 fC with 10 ps and up to
+* 0.042 fC with 20 ps, and 20 ps took two thirds of the time of 10 ps.
 
 .include harness.spice
 .include ../cells/cp_top.spice
@@ -42,18 +46,18 @@ alterparam vset=0.40
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 90n
+tran 10p 90n 0 20p
 let ilf = i(vlf)
 wrdata qnet_eq_0p40.txt ilf
 alterparam uplead=40p
 reset
-tran 10p 90n
+tran 10p 90n 0 20p
 let ilf = i(vlf)
 wrdata qnet_up_0p40.txt ilf
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 90n
+tran 10p 90n 0 20p
 let ilf = i(vlf)
 wrdata qnet_dn_0p40.txt ilf
 
@@ -64,18 +68,18 @@ alterparam vset=0.55
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 90n
+tran 10p 90n 0 20p
 let ilf = i(vlf)
 wrdata qnet_eq_0p55.txt ilf
 alterparam uplead=40p
 reset
-tran 10p 90n
+tran 10p 90n 0 20p
 let ilf = i(vlf)
 wrdata qnet_up_0p55.txt ilf
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 90n
+tran 10p 90n 0 20p
 let ilf = i(vlf)
 wrdata qnet_dn_0p55.txt ilf
 
@@ -86,18 +90,18 @@ alterparam vset=0.70
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 90n
+tran 10p 90n 0 20p
 let ilf = i(vlf)
 wrdata qnet_eq_0p70.txt ilf
 alterparam uplead=40p
 reset
-tran 10p 90n
+tran 10p 90n 0 20p
 let ilf = i(vlf)
 wrdata qnet_up_0p70.txt ilf
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 90n
+tran 10p 90n 0 20p
 let ilf = i(vlf)
 wrdata qnet_dn_0p70.txt ilf
 .endc

@@ -134,20 +134,115 @@ proc tables::init_folder {dir} {
 # Runs one deck in its folder and fails on a bad exit or a fatal log line.
 # Returns the run time in seconds.
 proc tables::run {deck} {
+    submit $deck
+    return [lindex [wait [list $deck]] 0]
+}
+
+# ------------------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------------------
+# Decks are queued and at most width of them run at once, each on one thread.
+# The log is taken from ngspice's output pipe and not written with -o,
+# because -o closes the pipe at once and the end of the run is then missed.
+
+namespace eval tables {
+    variable width    4
+    variable queue    {}
+    variable running  {}
+    variable finished {}
+    variable ended    ""
+}
+
+proc tables::submit {deck} {
+    variable queue
+    lappend queue $deck
+    fill
+}
+
+proc tables::fill {} {
+    variable width
+    variable queue
+    variable running
+    variable finished
+    while {[llength $queue] && [dict size $running] < $width} {
+        set queue [lassign $queue deck]
+        set folder [file dirname $deck]
+        set name [file rootname [file tail $deck]]
+        set here [pwd]
+        cd $folder
+        set status [catch {open "|ngspice -b $name.sp 2>@1" r} pipe]
+        cd $here
+        if {$status} {
+            dict set finished $deck [list error "$deck: ngspice did not start: $pipe"]
+            continue
+        }
+        set out [open [file join $folder $name.log] w]
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list tables::drain $pipe]
+        dict set running $pipe [list $deck $out [clock milliseconds]]
+    }
+}
+
+proc tables::drain {pipe} {
+    variable running
+    variable finished
+    variable ended
+    lassign [dict get $running $pipe] deck out start
+    puts -nonewline $out [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    close $out
+    dict unset running $pipe
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set folder [file dirname $deck]
     set name [file rootname [file tail $deck]]
-    set here [pwd]
-    set start [clock milliseconds]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp -o $name.log > $name.out 2>@1} message]
-    cd $here
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     if {$status} {
-        error "$deck: ngspice failed ([lindex [split $message \n] 0]), see $name.log"
+        set result [list error "$deck: ngspice failed ([lindex [split $message \n] 0]), see $name.log"]
+    } elseif {[catch {check_log [file join $folder $name.log]} message]} {
+        set result [list error $message]
+    } else {
+        set result [list ok $seconds]
     }
-    check_log [file join $folder $name.log]
-    check_log [file join $folder $name.out]
+    dict set finished $deck $result
+    fill
+    set ended $deck
+}
+
+# Waits for the given decks and returns their run times in seconds. The
+# first failure among them is raised.
+proc tables::wait {decks} {
+    variable finished
+    variable ended
+    foreach deck $decks {
+        while {![dict exists $finished $deck]} {
+            vwait tables::ended
+        }
+    }
+    set seconds {}
+    foreach deck $decks {
+        lassign [dict get $finished $deck] state value
+        if {$state eq "error"} {
+            error $value
+        }
+        lappend seconds $value
+    }
     return $seconds
+}
+
+# Ends every queued and running deck, after a failure
+proc tables::stop {} {
+    variable queue
+    variable running
+    set queue {}
+    dict for {pipe entry} $running {
+        catch {exec kill {*}[pid $pipe]}
+        catch {close $pipe}
+        catch {close [lindex $entry 1]}
+    }
+    set running {}
 }
 
 proc tables::check_log {path} {
@@ -199,6 +294,9 @@ proc tables::make {header netlist dir} {
     set log [open [file join $dir tables.log] w]
     set status [catch {runs $header $netlist $dir $log} message options]
     close $log
+    if {$status} {
+        stop
+    }
     unset ::env(SPICE_USERINIT_DIR)
     array set ::env $before
     if {$status} {
@@ -246,30 +344,36 @@ proc tables::runs {header netlist dir log} {
     variable points
 
     set dc [file join $dir dc]
-    timed $log $dir [deck tables_dc $header $netlist $dc]
+    timed $log $dir [list [deck tables_dc $header $netlist $dc]]
     set nodes [list [file join $dc tables_dc_nodes_low.txt] [file join $dc tables_dc_nodes_high.txt]]
 
+    set decks {}
     foreach vout $points {
         set seeds [nodesets $nodes $vout [file join $dc nodesets_[tag $vout].spice]]
         foreach name {tables_pulse tables_buffer} folder {pulse buffer} {
-            timed $log $dir [deck $name $header $netlist [file join $dir ${folder}_[tag $vout]] \
+            lappend decks [deck $name $header $netlist [file join $dir ${folder}_[tag $vout]] \
                 [list vset $vout] [list $seeds]]
         }
     }
 
-    timed $log $dir [deck tables_filter $header $netlist [file join $dir filter]]
+    lappend decks [deck tables_filter $header $netlist [file join $dir filter]]
 
     for {set seed 1} {$seed <= $samples} {incr seed} {
         set folder [file join $dir mismatch [format %02d $seed]]
         file mkdir $folder
         set own [sample_header $header $seed [file join $folder header.spice]]
-        timed $log $dir [deck tables_mismatch $own $netlist $folder]
+        lappend decks [deck tables_mismatch $own $netlist $folder]
     }
+    timed $log $dir $decks
 }
 
-proc tables::timed {log dir path} {
-    set seconds [run $path]
-    puts $log [format "%-40s %8.1f s" [string range $path [string length $dir/] end] $seconds]
+proc tables::timed {log dir decks} {
+    foreach deck $decks {
+        submit $deck
+    }
+    foreach deck $decks seconds [wait $decks] {
+        puts $log [format "%-40s %8.1f s" [string range $deck [string length $dir/] end] $seconds]
+    }
     flush $log
 }
 

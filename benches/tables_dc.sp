@@ -28,6 +28,13 @@ vout   out 0 0.55
 .nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
 .option vntol=1e-6 abstol=1e-12
 
+* The logic nodes are set to follow the held inputs. Without them no
+* operating point was found with UP held at ss_hot once the UPD pull-down of
+* cp_drv was narrowed to 1.2 um.
+.nodeset v(upb)={vdd*(1-upon)} v(up)={vdd*upon} v(dnb)={vdd*(1-dnon)} v(dn)={vdd*dnon}
+.nodeset v(xtop.upn)={vdd*(1-upon)} v(xtop.upd)={vdd*upon}
+.nodeset v(xtop.dno)={vdd*dnon} v(xtop.dnd)={vdd*(1-dnon)}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -48,7 +55,8 @@ dc vout 0.55 0.9 0.05
 let idn = -i(vout)
 
 * both sides off, every node kept for the nodesets of the transient decks
-alter vdnsrc dc=0
+alterparam dnon=0
+reset
 dc vout 0.55 0.3 -0.05
 wrdata tables_dc_nodes_low.txt all
 let vout = v(out)

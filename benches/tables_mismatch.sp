@@ -23,6 +23,8 @@ vout   out 0 0.55
 .nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
 .nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
 .nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
+.nodeset v(upb)=0 v(up)={vdd} v(dnb)=0 v(dn)={vdd}
+.nodeset v(xtop.upn)=0 v(xtop.upd)={vdd} v(xtop.dno)={vdd} v(xtop.dnd)=0
 .option vntol=1e-6 abstol=1e-12
 
 .control

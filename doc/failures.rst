@@ -270,3 +270,35 @@ Fix: the model accepts a lone charge down to -0.05 fC, the same bound at
 which ``meas/tables.tcl`` fails a measurement, and ``tests/model.test`` holds
 both sides of that bound. The same bench then gave 0.17 fC of model error
 at ss_cold.
+
+17. Planted driver fault not caught at ss_hot
+=============================================
+
+The faults check of a clean-clone ``.ci/run`` (commit da130e5) failed on
+``upd_pulldown_width``. With the fault planted, the DC table run of the
+model bench at ss_hot found no operating point with UP held: gmin and
+source stepping failed, the transient start stopped on "timestep too
+small" at the kit inverter node ``upb``, and the row
+``model_charge_per_cycle`` had no value at that corner, so the fault did not
+count as caught. Only the bias nodes had nodesets, and the logic nodes and
+the four steering lines started from nothing.
+
+Fix: ``benches/tables_dc.sp`` and ``benches/tables_mismatch.sp`` set the
+logic nodes and the steering lines from the held inputs, and the third DC
+state sets its input by ``alterparam`` so that those nodesets follow it. The
+faulty deck then converged in 20 s. On the good circuit at ss_hot the
+currents and the leakage agreed with the earlier run within 3e-14 A.
+
+18. Whole CI run over 30 minutes
+================================
+
+The same ``.ci/run`` took 2119 s on 8 cores. ``signoff run signoff/cp.toml``
+spent 1305 s in its spec check and 658 s in its faults check. The model bench
+starts last in the spec check, and each of its corners ran the nine qnet
+transients in one chain of about 650 s beside the table runs, which ran one
+at a time. The faults check reran that bench at every corner.
+
+Fix: the model bench queues the qnet deck as three runs, one a window point,
+and every table run, and runs four at a time. The qnet deck holds its step
+to 20 ps (see its header for the accuracy against 5 ps), and
+``signoff/cp_core.toml`` runs beside ``signoff/cp.toml``.
