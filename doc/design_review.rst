@@ -164,8 +164,13 @@ says otherwise.
      - The hold run of the function bench became the recovery bench and
        runs with a 100 ps maximum step (same figure as 10 ps at tt). The
        qnet runs measure six cycles after eight (within 0.008 fC of ten
-       after ten). A 20 or 100 ps maximum step on the charge benches moved
-       the charge per cycle by up to 0.09 fC, so they keep 10 ps.
+       after ten). A 20 ps maximum step on the qnet runs moved the charge
+       per cycle by up to 0.09 fC against 10 ps, but against a 5 ps step
+       (tt, 0.40 and 0.70 V) 10 ps and 20 ps both erred by up to 0.044 fC,
+       so the qnet deck now holds its step to 20 ps. The model bench runs
+       its qnet and table decks four at a time, and the core's
+       configuration signs off beside the pump's (``doc/failures.rst``,
+       item 18). The whole ``.ci/run`` of commit a7850cd then took 1642 s, against 2119 s before.
      - whole CI run on a clean clone
    * - T7
      - Cascodes interleaved in pairs (AABB) are not common centroid, and
@@ -545,8 +550,9 @@ The benches cover ``cp_bias`` and ``cp_core`` (mismatch), ``cp_ota`` and the
 reference loop (stability), ``cp_buf`` (recovery and stability), ``cp_drv``
 and the steering gates (qnet), the start-up of the whole pump (startup) and
 its supply current (idd). The function bench was not run at the crossings.
-The noise estimates come from ``.noise`` on a frozen switch state. The table
-gives the figures.
+The noise estimates come from ``.noise`` on a frozen switch state. The qnet
+runs used a 10 ps step, before the deck held it to 20 ps (review case T6).
+The table gives the figures.
 
 .. list-table::
    :header-rows: 1

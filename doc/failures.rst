@@ -301,4 +301,6 @@ at a time. The faults check reran that bench at every corner.
 Fix: the model bench queues the qnet deck as three runs, one a window point,
 and every table run, and runs four at a time. The qnet deck holds its step
 to 20 ps (see its header for the accuracy against 5 ps), and
-``signoff/cp_core.toml`` runs beside ``signoff/cp.toml``.
+``signoff/cp_core.toml`` runs beside ``signoff/cp.toml``. The ``.ci/run`` of
+commit a7850cd on a clean clone then took 1642 s, with 1103 s in the spec
+check and 482 s in the faults check of ``signoff/cp.toml``.

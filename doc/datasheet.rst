@@ -1,0 +1,849 @@
+==========================================
+apus-pump charge pump with loop filter
+==========================================
+
+1. Description
+==============
+
+apus-pump is a replica-biased current-steering charge pump with a passive
+second-order loop filter, for a fractional-N synthesizer on IHP SG13G2. It
+uses sg13_lv devices only, runs from one supply of 1.14 to 1.26 V over -20
+to 105 C, and delivers a nominal 100 uA into the filter over a control
+window of 0.4 to 0.7 V at a reference frequency of 156.25 MHz.
+
+Each current source is steered by a pair of transmission gates either to
+OUT or to a dummy node DUM, which a class-AB buffer holds at the control
+voltage. The source drains therefore stay at the same voltage whether a
+gate is on or off, and no charge is shared at switch-over. A 1:1 replica of
+both sources, with its gates held on, meets at node REP, and a
+folded-cascode servo drives the gate line of every PMOS source until REP
+equals OUT. IUP then follows IDN at any control voltage. Sources, mirror and
+servo are sized by gm/ID for noise within the headroom left at 1.14 V.
+
+Every figure in this datasheet names the run that made it and says whether
+it comes from the extracted core, a schematic or the real-number model. In
+every ``signoff/cp.toml`` run the core (``cp_core``) is its
+capacitance-only extraction and the other blocks are schematics with
+estimated wire loads. ``signoff`` labels such figures "on the schematic",
+because the configuration is of kind models.
+
+2. Block diagram
+================
+
+The diagram shows the signal path. The loop filter is placed beside the VCO
+and is not part of ``cp_top``.
+
+::
+
+                IREF 10 uA        EN                  UP      DN
+                    |             |                    |       |
+               +---------+        |               +---------------+
+               | cp_bias |<-------+-------------->|    cp_drv     |
+               +---------+                        +---------------+
+      VBN VCN VCP | VPB VNB                        UPN UPD  DNO DND
+                  v                                    |
+      +----------------------------------------------------------+
+      | cp_core    P source -- cascode --+-- UPN/UPD gate --> OUT ---+--> OUT
+      |                                  +-- UPD/UPN gate --> DUM    |     |
+      |            N source -- cascode --+-- DNO/DND gate <-- OUT    |  +-------+
+      |                                  +-- DND/DNO gate <-- DUM    |  | cp_lf |
+      |   replica P -- cascode -- gate on -- REP -- gate on --       |  +-------+
+      |                         cascode -- replica N                 |
+      +----------------------------------------------------------+
+           ^ VBP              | REP                 ^ DUM
+           |                  v                     |
+      +------------------------+          +------------------------+
+      | cp_ota  servo, clamp   |          | cp_buf  class AB, Cdum |
+      | in+ REP, in- OUT       |          | in+ OUT, out DUM       |
+      +------------------------+          +------------------------+
+
+3. Pins
+=======
+
+The top level ``cp_top`` has the pins below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.26 V
+   * - EN
+     - input
+     - high enables; low leaves OUT floating and draws no current
+   * - IREF
+     - input
+     - 10 uA reference current, sunk by the pump
+   * - UP, DN
+     - input
+     - phase-detector pulses at 156.25 MHz
+   * - OUT
+     - output
+     - control voltage, to ``cp_lf`` and the VCO
+
+4. Operating conditions
+=======================
+
+The design holds its rows under the conditions below. The filter values
+are those of ``cells/cp_lf.spice`` at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.14 to 1.26 V
+   * - Temperature
+     - -20 to 105 C
+   * - Reference current
+     - 10 uA from a source of about 10 MEG and 1 pF
+   * - UP and DN
+     - 156.25 MHz (6.4 ns), from kit inverters
+   * - Control window
+     - 0.4 to 0.7 V
+   * - Loop filter
+     - R1 5.4 kOhm (rppd) in series with C1 110 pF, parallel to C2 8.0 pF
+       (cap_cmim)
+   * - Load on OUT
+     - 200 fF VCO input
+   * - Loop design
+     - 1 MHz bandwidth, KVCO 1 GHz/V, division by 80
+
+The sign-off corners are those of ``signoff/cp.limits.toml``, given in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.14 V
+     - -20 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.14 V
+     - 105 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.26 V
+     - 105 C
+     - bcs
+
+5. Electrical characteristics
+=============================
+
+5.1 Results at every corner
+---------------------------
+
+The table gives every row of ``signoff/cp.toml`` at each corner, from one
+``signoff run signoff/cp.toml`` inside ``.ci/run`` on a clean clone of the
+design at commit a7850cd (25 December 2026). The core is extracted in every row, and the
+model rows come from the real-number model with tables made at the same
+corner. Noise figures are estimates from ``.noise`` on a frozen switch
+state, because ngspice has no periodic noise analysis. Rows marked own are
+the project's own. Figures in bold miss their row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - mismatch_systematic
+     - at most 1.5 %
+     - 0.0015
+     - 0.0016
+     - 0.0041
+     - 0.0067
+   * - mismatch_random (mean plus 3 sigma, 30 seeds)
+     - at most 4 %
+     - 1.39
+     - 1.55
+     - 1.17
+     - 1.19
+   * - mismatch_random_stretch
+     - at most 2.5 %
+     - 1.39
+     - 1.55
+     - 1.17
+     - 1.19
+   * - noise_1mhz (estimate)
+     - at most 25 pA/rtHz
+     - 12.0
+     - 11.9
+     - 12.4
+     - 12.3
+   * - noise_10khz (estimate)
+     - at most 150 pA/rtHz
+     - 57.3
+     - 59.7
+     - 56.9
+     - 54.3
+   * - noise_10khz_stretch (estimate)
+     - at most 80 pA/rtHz
+     - 57.3
+     - 59.7
+     - 56.9
+     - 54.3
+   * - charge_per_cycle
+     - at most 1.5 fC
+     - 0.14
+     - 0.98
+     - 0.52
+     - 0.31
+   * - supply_current
+     - at most 1 mA
+     - 0.79
+     - not judged
+     - not judged
+     - not judged
+   * - function_typical
+     - at most 5 %
+     - 2.43
+     - not judged
+     - not judged
+     - not judged
+   * - function
+     - at most 10 %
+     - 2.43
+     - 2.30
+     - 2.32
+     - 2.97
+   * - replica_loop_pm
+     - at least 45 deg
+     - 88.6
+     - 91.8
+     - 88.3
+     - 83.1
+   * - buffer_loop_pm
+     - at least 45 deg
+     - 60.4
+     - 57.5
+     - 66.6
+     - 64.8
+   * - startup
+     - at most 10 us
+     - 1.32
+     - 1.56
+     - 1.51
+     - 1.23
+   * - model_agreement (model against transistors)
+     - at most 0.5 fC
+     - 0.267
+     - 0.178
+     - 0.185
+     - 0.307
+   * - stack_margin (own)
+     - at least 30 mV
+     - 35.7
+     - 31.9
+     - 34.1
+     - 39.4
+   * - bias_copy (own)
+     - at most 1 %
+     - 0.48
+     - 0.81
+     - 0.53
+     - 0.79
+   * - bias_loop_pm (own)
+     - at least 45 deg
+     - 74.7
+     - 75.8
+     - 76.0
+     - 73.4
+   * - dum_tracking (own)
+     - at most 1 mV
+     - **1.69**
+     - **1.86**
+     - **2.48**
+     - **1.28**
+   * - dum_recovery (own)
+     - at most 1 mV
+     - 0.04
+     - **2.29**
+     - **8.88**
+     - 0.78
+   * - lead_response (own)
+     - at most 10 %
+     - 6.5
+     - **16.2**
+     - **18.7**
+     - 3.0
+   * - model_charge_per_cycle (own, model)
+     - at most 1.5 fC
+     - 0.195
+     - 1.047
+     - 0.511
+     - 0.170
+
+The supply current row holds at tt only, and the random mismatch rows take
+30 fixed seeds at each corner.
+
+5.2 Source currents
+-------------------
+
+IUP and IDN with OUT held from 0.3 to 0.9 V are tabled by the DC block run
+of the model bench (``benches/tables_dc.sp``, extracted core) at each
+corner. The plot comes from ``make plots`` on commit a7850cd.
+
+.. image:: iup_idn.png
+
+5.3 Crossings
+-------------
+
+Each block's shortest bench was run once, outside CI, at five crossings of
+process, supply, temperature and passives (``benches/crossings.toml``:
+ss_cold_bcs, ss_hot_bcs, ff_lowv, ff_lowv_wcs and ff_hot_wcs), with the
+core extracted. The full table is in ``doc/design_review.rst``, section 4.
+The next table gives the worst crossing of each row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Crossing
+   * - mismatch_systematic
+     - at most 1.5 %
+     - 0.0094 %
+     - ff_hot_wcs
+   * - stack_margin (own)
+     - at least 30 mV
+     - 31.9 mV
+     - ss_cold_bcs
+   * - bias_copy (own)
+     - at most 1 %
+     - 0.81 %
+     - ss_cold_bcs
+   * - replica_loop_pm
+     - at least 45 deg
+     - 83.0 deg
+     - ff_lowv
+   * - buffer_loop_pm
+     - at least 45 deg
+     - 61.6 deg
+     - ff_hot_wcs
+   * - bias_loop_pm (own)
+     - at least 45 deg
+     - 73.4 deg
+     - ff_lowv
+   * - noise_1mhz (estimate)
+     - at most 25 pA/rtHz
+     - 12.3 pA/rtHz
+     - four crossings
+   * - noise_10khz (estimate)
+     - at most 150 pA/rtHz
+     - 59.6 pA/rtHz
+     - ss_cold_bcs
+   * - startup
+     - at most 10 us
+     - 1.47 us
+     - ff_lowv_wcs
+   * - supply_current (tt only, for reference)
+     - at most 1.0 mA
+     - 0.838 mA
+     - ff_hot_wcs
+   * - charge_per_cycle
+     - at most 1.5 fC
+     - 1.04 fC
+     - ss_cold_bcs
+   * - dum_recovery (own)
+     - at most 1 mV
+     - **8.74 mV**
+     - ss_hot_bcs
+   * - lead_response (own)
+     - at most 10 %
+     - **19.0 %**
+     - ss_hot_bcs
+
+Figures in bold miss their row. Both misses also occur at the ss sign-off
+corners and stand in ``signoff/pending``.
+
+The function bench and the model bench were not run at the crossings. The
+crossing runs were made before the qnet deck held its step to 20 ps, so
+their charge_per_cycle and lead_response figures come from a 10 ps step.
+
+5.4 Mismatch
+------------
+
+The mismatch bench (``benches/mismatch.sp``) sweeps OUT from 0.4 to 0.7 V
+with UP alone and then DN alone, and takes the worst ``|IUP - IDN|`` as a share
+of the mean pump current. The table gives its statistics over the 30 fixed
+seeds at each corner, from the sample runs of the ``.ci/run`` of commit
+a7850cd on a clean clone, 25 December 2026 (extracted core, seeds 1 to 30).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Mean plus 3 sigma
+   * - tt
+     - 0.456 %
+     - 0.310 %
+     - 1.387 %
+   * - ss_cold
+     - 0.519 %
+     - 0.344 %
+     - 1.551 %
+   * - ss_hot
+     - 0.375 %
+     - 0.265 %
+     - 1.169 %
+   * - ff_hot
+     - 0.381 %
+     - 0.269 %
+     - 1.187 %
+
+The model's own mismatch table comes from the same kit mismatch models in
+a separate DC block run (``benches/tables_mismatch.sp``, seeds 1 to 30,
+both sides on, 0.3 to 0.9 V). Its sigma of IUP - IDN is 0.46 uA (ss_hot) to 0.62 uA (ss_cold) at 0.55 V, about 0.5 % of the
+pump current, in the model bench runs of ``make records`` on commit a7850cd.
+
+5.5 Output current noise
+------------------------
+
+The noise bench (``benches/noise.sp``) holds OUT with a source at 0.40,
+0.55 and 0.70 V with both sources steered to OUT and reads the output
+current noise from ``.noise``. The spectrum below is an estimate for a
+clocked circuit (extracted core, tt, from ``make plots`` on commit a7850cd). Above about
+300 kHz the sources' thermal noise and the servo's thermal noise through
+the mirror dominate, and below it the flicker noise of the long N sources
+and of the servo.
+
+.. image:: noise.png
+
+The servo OTA's flicker corner is predicted as the weighted per-device sum
+of "A gm/ID-Based Noise Optimization for CMOS Folded-Cascode Operational
+Amplifier" (Section V, eq. 20) and compared with ``.noise`` of the OTA by
+``make otanoise`` (schematic, output held by a source). The table gives
+both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted corner
+     - Corner from ``.noise``
+   * - tt
+     - 134.45 kHz
+     - 134.43 kHz
+   * - ss_hot
+     - 124.21 kHz
+     - 124.19 kHz
+
+6. Real-number model
+====================
+
+6.1 Equations
+-------------
+
+``model/cp_pump_model.sv`` is a timed real-number SystemVerilog model of
+the pump, ``model/cp_lf_model.sv`` of the filter, and ``model/cp_model.sv``
+joins them with OUT as the filter's C2 voltage. Edges are those of the UP
+and DN pins. A side's steering gate turns on at its pin's rising edge plus
+the rise delay and off at the falling edge plus the fall delay. While it is
+on, the side's current I(VOUT) is steered to OUT. At turn-off the side adds
+the switching charge Q(w, VOUT) - I(VOUT) w_gate, where Q is the tabled
+whole charge of a lone pulse of pin width w and w_gate the width at the
+gates. Leakage flows into the filter directly. DUM - OUT is a state x with
+
+    Cdum dx/dt = -i_steer - Cdum x / tau(VOUT),
+
+and the filter receives -Cdum x / tau, so a lone pulse reaches OUT over the
+nanoseconds in which the buffer restores DUM. Between edges both this state
+and the filter's two capacitor voltages are updated exactly for a constant
+input. A seeded instance draws one normal value and moves IUP and IDN apart
+by sigma(VOUT) times that value.
+
+6.2 Tables
+----------
+
+The model bench (``benches/model.tcl``, a command bench of
+``signoff/cp.toml``) makes the tables at each corner from block runs of the
+circuit through the corner's models and the extracted core, and never from
+the qnet runs that the model is compared with. The table lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Contents
+     - Block run
+   * - currents.tbl
+     - IUP, IDN, leakage with both sides on DUM, and sigma of IUP - IDN,
+       0.3 to 0.9 V
+     - DC sweeps of ``cp_top`` with OUT held, and 30 fixed-seed mismatch
+       samples
+   * - timing.tbl
+     - delay from each UP and DN pin edge to the crossing of its steering
+       pair's lines
+     - transient of the drivers on their gate load, OUT at 0.55 V
+   * - charge.tbl
+     - whole charge at OUT of lone UP and DN pulses of 100, 150, 300 and
+       600 ps at 0.40, 0.55 and 0.70 V
+     - transient of ``cp_top`` into a held OUT, three cycles a pulse
+   * - buffer.tbl
+     - tau and effective Cdum of DUM - OUT at 0.40, 0.55 and 0.70 V
+     - a charge packet from a bench source into DUM
+   * - filter.tbl
+     - R1, C1, C2 with the VCO load
+     - AC of ``cp_lf``
+
+The 200 ps and 240 ps pulses of the comparison are not tabled, so the
+agreement cannot hold by construction. The buffer's response is not a
+single exponential (DUM - OUT stays flat for about 0.3 ns, then undershoots
+by about 5 %), so tau and Cdum are first-moment values. At ss_cold the
+100 ps source pulse reaches the pin as 90 ps and never switches the
+steering pair, and its tabled charge is zero.
+
+The table gives the main entries at each corner, from the model bench runs of ``make records`` on commit a7850cd (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - IUP at 0.55 V (uA)
+     - 100.56
+     - 99.92
+     - 100.47
+     - 101.32
+   * - IDN at 0.55 V (uA)
+     - 100.56
+     - 99.92
+     - 100.46
+     - 101.32
+   * - leakage into OUT at 0.55 V (nA)
+     - -0.33
+     - -0.37
+     - 0.54
+     - 1.09
+   * - sigma of IUP - IDN at 0.55 V (uA)
+     - 0.556
+     - 0.622
+     - 0.462
+     - 0.473
+   * - pin to steering gate (ps)
+     - 217 to 220
+     - 292 to 296
+     - 302 to 308
+     - 171 to 173
+   * - buffer tau (ns)
+     - 1.07 to 1.17
+     - 0.77 to 1.29
+     - 2.01 to 2.33
+     - 1.55 to 1.71
+   * - effective Cdum (pF)
+     - 5.0 to 5.2
+     - 4.3 to 6.1
+     - 7.0 to 7.6
+     - 5.5 to 5.7
+   * - R1 (Ohm)
+     - 5409
+     - 5905
+     - 6036
+     - 4945
+   * - C1 (pF)
+     - 110.2
+     - 121.2
+     - 121.2
+     - 99.2
+   * - C2 with VCO load (pF)
+     - 8.21
+     - 9.03
+     - 9.03
+     - 7.39
+
+6.3 Agreement with the transistors
+----------------------------------
+
+At each corner the model bench runs the model in Icarus and the deck of
+the qnet bench on transistors, with equal 200 ps pulses and with UP and
+then DN leading by 40 ps, at 0.40, 0.55 and 0.70 V. Both count the net
+charge per cycle over cycles 9 to 14. The table gives the worst difference
+(row model_agreement) and the model's own worst net charge with equal
+pulses (own row model_charge_per_cycle), from the ``.ci/run`` of commit a7850cd on a clean clone, 25 December 2026. The transistor column comes from the same bench's own qnet runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model against transistors (model_agreement)
+     - Model, worst net charge
+     - Transistors, worst net charge
+     - Model, lead error
+   * - tt
+     - 0.267 fC
+     - 0.195 fC
+     - 0.144 fC
+     - 4.8 %
+   * - ss_cold
+     - 0.178 fC
+     - 1.047 fC
+     - 0.983 fC
+     - 12.8 %
+   * - ss_hot
+     - 0.185 fC
+     - 0.511 fC
+     - 0.522 fC
+     - 19.5 %
+   * - ff_hot
+     - 0.307 fC
+     - 0.170 fC
+     - 0.315 fC
+     - 2.2 %
+
+The next table gives every case at tt, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OUT
+     - Equal pulses, model / transistors
+     - UP leading, model / transistors
+     - DN leading, model / transistors
+   * - 0.40 V
+     - -0.195 / -0.072 fC
+     - 3.863 / 3.942 fC
+     - -4.258 / -4.035 fC
+   * - 0.55 V
+     - -0.145 / -0.039 fC
+     - 4.031 / 4.220 fC
+     - -4.276 / -4.009 fC
+   * - 0.70 V
+     - 0.131 / 0.144 fC
+     - 4.312 / 4.327 fC
+     - -4.060 / -3.939 fC
+
+6.4 Planted circuit fault
+-------------------------
+
+The fault ``upd_pulldown_width`` (``tests/faults/upd_pulldown_width.patch``)
+writes the NMOS pull-down of the UPD output stage in ``cp_drv`` with a
+width of 1.2 um in place of 12 um. UPD then falls late at the end of every
+UP pulse, and the NMOS half of the UP steering pair keeps delivering
+charge. The model's tables come from the faulty circuit, so its net charge
+moves. In the faults check of the same run the model's worst net
+charge per cycle with equal pulses moved as the next table gives, and the
+own row model_charge_per_cycle failed at every corner. The transistor runs
+of the same faulty bench are given beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, good circuit
+     - Model, with the fault
+     - Transistors, with the fault
+   * - tt
+     - 0.195 fC
+     - 12.11 fC
+     - 11.83 fC
+   * - ss_cold
+     - 1.047 fC
+     - 11.86 fC
+     - 11.15 fC
+   * - ss_hot
+     - 0.511 fC
+     - 13.79 fC
+     - 12.57 fC
+   * - ff_hot
+     - 0.170 fC
+     - 12.65 fC
+     - 12.35 fC
+
+6.5 Linearity record
+--------------------
+
+``make records`` runs the model bench at every corner and then the model
+alone on each corner's tables, with OUT held at 0.40, 0.55 and 0.70 V and a
+phase error from -2 to +2 ns in 0.1 ns steps (positive when UP leads, the
+leading pulse starting early and both ending together). The plot shows the
+record at tt with the transistor points of the same model bench run. The
+table gives the slope on each side of zero from a line fit over 0.2 to 2 ns
+and the worst departure from a line through zero with the nominal 100 uA.
+
+.. image:: linearity.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OUT
+     - Slope, UP leading
+     - Slope, DN leading
+     - Largest departure
+   * - tt
+     - 0.40 V
+     - 100.15 uA
+     - 100.15 uA
+     - 0.60 fC
+   * - tt
+     - 0.55 V
+     - 100.56 uA
+     - 100.55 uA
+     - 1.51 fC
+   * - tt
+     - 0.70 V
+     - 100.91 uA
+     - 100.91 uA
+     - 2.32 fC
+   * - ss_cold
+     - 0.40 V
+     - 99.63 uA
+     - 99.62 uA
+     - 0.79 fC
+   * - ss_cold
+     - 0.55 V
+     - 99.95 uA
+     - 99.93 uA
+     - 1.08 fC
+   * - ss_cold
+     - 0.70 V
+     - 100.34 uA
+     - 100.42 uA
+     - 3.13 fC
+   * - ss_hot
+     - 0.40 V
+     - 100.06 uA
+     - 100.06 uA
+     - 1.47 fC
+   * - ss_hot
+     - 0.55 V
+     - 100.54 uA
+     - 100.49 uA
+     - 2.99 fC
+   * - ss_hot
+     - 0.70 V
+     - 100.91 uA
+     - 100.92 uA
+     - 4.20 fC
+   * - ff_hot
+     - 0.40 V
+     - 100.89 uA
+     - 100.88 uA
+     - 1.89 fC
+   * - ff_hot
+     - 0.55 V
+     - 101.31 uA
+     - 101.31 uA
+     - 2.78 fC
+   * - ff_hot
+     - 0.70 V
+     - 101.66 uA
+     - 101.66 uA
+     - 3.50 fC
+
+6.6 Ripple in lock
+------------------
+
+The same make target runs the whole model with the filter from 0.55 V,
+with UP leading by the offset that nulls the net charge per cycle, and
+reads the control voltage over the last 20 of 200 cycles. The table gives
+the offset, the ripple within a cycle and its 156.25 MHz component.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset that nulls the charge
+     - Ripple, peak to peak
+     - At 156.25 MHz
+   * - tt
+     - 1.39 ps
+     - 4.02 uV
+     - 1.01 uV
+   * - ss_cold
+     - 0.31 ps
+     - 2.48 uV
+     - 0.52 uV
+   * - ss_hot
+     - 2.34 ps
+     - 3.23 uV
+     - 0.98 uV
+   * - ff_hot
+     - -1.60 ps
+     - 1.85 uV
+     - 0.55 uV
+
+7. Layout
+=========
+
+The core is drawn by ``layout/cp_core.tcl``, a Magic script that places the
+kit's sg13_lv device generators. It measures 107.8 um by 129.2 um. Main and
+replica sources and cascodes are interleaved in common centroid with
+dummies at the row ends, every PMOS sits in one n-well inside an n-tap
+ring, and every NMOS inside a p-tap ring. ``signoff run
+signoff/cp_core.toml`` in the ``.ci/run`` of commit a7850cd on a clean clone (25 December 2026) gave no DRC violation, an LVS match of 56
+devices and 13 ports, 1225 fF of extracted wiring capacitance, and a core
+mismatch of at most 0.0065 %.
+
+.. image:: cp_core_layout.png
+
+8. Open items
+=============
+
+The rows below are not met and stand in ``signoff/pending`` with their
+best figures and reasons. All are the project's own rows or faults found by
+the reviews. Every row of the specification is met. The row figures come
+from the ``.ci/run`` of commit a7850cd (extracted core), and those of the
+review items from the scratch runs that ``signoff/pending`` names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Best or worst figure
+     - Reason
+   * - dum_tracking (own, at most 1 mV)
+     - 2.48 mV at ss_hot, 1.28 mV at ff_hot
+     - four buffer designs recorded (``doc/failures.rst``, items 8, 9 and 14); the peak follows a change of the lead's sign while OUT still moves
+   * - dum_recovery (own, at most 1 mV)
+     - 8.88 mV at ss_hot, 0.04 mV at tt
+     - three recorded attempts (``doc/failures.rst``, item 14); DUM lags OUT five cycles after a held UP
+   * - lead_response (own, at most 10 %)
+     - 18.7 % at ss_hot, 3.0 % at ff_hot
+     - three driver designs recorded (``doc/failures.rst``, item 7); the kit inverters and driver edges stretch a 40 ps lead at the ss corners
+   * - buffer-held-dn (review U2)
+     - 2.96 mV at ss_hot five cycles after a held DN
+     - no row covers a held DN; not mended
+   * - buffer-windup (review U3, U6)
+     - 1.2 to 1.3 mV for tens of microseconds after a held UP
+     - the frozen servo integrates on its floor; not mended
+   * - buffer-sink (review U4)
+     - DUM 55.9 mV above OUT at 0.40 V, ss_hot_bcs, DN held
+     - two scratch resizings reached 45.8 mV; not mended
+   * - buffer-enable (review U7, U8, U12)
+     - 6192 fC onto the filter at enable, ss_hot
+     - DUM sits near 0 V while disabled; not mended
+   * - buffer-servo-mismatch (review U9)
+     - sigma 1.32 mV of DUM - OUT at ss_hot
+     - the servo's own mismatch; not mended
+
+The buffer items call for a fifth design of ``cp_buf``, with a review of
+its own before it is built.

@@ -4,33 +4,9 @@ apus-pump is a low-noise charge pump with its second-order loop filter, for the 
 
 Each of the two current sources is steered by a pair of transmission gates either to the output or to a dummy node DUM. A class-AB buffer holds DUM at the control voltage, so the source drains stay put whether a switch is on or off, and no charge is shared at switch-over. A 1:1 replica of both sources, with its switches held on, meets at node REP. A folded-cascode servo with complementary input pairs drives the gate line VBP of every PMOS source until REP equals OUT, so IUP follows IDN at any control voltage. The sources, the mirror and the servo are sized by gm/ID for noise within the headroom left at 1.14 V.
 
-## 1. Block diagram
+## 1. Datasheet
 
-The diagram shows the signal path.
-
-```
-             IREF 10 uA        EN                  UP      DN
-                 |             |                    |       |
-            +---------+        |               +---------------+
-            | cp_bias |<-------+-------------->|    cp_drv     |
-            +---------+                        +---------------+
-   VBN VCN VCP | VPB VNB                        UPN UPD  DNO DND
-               v                                    |
-   +----------------------------------------------------------+
-   | cp_core    P source -- cascode --+-- UPN/UPD gate --> OUT ---+--> OUT
-   |                                  +-- UPD/UPN gate --> DUM    |     |
-   |            N source -- cascode --+-- DNO/DND gate <-- OUT    |  +-------+
-   |                                  +-- DND/DNO gate <-- DUM    |  | cp_lf |
-   |   replica P -- cascode -- gate on -- REP -- gate on --       |  +-------+
-   |                         cascode -- replica N                 |
-   +----------------------------------------------------------+
-        ^ VBP              | REP                 ^ DUM
-        |                  v                     |
-   +------------------------+          +------------------------+
-   | cp_ota  servo, clamp   |          | cp_buf  class AB, Cdum |
-   | in+ REP, in- OUT       |          | in+ OUT, out DUM       |
-   +------------------------+          +------------------------+
-```
+The datasheet, `doc/datasheet.rst`, gives the block diagram, the pins, the operating conditions, the results at every corner and at the crossings, the mismatch statistics, the noise spectrum, the real-number model with its agreement and its linearity record, and the layout.
 
 ## 2. Blocks and ports
 
@@ -100,9 +76,13 @@ Every bench of `signoff/cp.toml` simulates the capacitance-only extraction of th
 
 Two of the kit's rules are also measured by the project's own script, `meas/rules.tcl`, which `make rules` runs on the core's GDS inside `make test`: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside a wide line holds the wide-metal limits of Metal1 to Metal5 and TopMetal2. The geometry (merging, spacing checks, growing the substrate ties) is done in `meas/rules.py` with KLayout's `klayout.db` module run by `$PYTHON_EXE`, because Tcl has no polygon library. On the core as committed it gives a worst LU.b distance of 12.85 um and no wide-line violation (smallest spaces beside wide lines 0.50 um on Metal3 and 0.40 um on Metal4; Metal1 and Metal2 carry no wide line where the rule applies).
 
+### 2.4 Real-number model
+
+`model/` holds a timed real-number SystemVerilog model of the pump and its filter, run in Icarus. It steers each side's current I(VOUT) to OUT between the instants at which the steering gates switch, adds each pulse's switching charge from a table of whole charge against pulse width, carries DUM - OUT as a state that drains into OUT with the buffer's time constant, and updates R1, C1 and C2 exactly between edges. The command bench `model` of `signoff/cp.toml` (`benches/model.tcl`) makes its tables at each corner from block runs of the circuit (`benches/tables_*.sp`, measured by `meas/tables.tcl`), runs the model, runs the deck of the qnet bench on transistors beside the table runs (one run a window point, four ngspice runs at a time), and prints the worst difference of net charge per cycle (row model_agreement). The tables hold lone pulses of 100, 150, 300 and 600 ps, never the 200 and 240 ps of the comparison. `make model-test` runs the model's self-checking testbench on typed-in tables in `tests/cases/model/`, and `tests/model.test` shows that it fails on two planted bugs (UP and DN swapped, half the current). The planted circuit fault `upd_pulldown_width` narrows one driver device of `cp_drv` and must fail the project's row model_charge_per_cycle through the model's tables.
+
 ## 3. Results
 
-The table gives each row at the typical corner and its worst over the corners tt, ss_cold, ss_hot and ff_hot. Every figure comes from `signoff sim signoff/cp.toml BENCH --corner NAME`, one bench and one corner a run, on the design as committed. The core in those runs is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. No figure comes from the model, which does not exist yet. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis. The random mismatch rows take 30 fixed seeds. Rows marked own are the project's own, from the headroom rule of the design and from the reviews. The whole `signoff run signoff/cp.toml` in one run of `.ci/run` on a clean clone gave the same figures. Its table labels them "on the schematic", because the configuration is of kind models, while the core netlist in every bench is the extraction.
+The table gives each row at the typical corner and its worst over the corners tt, ss_cold, ss_hot and ff_hot, from `signoff run signoff/cp.toml` in the `.ci/run` of commit a7850cd on a clean clone (25 December 2026). The core in those runs is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. The two model rows compare the real-number model, with its tables made from block runs at the same corner, against the transistors. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis. The random mismatch rows take 30 fixed seeds. Rows marked own are the project's own, from the headroom rule of the design and from the reviews. The run's table labels every figure "on the schematic", because the configuration is of kind models, while the core netlist in every bench is the extraction. The datasheet gives every corner.
 
 | Row | Limit | tt | Worst over the corners | Status |
 |---|---|---|---|---|
@@ -112,30 +92,31 @@ The table gives each row at the typical corner and its worst over the corners tt
 | noise_1mhz (estimate) | at most 25 pA/rtHz | 12.0 pA/rtHz | 12.4 pA/rtHz (ss_hot) | met, extracted core |
 | noise_10khz (estimate) | at most 150 pA/rtHz | 57.3 pA/rtHz | 59.7 pA/rtHz (ss_cold) | met, extracted core |
 | noise_10khz_stretch (estimate) | at most 80 pA/rtHz | 57.3 pA/rtHz | 59.7 pA/rtHz (ss_cold) | met, extracted core |
-| charge_per_cycle | at most 1.5 fC | 0.14 fC | 1.00 fC (ss_cold) | met, extracted core |
+| charge_per_cycle | at most 1.5 fC | 0.14 fC | 0.98 fC (ss_cold) | met, extracted core |
 | supply_current | at most 1.0 mA | 0.79 mA | tt only | met, extracted core |
 | function_typical | at most 5 % | 2.43 % | tt only | met, extracted core |
 | function | at most 10 % | 2.43 % | 2.97 % (ff_hot) | met, extracted core |
 | replica_loop_pm | at least 45 deg | 88.6 deg | 83.1 deg (ff_hot) | met, extracted core |
 | buffer_loop_pm | at least 45 deg | 60.4 deg | 57.5 deg (ss_cold) | met, extracted core |
 | startup | at most 10 us | 1.32 us | 1.56 us (ss_cold) | met, extracted core |
-| model_agreement | at most 0.5 fC | | not measured | pending, no model yet |
+| model_agreement (model against transistors) | at most 0.5 fC | 0.267 fC | 0.307 fC (ff_hot) | met, model against extracted core |
 | stack_margin (own) | at least 30 mV | 35.7 mV | 31.9 mV (ss_cold) | met, extracted core |
 | bias_copy (own) | at most 1 % | 0.48 % | 0.81 % (ss_cold) | met, extracted core |
 | bias_loop_pm (own) | at least 45 deg | 74.7 deg | 73.4 deg (ff_hot) | met, extracted core |
 | dum_tracking (own) | at most 1 mV | 1.69 mV | 2.48 mV (ss_hot) | pending |
 | dum_recovery (own) | at most 1 mV | 0.04 mV | 8.88 mV (ss_hot) | pending |
-| lead_response (own) | at most 10 % | 6.6 % | 19.9 % (ss_hot) | pending |
+| lead_response (own) | at most 10 % | 6.5 % | 18.7 % (ss_hot) | pending |
+| model_charge_per_cycle (own, model) | at most 1.5 fC | 0.195 fC | 1.047 fC (ss_cold) | met, model against extracted core |
 
-The same benches at five crossings of process, supply, temperature and passives are tabled in doc/design_review.rst, section 4. The rows not yet met, the faults found by the reviews that are not mended, and the parts not yet built are listed in `signoff/pending` with their reasons.
+The same benches at five crossings of process, supply, temperature and passives are tabled in doc/design_review.rst, section 4. The rows not met and the faults found by the reviews that are not mended are listed in `signoff/pending` with their reasons and best figures.
 
 ## 4. Set-up
 
-The project needs ngspice 45, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT`, tclsh 8.6 with tcllib, GNU make and the `signoff` command, which judges every bench against the specification. `.ci/run` installs what is missing from Debian's packages and then runs the tests.
+The project needs ngspice 45, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT`, tclsh 8.6 with tcllib, Icarus Verilog, gnuplot, GNU make and the `signoff` command, which judges every bench against the specification. `.ci/run` installs what is missing from Debian's packages and then runs the tests.
 
 ```
 export PDK_ROOT=/opt/pdk
 make test
 ```
 
-`make` runs the main job, the function bench at the typical corner. `make test` runs the Tcl measurement tests and `signoff run` on each configuration in `signoff/`. `make layout` draws the core with Magic and writes its centroid table, `make extract` extracts and merges it, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`. A whole `.ci/run` took 7 minutes on 8 cores. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+`make` runs the main job, the function bench at the typical corner. `make test` draws, checks and extracts the core, runs the Tcl measurement tests and the model's self-checking testbench (`make model-test`), and then `signoff run` on each configuration in `signoff/`. `make layout` draws the core with Magic and writes its centroid table, `make extract` extracts and merges it, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`, and `make otanoise` compares the servo's predicted noise corner with `.noise`. `make records` runs the model bench at every corner and then the model's linearity and ripple records on each corner's tables (`build/model/CORNER/`), and `make plots` adds the noise bench at tt and writes the datasheet's plots into `doc/`. The `.ci/run` of commit a7850cd took 27 minutes (1642 s) on 8 cores. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
