@@ -82,10 +82,8 @@ proc model::start_spice {header netlist folder} {
     set decks {}
     foreach first $starts last [concat [lrange $starts 1 end] $end] {
         regexp {vset\s*=\s*(\S+)} [lindex $lines $first] -> vout
-        set path [file join $folder qnet_[tables::tag $vout].sp]
-        set f [open $path w]
-        puts $f [join [concat $head [lrange $lines $first $last-1] $tail] \n]
-        close $f
+        set path [tables::spill [file join $folder qnet_[tables::tag $vout].sp] \
+            [concat $head [lrange $lines $first $last-1] $tail]]
         tables::submit $path
         lappend decks $path
     }

@@ -45,6 +45,13 @@ proc tables::slurp {path} {
     return $text
 }
 
+proc tables::spill {path lines} {
+    set f [open $path w]
+    puts $f [join $lines \n]
+    close $f
+    return $path
+}
+
 # Copy of a bench deck with the header, netlist and extra files included after
 # its title, its relative includes made absolute and the given .param lines
 # replaced
@@ -73,11 +80,7 @@ proc tables::deck {name header netlist folder {params {}} {extra {}}} {
         }
     }
     file mkdir $folder
-    set path [file join $folder $name.sp]
-    set f [open $path w]
-    puts $f [join $out \n]
-    close $f
-    return $path
+    return [spill [file join $folder $name.sp] $out]
 }
 
 # Header of one mismatch sample: the mos, res, cap and hbt sections become
@@ -104,10 +107,7 @@ proc tables::sample_header {header seed path} {
         error "$header: found $changed of the mos, mos, res, cap and hbt .lib lines"
     }
     lappend out ".option seed=$seed"
-    set f [open $path w]
-    puts $f [join $out \n]
-    close $f
-    return $path
+    return [spill $path $out]
 }
 
 # ------------------------------------------------------------------------------
@@ -129,13 +129,6 @@ proc tables::init_folder {dir} {
         error "$path does not set num_threads=1"
     }
     return [file normalize $folder]
-}
-
-# Runs one deck in its folder and fails on a bad exit or a fatal log line.
-# Returns the run time in seconds.
-proc tables::run {deck} {
-    submit $deck
-    return [lindex [wait [list $deck]] 0]
 }
 
 # ------------------------------------------------------------------------------
@@ -287,19 +280,13 @@ proc tables::make {header netlist dir} {
     set netlist [file normalize $netlist]
     set dir [file normalize $dir]
     file mkdir $dir
-    set init [init_folder $dir]
+    set ::env(SPICE_USERINIT_DIR) [init_folder $dir]
 
-    set before [array get ::env SPICE_USERINIT_DIR]
-    set ::env(SPICE_USERINIT_DIR) $init
     set log [open [file join $dir tables.log] w]
     set status [catch {runs $header $netlist $dir $log} message options]
     close $log
     if {$status} {
         stop
-    }
-    unset ::env(SPICE_USERINIT_DIR)
-    array set ::env $before
-    if {$status} {
         return -options $options $message
     }
 
@@ -337,8 +324,8 @@ proc tables::make {header netlist dir} {
     return $written
 }
 
-# Every deck, one at a time. The DC run comes first, because its node
-# voltages seed the transient decks.
+# The DC run comes first, because its node voltages seed the transient
+# decks. Every other deck then goes into the queue.
 proc tables::runs {header netlist dir log} {
     variable samples
     variable points
@@ -391,10 +378,7 @@ proc tables::nodesets {paths vout path} {
                         lappend lines ".nodeset v($name)=[format %.9g [lindex $column $k]]"
                     }
                 }
-                set f [open $path w]
-                puts $f [join $lines \n]
-                close $f
-                return $path
+                return [spill $path $lines]
             }
             incr k
         }
