@@ -79,7 +79,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 TABLES   ?= tests/cases/model
 RECORD   ?= build/model
-MODEL    := model/cp_steer_timing.sv model/cp_pump_model.sv model/cp_lf_model.sv \
+MODEL    := model/cp_model_pkg.sv model/cp_steer_timing.sv model/cp_pump_model.sv model/cp_lf_model.sv \
             model/cp_model.sv model/cp_pulse_source.sv
 
 # Icarus has no option that turns warnings into errors, so the log must be empty

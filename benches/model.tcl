@@ -14,7 +14,7 @@ namespace eval model {
     variable root   $::root
     variable points {0.40 0.55 0.70}
     variable leads  {eq {0 0} up {40e-12 0} dn {0 40e-12}}
-    variable sources {cp_steer_timing.sv cp_pump_model.sv cp_pulse_source.sv qnet_tb.sv}
+    variable sources {cp_model_pkg.sv cp_steer_timing.sv cp_pump_model.sv cp_pulse_source.sv qnet_tb.sv}
 
     # window of meas/qnet.tcl as signoff/cp.toml gives it for the qnet bench
     variable period 6.4e-9

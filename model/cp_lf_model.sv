@@ -14,6 +14,8 @@ module cp_lf_model #(
     output real  v2
 );
 
+    import cp_model_pkg::*;
+
     string   directory;
     real     r1_ohm;
     real     c1_f;
@@ -21,10 +23,6 @@ module cp_lf_model #(
     real     charge_c;
     real     q_seen_c;
     realtime last_time;
-
-    function automatic bit finite(input real value);
-        return value == value && value < 1e300 && value > -1e300;
-    endfunction
 
     // -------------------------------------------------------------------------
     // Element values

@@ -6,6 +6,8 @@
 
 module cp_model_check;
 
+    import cp_model_pkg::*;
+
     localparam IDEAL = "tests/cases/model";
     localparam SKEW  = "tests/cases/model/skew";
 
@@ -27,10 +29,6 @@ module cp_model_check;
     int failed;
     int samples;
     bit flagged [0:31];
-
-    function automatic bit finite(input real value);
-        return value == value && value < 1e300 && value > -1e300;
-    endfunction
 
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;

@@ -19,6 +19,8 @@ module cp_pump_model #(
     output real  q_filter_c
 );
 
+    import cp_model_pkg::*;
+
     // -------------------------------------------------------------------------
     // Table layout
     // -------------------------------------------------------------------------
@@ -75,10 +77,6 @@ module cp_pump_model #(
     // -------------------------------------------------------------------------
     // Table reading
     // -------------------------------------------------------------------------
-    function automatic bit finite(input real value);
-        return value == value && value < 1e300 && value > -1e300;
-    endfunction
-
     function automatic bit near(input real value, input real target);
         return value > target - 1e-6 && value < target + 1e-6;
     endfunction

@@ -13,7 +13,7 @@ set scratch [signals::scratch model]
 # The benches name their tables relative to the project
 cd $root
 
-set sources {cp_steer_timing.sv cp_pump_model.sv cp_lf_model.sv cp_model.sv cp_pulse_source.sv}
+set sources {cp_model_pkg.sv cp_steer_timing.sv cp_pump_model.sv cp_lf_model.sv cp_model.sv cp_pulse_source.sv}
 
 # A missing simulator is an error, so every test that needs it fails
 proc tool {name} {
