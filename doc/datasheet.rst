@@ -313,7 +313,8 @@ corner. The plot comes from ``make plots`` on commit a7850cd.
 Each block's shortest bench was run once, outside CI, at five crossings of
 process, supply, temperature and passives (``benches/crossings.toml``:
 ss_cold_bcs, ss_hot_bcs, ff_lowv, ff_lowv_wcs and ff_hot_wcs), with the
-core extracted. The full table is in ``doc/design_review.rst``, section 4.
+core extracted, before commit a7850cd. The full table is in
+``doc/design_review.rst``, section 4.
 The next table gives the worst crossing of each row.
 
 .. list-table::
@@ -437,8 +438,8 @@ and of the servo.
 The servo OTA's flicker corner is predicted as the weighted per-device sum
 of "A gm/ID-Based Noise Optimization for CMOS Folded-Cascode Operational
 Amplifier" (Section V, eq. 20) and compared with ``.noise`` of the OTA by
-``make otanoise`` (schematic, output held by a source). The table gives
-both.
+``make otanoise`` (schematic, output held by a source), run on 25 December
+2026 at commit 9e0bda4. The table gives both.
 
 .. list-table::
    :header-rows: 1
@@ -687,6 +688,9 @@ leading pulse starting early and both ending together). The plot shows the
 record at tt with the transistor points of the same model bench run. The
 table gives the slope on each side of zero from a line fit over 0.2 to 2 ns
 and the worst departure from a line through zero with the nominal 100 uA.
+Plot and table come from ``make records`` and ``make plots`` on commit
+a7850cd (model, tables from the extracted core; points from the extracted
+core).
 
 .. image:: linearity.png
 
@@ -765,7 +769,8 @@ and the worst departure from a line through zero with the nominal 100 uA.
 The same make target runs the whole model with the filter from 0.55 V,
 with UP leading by the offset that nulls the net charge per cycle, and
 reads the control voltage over the last 20 of 200 cycles. The table gives
-the offset, the ripple within a cycle and its 156.25 MHz component.
+the offset, the ripple within a cycle and its 156.25 MHz component, from
+the same ``make records`` run (model).
 
 .. list-table::
    :header-rows: 1

@@ -36,7 +36,7 @@ The top level has these pins.
 
 Sizes follow the gm/ID flow of the lecture slides "Analog design using gm/Id and ft metrics" (gm from the requirement, then L, then gm/ID, then W from the current density), with gamma and the flicker corner taken against gm/ID and L as in "A gm/ID-Based Noise Optimization for CMOS Folded-Cascode Operational Amplifier" (Sections II and IV). `make gmid` sweeps both sg13_lv devices at tt and ss_hot and writes the tables to `build/gmid/`. The sources run at gm/ID of 16 to 18 and the cascodes at 22 to 25 at tt, which, in a DC run of the core and bias with OUT and DUM held at the same voltage and a scratch-only ideal amplifier in place of the servo (doc/design_review.rst, section 2.2), leaves every stack device 31 mV or more above its VDSAT at both window ends and every corner. In the whole pump, with the real servo and buffer, the mismatch bench on the extracted core gives a smallest margin of 31.9 mV at ss_cold (row stack_margin). Matched devices keep the same finger width, because the sg13_lv threshold depends strongly on it.
 
-The servo OTA's noise corner is predicted as the weighted per-device sum of that reference (Section V, eq. 20), with each device's share of the thermal output noise as its weight and its own flicker corner, and compared with `.noise` of the OTA by `make otanoise` (schematic, output held by a source). The prediction is 134.5 kHz against 134.4 kHz from the spectrum at tt, and 124.2 kHz against 124.2 kHz at ss_hot. The two folded-cascode top sources carry 19 % of the OTA's thermal share each and the PMOS input devices 15 % each. The high-side VBP clamp, which carried up to 61 % with the first bias, no longer leads.
+The servo OTA's noise corner is predicted as the weighted per-device sum of that reference (Section V, eq. 20), with each device's share of the thermal output noise as its weight and its own flicker corner, and compared with `.noise` of the OTA by `make otanoise` (schematic, output held by a source; run on 25 December 2026 at commit 9e0bda4). The prediction is 134.5 kHz against 134.4 kHz from the spectrum at tt, and 124.2 kHz against 124.2 kHz at ss_hot. The two folded-cascode top sources carry 19 % of the OTA's thermal share each and the PMOS input devices 15 % each. The high-side VBP clamp, which carried up to 61 % with the first bias, no longer leads.
 
 ### 2.2 Changes against the plan
 
