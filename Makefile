@@ -15,7 +15,9 @@ RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 # ------------------------------------------------------------------------------
 all: function
 
-function:
+# Every bench simulates the extracted core, so the main job draws and
+# extracts it first.
+function: extract
 	$(SIGNOFF) sim signoff/cp.toml function --corner tt
 
 # ------------------------------------------------------------------------------
@@ -108,7 +110,7 @@ ripple:
 # ------------------------------------------------------------------------------
 # The model bench at every corner leaves its tables and its transistor points
 # in its run folder. The records run the model on those tables.
-CORNERS := tt ss_cold ss_hot ff_hot
+CORNERS := tt ss_cold ss_hot ff_hot ss_hot_bcs
 RUNS_MODEL := build/signoff/cp.sim.model/spec/model
 RUNS_NOISE := build/signoff/cp.sim.noise/spec/noise/tt
 
