@@ -8,9 +8,11 @@ qnet bench: net charge per cycle with equal and leading pulses
 * Cycles 9 to 14 gave the figures of cycles 11 to 20 within 0.008 fC at tt
 * (schematic), in 70 % of the time.
 *
-* The step is held to 20 ps. Against a 5 ps limit (tt, extracted core, OUT at
-* 0.40 and 0.70 V) the charges moved by up to 0.044 fC with 10 ps and up to
-* 0.042 fC with 20 ps, and 20 ps took two thirds of the time of 10 ps.
+* At the centre four more runs lead by 10 and 20 ps, so the charge against
+* phase can be read on both sides of zero.
+*
+* The step is held to 5 ps. At 20 ps each charge term was off by up to
+* 0.042 fC, so a lead against the equal pulses was off by up to 0.17 fC.
 
 .include harness.spice
 .include ../cells/cp_top.spice
@@ -46,18 +48,18 @@ alterparam vset=0.40
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 90n 0 20p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 wrdata qnet_eq_0p40.txt ilf
 alterparam uplead=40p
 reset
-tran 10p 90n 0 20p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 wrdata qnet_up_0p40.txt ilf
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 90n 0 20p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 wrdata qnet_dn_0p40.txt ilf
 
@@ -68,20 +70,46 @@ alterparam vset=0.55
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 90n 0 20p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 wrdata qnet_eq_0p55.txt ilf
 alterparam uplead=40p
 reset
-tran 10p 90n 0 20p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 wrdata qnet_up_0p55.txt ilf
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 90n 0 20p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 wrdata qnet_dn_0p55.txt ilf
+
+* short leads
+alterparam dnlead=0
+alterparam uplead=10p
+reset
+tran 10p 90n 0 5p
+let ilf = i(vlf)
+wrdata qnet_up10_0p55.txt ilf
+alterparam uplead=0
+alterparam dnlead=10p
+reset
+tran 10p 90n 0 5p
+let ilf = i(vlf)
+wrdata qnet_dn10_0p55.txt ilf
+alterparam dnlead=0
+alterparam uplead=20p
+reset
+tran 10p 90n 0 5p
+let ilf = i(vlf)
+wrdata qnet_up20_0p55.txt ilf
+alterparam uplead=0
+alterparam dnlead=20p
+reset
+tran 10p 90n 0 5p
+let ilf = i(vlf)
+wrdata qnet_dn20_0p55.txt ilf
 
 * ------------------------------------------------------------------------------
 * OUT at 0.70 V
@@ -90,18 +118,18 @@ alterparam vset=0.70
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 90n 0 20p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 wrdata qnet_eq_0p70.txt ilf
 alterparam uplead=40p
 reset
-tran 10p 90n 0 20p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 wrdata qnet_up_0p70.txt ilf
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 90n 0 20p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 wrdata qnet_dn_0p70.txt ilf
 .endc

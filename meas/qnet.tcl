@@ -8,6 +8,10 @@ namespace eval qnet {
     variable points {0p40 0p55 0p70}
     variable kinds  {eq up dn}
 
+    # short leads, at the window centre only
+    variable centre 0p55
+    variable short  {up10 10 dn10 10 up20 20 dn20 20}
+
     # 100 uA for a 40 ps lead, in fC
     variable lead_fc 4.0
 }
@@ -17,13 +21,22 @@ namespace eval qnet {
 proc qnet::measure {folder period start cycles} {
     variable points
     variable kinds
-    set charges {}
+    variable centre
+    variable short
+    set runs {}
     foreach point $points {
         foreach kind $kinds {
-            set path [file join $folder qnet_${kind}_$point.txt]
-            dict set charges "$kind $point" \
-                [charge::per_cycle_fc $path ilf $period $start $cycles]
+            lappend runs $kind $point
         }
+    }
+    foreach {kind lead} $short {
+        lappend runs $kind $centre
+    }
+    set charges {}
+    foreach {kind point} $runs {
+        set path [file join $folder qnet_${kind}_$point.txt]
+        dict set charges "$kind $point" \
+            [charge::per_cycle_fc $path ilf $period $start $cycles]
     }
     return $charges
 }
@@ -53,16 +66,46 @@ proc qnet::lead_err_pct {charges} {
     return $worst
 }
 
+# Change of the charge per cycle that a lead makes, against equal pulses
+proc qnet::lead_fc {charges kind point} {
+    expr {[dict get $charges "$kind $point"] - [dict get $charges "eq $point"]}
+}
+
+# Difference of the UP and DN sides at 40 ps, |dQ(UP) + dQ(DN)|, in percent
+# of 4 fC, worst over the window
+proc qnet::lead_sym_pct {charges} {
+    variable points
+    variable lead_fc
+    set worst -1.0
+    foreach point $points {
+        set step [expr {[lead_fc $charges up $point] + [lead_fc $charges dn $point]}]
+        set worst [expr {max($worst, abs($step) / $lead_fc * 100.0)}]
+    }
+    return $worst
+}
+
 proc qnet::figures {charges} {
     variable points
     variable kinds
+    variable centre
+    variable short
     set figures {}
     foreach point $points {
         foreach kind $kinds {
             lappend figures q_${kind}_${point}_fc [dict get $charges "$kind $point"]
         }
     }
-    lappend figures worst_fc [worst_fc $charges] lead_err_pct [lead_err_pct $charges]
+    foreach {kind lead} $short {
+        lappend figures q_${kind}_${centre}_fc [dict get $charges "$kind $centre"]
+    }
+
+    # lead changes at the centre, 40 ps first
+    foreach {kind lead} [concat {up 40 dn 40} $short] {
+        set side [regsub {\d+$} $kind ""]
+        lappend figures dq_${side}${lead}_${centre}_fc [lead_fc $charges $kind $centre]
+    }
+    lappend figures worst_fc [worst_fc $charges] lead_err_pct [lead_err_pct $charges] \
+        lead_sym_pct [lead_sym_pct $charges]
     return $figures
 }
 

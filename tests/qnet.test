@@ -24,15 +24,20 @@ proc pump_fc {path q} {
     }
 }
 
-# Writes the nine bench files into a new folder. eq, up and dn are lists of
-# charges in fC at 0p40, 0p55 and 0p70.
-proc bench {name eq up dn} {
+# Writes the thirteen bench files into a new folder. eq, up and dn are lists
+# of charges in fC at 0p40, 0p55 and 0p70, short the changes of the 10 and
+# 20 ps leads at 0p55 against its equal pulses.
+proc bench {name eq up dn {short {1.0 -1.0 2.0 -2.0}}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     foreach kind {eq up dn} {
         foreach point {0p40 0p55 0p70} q [set $kind] {
             pump_fc [file join $folder qnet_${kind}_$point.txt] $q
         }
+    }
+    set centre [lindex $eq 1]
+    foreach kind {up10 dn10 up20 dn20} dq $short {
+        pump_fc [file join $folder qnet_${kind}_0p55.txt] [expr {$centre + $dq}]
     }
     return $folder
 }
@@ -50,6 +55,7 @@ set first  [bench first  {0.3 -0.9 0.5}  {4.5 3.1 4.4}  {-4.0 -5.0 -3.1}]
 set second [bench second {-1.1 0.2 0.7}  {2.9 4.68 4.7} {-5.3 -3.8 -3.3}]
 set dead   [bench dead   {0.2 0.2 0.2}   {0.2 0.2 0.2}  {0.2 0.2 0.2}]
 set swap   [bench swap   {0.0 0.0 0.0}   {-4.0 -4.0 -4.0} {4.0 4.0 4.0}]
+set dnside [bench dnside {0.0 0.0 0.0}   {4.0 4.0 4.0}  {-4.0 -4.6 -4.1} {0.9 -1.2 2.1 -1.8}]
 
 # ------------------------------------------------------------------------------
 # Known answers
@@ -95,6 +101,35 @@ test qnet-1.7 {wrong sign gives 200%} -body {
     near [figure $swap lead_err_pct] 200.0 1e-4
 } -result 1
 
+test qnet-1.8 {lead symmetry, UP side larger at 0p70} -body {
+    # dQ(UP) + dQ(DN) is -0.1, -0.1 and +0.3 fC
+    near [figure $first lead_sym_pct] 7.5 1e-4
+} -result 1
+
+test qnet-1.9 {lead symmetry, DN side larger at 0p55} -body {
+    # dQ(UP) + dQ(DN) is 0, -0.6 and -0.1 fC
+    near [figure $dnside lead_sym_pct] 15.0 1e-4
+} -result 1
+
+test qnet-1.10 {mirrored leads are symmetric} -body {
+    near [figure $swap lead_sym_pct] 0.0 1e-6
+} -result 1
+
+test qnet-1.11 {lead changes at the centre, 40 ps first} -body {
+    set got [figures $dnside]
+    set expected {dq_up40_0p55_fc 4.0 dq_dn40_0p55_fc -4.6
+                  dq_up10_0p55_fc 0.9 dq_dn10_0p55_fc -1.2
+                  dq_up20_0p55_fc 2.1 dq_dn20_0p55_fc -1.8
+                  q_up10_0p55_fc 0.9 q_dn20_0p55_fc -1.8}
+    set misses {}
+    dict for {name value} $expected {
+        if {![near [dict get $got $name] $value 1e-6]} {
+            lappend misses $name [dict get $got $name]
+        }
+    }
+    set misses
+} -result {}
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
@@ -125,7 +160,13 @@ test qnet-2.3 {garbled line fails} -body {
     qnet::measure $folder 6.4e-9 64e-9 10
 } -returnCodes error -match glob -result {*qnet_eq_0p40.txt:40: *}
 
-test qnet-2.4 {window past the data fails} -body {
+test qnet-2.4 {missing short lead fails} -body {
+    set folder [broken short]
+    file delete [file join $folder qnet_dn20_0p55.txt]
+    qnet::measure $folder 6.4e-9 64e-9 10
+} -returnCodes error -match glob -result {*qnet_dn20_0p55.txt: no such file}
+
+test qnet-2.5 {window past the data fails} -body {
     qnet::measure $first 6.4e-9 64e-9 12
 } -returnCodes error -match glob -result {*outside the data*}
 
@@ -136,12 +177,12 @@ test qnet-2.4 {window past the data fails} -body {
 test qnet-3.1 {command line in the run folder} -body {
     lassign [signals::run [file join $root meas qnet.tcl] $second] status output errors
     list $status [lrange [split $output \n] end-2 end] $errors
-} -result {0 {{q_dn_0p70_fc = -3.3} {worst_fc = 1.1} {lead_err_pct = 12}} {}}
+} -result {0 {{worst_fc = 1.1} {lead_err_pct = 12} {lead_sym_pct = 12}} {}}
 
 test qnet-3.2 {command line with a folder and window} -body {
     lassign [signals::run [file join $root meas qnet.tcl] $scratch \
         --dir $first --start 70.4e-9 --cycles 9] status output errors
-    list $status [lindex [split $output \n] end-1]
+    list $status [lsearch -inline [split $output \n] worst_fc*]
 } -result {0 {worst_fc = 0.9}}
 
 test qnet-3.3 {command line fails on a missing file and prints no figure} -body {
