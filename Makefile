@@ -8,7 +8,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all function test unit signoff layout rules extract picture gmid otanoise \
-        model-test linearity ripple records plots clean
+        model-test linearity ripple records plots step-check clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -127,6 +127,10 @@ plots: records picture
 	    $(foreach corner,$(CORNERS),--currents $(corner)=$(RUNS_MODEL)/$(corner)/tables/currents.tbl) \
 	    $(foreach point,0.40 0.55 0.70,--noise $(point)=$(RUNS_NOISE)/noise_$(point).txt) \
 	    --model build/model/tt/linearity.txt --transistors $(RUNS_MODEL)/tt/transistor_points.txt
+
+# The qnet centre runs at 5 ps against 2.5 ps, at typical
+step-check: extract
+	$(SIGNOFF) sim benches/step.toml qnet_step --corner tt
 
 # ------------------------------------------------------------------------------
 # Sizing charts and noise corner

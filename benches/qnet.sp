@@ -29,6 +29,14 @@ xlf    out lfgnd cp_lf
 xvco   out lfgnd cap_cmim w=11.5u l=11.5u
 vlf    lfgnd 0 0
 
+* The filter's ground-return current also charges an integrator, 1 V per fC,
+* and the charge is read from it. A trapezoid sum of the current
+* samples of a gear run was off by up to 0.17 fC at a 5 ps step (tt, 0.55 V),
+* where the integrator agreed with a 2.5 ps run within 0.023 fC.
+fq     0 qfc vlf 1e6
+cq     qfc 0 1n
+rq     qfc 0 1e18
+
 * The bench holds OUT at vset through 10 MEG, as the loop does at DC. With
 * .ic alone the operating point at ss_cold fell back to a transient start,
 * which left the buffer's offset servo frozen with DUM 52 mV below OUT.
@@ -39,7 +47,7 @@ rhold  hold out 10meg
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vlf)
+save i(vlf) v(qfc)
 
 * ------------------------------------------------------------------------------
 * OUT at 0.40 V
@@ -50,18 +58,21 @@ alterparam dnlead=0
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_eq_0p40.txt ilf
+let qfc = v(qfc)
+wrdata qnet_eq_0p40.txt ilf qfc
 alterparam uplead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_up_0p40.txt ilf
+let qfc = v(qfc)
+wrdata qnet_up_0p40.txt ilf qfc
 alterparam uplead=0
 alterparam dnlead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_dn_0p40.txt ilf
+let qfc = v(qfc)
+wrdata qnet_dn_0p40.txt ilf qfc
 
 * ------------------------------------------------------------------------------
 * OUT at 0.55 V
@@ -72,18 +83,21 @@ alterparam dnlead=0
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_eq_0p55.txt ilf
+let qfc = v(qfc)
+wrdata qnet_eq_0p55.txt ilf qfc
 alterparam uplead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_up_0p55.txt ilf
+let qfc = v(qfc)
+wrdata qnet_up_0p55.txt ilf qfc
 alterparam uplead=0
 alterparam dnlead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_dn_0p55.txt ilf
+let qfc = v(qfc)
+wrdata qnet_dn_0p55.txt ilf qfc
 
 * short leads
 alterparam dnlead=0
@@ -91,25 +105,29 @@ alterparam uplead=10p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_up10_0p55.txt ilf
+let qfc = v(qfc)
+wrdata qnet_up10_0p55.txt ilf qfc
 alterparam uplead=0
 alterparam dnlead=10p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_dn10_0p55.txt ilf
+let qfc = v(qfc)
+wrdata qnet_dn10_0p55.txt ilf qfc
 alterparam dnlead=0
 alterparam uplead=20p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_up20_0p55.txt ilf
+let qfc = v(qfc)
+wrdata qnet_up20_0p55.txt ilf qfc
 alterparam uplead=0
 alterparam dnlead=20p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_dn20_0p55.txt ilf
+let qfc = v(qfc)
+wrdata qnet_dn20_0p55.txt ilf qfc
 
 * ------------------------------------------------------------------------------
 * OUT at 0.70 V
@@ -120,17 +138,20 @@ alterparam dnlead=0
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_eq_0p70.txt ilf
+let qfc = v(qfc)
+wrdata qnet_eq_0p70.txt ilf qfc
 alterparam uplead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_up_0p70.txt ilf
+let qfc = v(qfc)
+wrdata qnet_up_0p70.txt ilf qfc
 alterparam uplead=0
 alterparam dnlead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
-wrdata qnet_dn_0p70.txt ilf
+let qfc = v(qfc)
+wrdata qnet_dn_0p70.txt ilf qfc
 .endc
 .end

@@ -15,20 +15,33 @@
 *
 * A short gap with both halves of a pair off is accepted at mid-window. It
 * moves pcd and ncd by less than 40 mV.
+*
+* Every stage up to the enable gate drives at most about three times its own
+* gate. A node that has not settled when the next edge of a 200 ps pulse
+* arrives makes the delay depend on the pulse width, so a 40 ps lead reached
+* the switches as 43.4 ps at ss_hot when the kit inverter drove the enable
+* gate directly. With the two small inverters in front it arrives as 41.9 ps
+* (scratch runs, OUT held at 0.55 V).
 
 .subckt cp_drv VDD VSS EN UP DN UPN UPD DNO DND
 
 * ------------------------------------------------------------------------------
 * UP path
 * ------------------------------------------------------------------------------
+* input buffer
+XuiN   ui   UP   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1  ; about one kit inv_2 of load
+XuiP   ui   UP   VDD  VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XusN   us   ui   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
+XusP   us   ui   VDD  VDD  sg13_lv_pmos w=8u   l=0.13u ng=1
+
 * enable gate, held high while EN is low so UPD is low and UPN high
-XugN1  ux   UP   um   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
-XugN2  um   EN   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
-XugP1  ux   UP   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
+XugN1  ux   us   um   VSS  sg13_lv_nmos w=8u   l=0.13u ng=1
+XugN2  um   EN   VSS  VSS  sg13_lv_nmos w=8u   l=0.13u ng=1
+XugP1  ux   us   VDD  VDD  sg13_lv_pmos w=6u   l=0.13u ng=1
 XugP2  ux   EN   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
 
-XubN   ub   ux   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
-XubP   ub   ux   VDD  VDD  sg13_lv_pmos w=8u   l=0.13u ng=1
+XubN   ub   ux   VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=1
+XubP   ub   ux   VDD  VDD  sg13_lv_pmos w=12u  l=0.13u ng=1
 
 * pass-gate branch
 XutN   ut1  VDD  ub   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1  ; sets the crossing level
@@ -65,14 +78,20 @@ XuoCP  UPD  uc   VDD  VDD  sg13_lv_pmos w=24u  l=0.13u ng=6
 * ------------------------------------------------------------------------------
 * DN path
 * ------------------------------------------------------------------------------
+* input buffer
+XdiN   di   DN   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1  ; about one kit inv_2 of load
+XdiP   di   DN   VDD  VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XdsN   ds   di   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
+XdsP   ds   di   VDD  VDD  sg13_lv_pmos w=8u   l=0.13u ng=1
+
 * enable gate, held high while EN is low so DNO is low and DND high
-XdgN1  dx   DN   dm   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
-XdgN2  dm   EN   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
-XdgP1  dx   DN   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
+XdgN1  dx   ds   dm   VSS  sg13_lv_nmos w=8u   l=0.13u ng=1
+XdgN2  dm   EN   VSS  VSS  sg13_lv_nmos w=8u   l=0.13u ng=1
+XdgP1  dx   ds   VDD  VDD  sg13_lv_pmos w=6u   l=0.13u ng=1
 XdgP2  dx   EN   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
 
-XdbN   db   dx   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
-XdbP   db   dx   VDD  VDD  sg13_lv_pmos w=8u   l=0.13u ng=1
+XdbN   db   dx   VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=1
+XdbP   db   dx   VDD  VDD  sg13_lv_pmos w=12u  l=0.13u ng=1
 
 * pass-gate branch
 XdtN   dt1  VDD  db   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1

@@ -212,6 +212,19 @@ proc charge::per_cycle_fc {path column period start cycles} {
     return [expr {1e15 * [per_cycle $data $column $period $start $cycles]}]
 }
 
+# Average charge per cycle in fC from a column that holds the running charge
+# in fC, as an integrator in the deck writes it
+proc charge::integral_per_cycle_fc {path column period start cycles} {
+    check_window $period $start $cycles
+    set data [wrdata::read $path]
+    set time [wrdata::scale $data time]
+    set charge [wrdata::real $data $column]
+    set end [expr {$start + $cycles * $period}]
+    set first [sample $time $charge $start]
+    set last [sample $time $charge $end]
+    return [expr {($last - $first) / $cycles}]
+}
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------

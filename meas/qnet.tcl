@@ -36,7 +36,7 @@ proc qnet::measure {folder period start cycles} {
     foreach {kind point} $runs {
         set path [file join $folder qnet_${kind}_$point.txt]
         dict set charges "$kind $point" \
-            [charge::per_cycle_fc $path ilf $period $start $cycles]
+            [charge::integral_per_cycle_fc $path qfc $period $start $cycles]
     }
     return $charges
 }

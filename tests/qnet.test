@@ -130,6 +130,28 @@ test qnet-1.11 {lead changes at the centre, 40 ps first} -body {
     set misses
 } -result {}
 
+# Adds a charge ramp of fc per 6.4 ns cycle to the integrator column alone
+proc ramp_charge {path fc} {
+    set f [open $path r]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set out [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        lassign $line t i q
+        lappend out [format "%.12e %.12e %.12e" $t $i [expr {$q + $fc * $t / 6.4e-9}]]
+    }
+    set f [open $path w]
+    puts $f [join $out \n]
+    close $f
+}
+
+test qnet-1.12 {the charge is read from the integrator, not the current} -body {
+    set folder [file join $::scratch integrator]
+    file copy -force $first $folder
+    ramp_charge [file join $folder qnet_eq_0p40.txt] 0.5
+    near [dict get [qnet::measure $folder 6.4e-9 64e-9 10] "eq 0p40"] 0.8 1e-6
+} -result 1
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
@@ -149,9 +171,9 @@ test qnet-2.1 {missing file fails} -body {
 test qnet-2.2 {missing column fails} -body {
     set folder [broken column]
     set path [file join $folder qnet_up_0p55.txt]
-    signals::rename_column $path $path ilf iout
+    signals::rename_column $path $path qfc q
     qnet::measure $folder 6.4e-9 64e-9 10
-} -returnCodes error -match glob -result {*qnet_up_0p55.txt: no column 'ilf'*}
+} -returnCodes error -match glob -result {*qnet_up_0p55.txt: no column 'qfc'*}
 
 test qnet-2.3 {garbled line fails} -body {
     set folder [broken garbled]

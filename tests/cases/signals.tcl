@@ -170,7 +170,8 @@ proc signals::columns {times args} {
 
 # Current into the loop filter with, in every cycle of the window, an UP pulse
 # of width up and a DN pulse of width dn, both of 100 uA, so the net charge
-# per cycle is 100 uA * (up - dn). Pulses of -600 and +500 fC are placed in
+# per cycle is 100 uA * (up - dn). The file also holds its running charge in
+# fC as column qfc. Pulses of -600 and +500 fC are placed in
 # the settling time and one of +800 fC after the window, to show that they are
 # left out.
 proc signals::pump {path up dn {period 6.4e-9} {start 64e-9} {cycles 10}} {
@@ -185,7 +186,23 @@ proc signals::pump {path up dn {period 6.4e-9} {start 64e-9} {cycles 10}} {
     set after [expr {$start + $cycles * $period}]
     pulse points [expr {$after + 1e-9}] 2e-9 400e-6
     lassign [sample $points [expr {$after + $period}]] times values
-    return [write $path {time ilf} [columns $times $values]]
+    return [write $path {time ilf qfc} [columns $times $values [running_fc $times $values]]]
+}
+
+# Running trapezoid integral of a current in fC, as the integrator of the
+# qnet deck holds it. Exact on the piecewise-linear pulses above.
+proc signals::running_fc {times values} {
+    set total 0.0
+    set running {}
+    set tprev [lindex $times 0]
+    set vprev [lindex $values 0]
+    foreach t $times v $values {
+        set total [expr {$total + 0.5 * ($v + $vprev) * ($t - $tprev) * 1e15}]
+        lappend running $total
+        set tprev $t
+        set vprev $v
+    }
+    return $running
 }
 
 # ------------------------------------------------------------------------------
