@@ -83,11 +83,22 @@ proc gate_tap {x bar line direction} {
     via via2 [expr {$x - 0.2}] [expr {$low + 0.1}] [expr {$x + 0.2}] [expr {$high - 0.1}]
 }
 
-# Substrate or well tie at height y from x0 to x1, as the kit's subconn_draw.
+# Substrate or well tie at height y from x0 to x1, as the kit's subconn_draw
+# but with 0.5 um of metal1, to keep the strip resistance down.
 proc tie {contact diffusion x0 x1 y} {
     rect $contact $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
     rect $diffusion [expr {$x0 - 0.07}] [expr {$y - 0.15}] [expr {$x1 + 0.07}] [expr {$y + 0.15}]
-    rect m1 [expr {$x0 - 0.05}] [expr {$y - 0.08}] [expr {$x1 + 0.05}] [expr {$y + 0.08}]
+    rect m1 [expr {$x0 - 0.05}] [expr {$y - 0.25}] [expr {$x1 + 0.05}] [expr {$y + 0.25}]
+}
+
+# Via stack from a tie or ring at (x, y) to the metal4 above it
+proc stack {x y {top via3}} {
+    foreach layer {m1 m2 m3} {
+        rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+    foreach layer [lrange {via1 via2 via3} 0 [lsearch {via1 via2 via3} $top]] {
+        via $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
 }
 
 # Ring side to a metal4 trunk at x, stepping away from the ring.
@@ -130,10 +141,10 @@ proc hline {layer span line} {
 # ------------------------------------------------------------------------------
 # Matched row
 # ------------------------------------------------------------------------------
-# A row of two-finger units from a pattern of A (main), B (replica) and D
-# (dummy). Outer and middle stripes go to the buses named in nets, a dict of
-# A, B and D to {outer middle}. Dummies tie every stripe and the gate to
-# their outer net.
+# A row of two-finger units from a pattern of A (main), B (replica) and the
+# dummies D and E. Outer and middle stripes go to the buses named in nets, a
+# dict of each letter to {outer middle}. Dummies tie every stripe and the
+# gate to their outer net.
 proc row {group type w l pattern pitch bottom nets busmap} {
     set count [string length $pattern]
     set top [expr {$bottom + $w}]
@@ -143,14 +154,14 @@ proc row {group type w l pattern pitch bottom nets busmap} {
     set first ""
     for {set slot 0} {$slot < $count} {incr slot} {
         set letter [string index $pattern $slot]
-        set role [dict get {A main B replica D dummy} $letter]
+        set role [dict get {A main B replica D dummy E dummy} $letter]
         set cx [expr {($slot - ($count - 1) / 2.0) * $pitch}]
         mos ${group}_${role}_[expr {int($bottom)}]_$slot $type $w $l 2 $cx $bottom
         lassign [dict get $nets $letter] outer middle
         foreach index {0 1 2} net [list $outer $middle $outer] {
             tap [stripe $cx $l 2 $index] [dict get $busmap $net]
         }
-        if {$letter eq "D"} {
+        if {$letter in {D E}} {
             set x [stripe $cx $l 2 [expr {$slot ? 2 : 0}]]
             rect m1 [expr {$x - 0.15}] [expr {min($stripe_end, $barfar)}] \
                 [expr {$x + 0.15}] [expr {max($stripe_end, $barfar)}]
@@ -186,15 +197,21 @@ set trunk_x {
 # VSS shield trunks beside every gate trunk
 set shield_x {20.6 23.0 25.4 27.8 30.2}
 
+# Tap rings, drawn by the kit from their centre lines
+lassign {-43.5 -4.5 43.5 60.4} pleft pbottom pright ptop
+lassign {-56.5 66.4 56.5 120.3} nleft nbottom nright ntop
+set ring_side [dict create VSS $pright VDD $nright]
+
 # ------------------------------------------------------------------------------
 # Source rows
 # ------------------------------------------------------------------------------
 # Two rows per source, each with a shorted dummy at both ends. Sources drain
 # on the middle stripe, cascodes share the middle stripe as their drain, so
-# the main and replica drains see the same diffusion on both devices.
+# the main and replica drains see the same diffusion on both devices. The
+# supply bus runs out to both sides of the tap ring and straps them.
 
 proc source_rows {group type w l pitch rows rail main replica direction gate_span bus_span gate_trunk} {
-    global trunk_x
+    global trunk_x ring_side
     set nets [dict create A [list $rail $main] B [list $rail $replica] D [list $rail $rail]]
     set lines {}
     foreach {bottom pattern} $rows {
@@ -206,7 +223,8 @@ proc source_rows {group type w l pitch rows rail main replica direction gate_spa
         gate_tap 0 [lindex $span 2] $line $direction
         hline m3 [list -$gate_span $gate_span] $line
         foreach bus [list $drain $supply $replica_drain] net [list $main $rail $replica] {
-            hline m3 [list -$bus_span $bus_span] $bus
+            set reach [expr {$net eq $rail ? [dict get $ring_side $rail] : $bus_span}]
+            hline m3 [list -$reach $reach] $bus
             trunk_tap [dict get $trunk_x $net] $bus
         }
         trunk_tap [dict get $trunk_x $gate_trunk] $line
@@ -223,15 +241,18 @@ array set pline [source_rows psource pmos 8 0.6 3.6 \
 # P cascodes
 # ------------------------------------------------------------------------------
 
-set pattern [string repeat ABBA 10]
+# A shorted dummy at each end, the left one on psd and the right one on
+# rpsd, so both source nodes carry one dummy.
+set pattern D[string repeat ABBA 10]E
 lassign [buses $pcascode 8 4] pcd psd rpsd rpcd
-set span [row pcascode pmos 8 0.4 $pattern 2.6 $pcascode {A {psd pcd} B {rpsd rpcd}} \
+set span [row pcascode pmos 8 0.4 $pattern 2.6 $pcascode \
+    {A {psd pcd} B {rpsd rpcd} D {psd psd} E {rpsd rpsd}} \
     [dict create pcd $pcd psd $psd rpsd $rpsd rpcd $rpcd]]
 set vcp_line [gate_line [expr {$pcascode + 8}] 1 0]
 gate_tap 0 [lindex $span 2] $vcp_line 1
 hline m3 {-51.0 51.0} $vcp_line
 foreach net {pcd psd rpsd rpcd} {
-    hline m3 {-52.0 52.0} [set $net]
+    hline m3 {-54.4 54.4} [set $net]
     trunk_tap [dict get $trunk_x $net] [set $net]
 }
 set pcascode_bus [list $pcd $psd $rpsd $rpcd]
@@ -247,15 +268,16 @@ array set nline [source_rows nsource nmos 12 2.5 7.0 \
 # N cascodes
 # ------------------------------------------------------------------------------
 
-set pattern [string repeat ABBA 5]
+set pattern D[string repeat ABBA 5]E
 lassign [buses $ncascode 10 4] ncd nsd rnsd rncd
-set span [row ncascode nmos 10 0.5 $pattern 2.6 $ncascode {A {nsd ncd} B {rnsd rncd}} \
+set span [row ncascode nmos 10 0.5 $pattern 2.6 $ncascode \
+    {A {nsd ncd} B {rnsd rncd} D {nsd nsd} E {rnsd rnsd}} \
     [dict create ncd $ncd nsd $nsd rnsd $rnsd rncd $rncd]]
 set vcn_line [gate_line $ncascode -1 0]
 gate_tap 0 [lindex $span 2] $vcn_line -1
 hline m3 {-25.0 25.0} $vcn_line
 foreach net {ncd nsd rnsd rncd} {
-    hline m3 {-26.0 26.0} [set $net]
+    hline m3 {-28.5 28.5} [set $net]
     trunk_tap [dict get $trunk_x $net] [set $net]
 }
 set ncascode_bus [list $ncd $nsd $rnsd $rncd]
@@ -334,19 +356,56 @@ foreach {cx role switched drain pgate ngate} $columns {
 # ------------------------------------------------------------------------------
 # Ties
 # ------------------------------------------------------------------------------
-# The kit draws both rings from their centre lines. Strips between the rows
-# join the ring sides and keep every diffusion within a few um of a tie.
+# Strips between the rows join the ring sides and keep every diffusion within
+# a few um of a tie. The kit's ring carries 0.16 um of metal1, which is
+# widened to the 0.5 um of the strips.
 
-lassign {-43.5 -4.5 43.5 60.4} pleft pbottom pright ptop
-lassign {-53.5 66.4 53.5 120.3} nleft nbottom nright ntop
+proc ring_metal {left bottom right top} {
+    rect m1 [expr {$left - 0.25}] [expr {$bottom - 0.25}] [expr {$right + 0.25}] [expr {$bottom + 0.25}]
+    rect m1 [expr {$left - 0.25}] [expr {$top - 0.25}] [expr {$right + 0.25}] [expr {$top + 0.25}]
+    rect m1 [expr {$left - 0.25}] [expr {$bottom - 0.25}] [expr {$left + 0.25}] [expr {$top + 0.25}]
+    rect m1 [expr {$right - 0.25}] [expr {$bottom - 0.25}] [expr {$right + 0.25}] [expr {$top + 0.25}]
+}
+
+proc centre {span} {
+    expr {([lindex $span 0] + [lindex $span 1]) / 2}
+}
+
 box [um $pleft] [um $pbottom] [um $pright] [um $ptop]
 sg13g2::subconn_guard_draw
 box [um $nleft] [um $nbottom] [um $nright] [um $ntop]
 sg13g2::nwell_draw
-foreach y {13.0 29.0} {tie psc psd $pleft $pright $y}
-foreach y {95.8 107.8} {tie nsc nsd $nleft $nright $y}
+ring_metal $pleft $pbottom $pright $ptop
+ring_metal $nleft $nbottom $nright $ntop
+set pstrips {13.0 29.0}
+set nstrips {95.8 107.8}
+foreach y $pstrips {tie psc psd $pleft $pright $y}
+foreach y $nstrips {tie nsc nsd $nleft $nright $y}
+
+# Rail contacts
+# The centre trunks take a stack at every strip and at the outer ring side.
+# The ring sides facing the rail channel lie under its metal3, so the p-tap
+# ring meets the first VSS shield trunk beside the channel instead, and the
+# n-tap ring only its side trunks.
 ring_tap [dict get $trunk_x VDD] $ntop 1
 ring_tap [dict get $trunk_x VSS] $pbottom -1
+foreach y $pstrips {stack [dict get $trunk_x VSS] $y}
+foreach y $nstrips {stack [dict get $trunk_x VDD] $y}
+stack [lindex $shield_x 0] $ptop
+
+# A metal4 trunk over each ring side, fed by the source supply buses, with a
+# stack at both corners, every strip and every bus.
+set side_y(VSS) [list $pbottom $ptop {*}$pstrips \
+    [centre [lindex $nline($nsource1) 1]] [centre [lindex $nline($nsource2) 1]]]
+set side_y(VDD) [list $nbottom $ntop {*}$nstrips \
+    [centre [lindex $pline($psource1) 1]] [centre [lindex $pline($psource2) 1]]]
+foreach {net bottom top} [list VSS $pbottom $ptop VDD $nbottom $ntop] {
+    set x [dict get $ring_side $net]
+    foreach side [list -$x $x] {
+        trunk $side [expr {$bottom - 0.4}] [expr {$top + 0.4}]
+        foreach y $side_y($net) {stack $side $y}
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Trunks
@@ -402,6 +461,29 @@ foreach x $shield_x top $top_shields bottom $bottom_shields {
 
 foreach item $vias {
     rect {*}$item
+}
+
+# ------------------------------------------------------------------------------
+# Generator text and fill markers
+# ------------------------------------------------------------------------------
+# The kit's generators leave metal1 text in every device cell, which the
+# kit's KLayout LVS reads as net names, so it goes before the core's own
+# labels are placed.
+
+foreach cell [cellname list children cp_core] {
+    load $cell -silent
+    select top cell
+    erase labels
+}
+load cp_core -silent
+
+# Fill is left to the chip, so a metal fill block (NoMetFiller, 160/0) covers
+# both tap rings, and with them every matched row. The per-layer nofill
+# markers (datatype 23) are not drawn: Magic reads them back as obstruction
+# types, which replace the Activ and GatPoly of the flattened core and
+# shield the metal in the capacitance extraction.
+foreach {left bottom right top} [list $pleft $pbottom $pright $ptop $nleft $nbottom $nright $ntop] {
+    rect fillblock [expr {$left - 0.5}] [expr {$bottom - 0.5}] [expr {$right + 0.5}] [expr {$top + 0.5}]
 }
 
 # ------------------------------------------------------------------------------
