@@ -172,6 +172,63 @@ def wide_space(layout, cell, spec, rules, reach):
 
 
 # ------------------------------------------------------------------------------
+# Rail contacts of the tie networks
+# ------------------------------------------------------------------------------
+
+# A tie network is one merged Metal1 polygon on the contacts of a P+ tie
+# outside the n-well or an N+ tie inside it. Via1 cuts on it within 0.6 um of
+# each other form one contact, which counts when its Metal2, Via2, Metal3 and
+# Via3 lead up to Metal4.
+def rail_contacts(layout, cell, layers):
+    activ, psd, nwell, cont, metal1, via1, metal2, via2, metal3, via3, metal4 = (
+        region(layout, cell, spec) for spec in layers)
+    if activ.is_empty():
+        return None
+    cluster = round(0.3 / layout.dbu)
+    found = []
+    for kind, tie in (("p", (activ & psd) - nwell), ("n", (activ & nwell) - psd)):
+        contacts = cont.interacting(tie)
+        nets = sorted(metal1.interacting(contacts).each(),
+                      key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+        for polygon in nets:
+            cuts = via1.interacting(db.Region(polygon))
+            count = 0
+            for group in cuts.sized(cluster).merged().each():
+                level = cuts.interacting(db.Region(group))
+                for cut, metal in ((via2, metal2), (via3, metal3)):
+                    level = cut.interacting(metal.interacting(level))
+                if not metal4.interacting(level).is_empty():
+                    count += 1
+            box = polygon.bbox()
+            found.append((kind, count, box.left * layout.dbu, box.bottom * layout.dbu))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Density over the cell outline
+# ------------------------------------------------------------------------------
+
+def density(layout, cell, specs):
+    outline = cell.bbox()
+    if outline.empty() or outline.area() == 0:
+        return None
+    window = db.Region(outline)
+    return [100.0 * (region(layout, cell, spec) & window).area() / outline.area()
+            for spec in specs]
+
+
+# Texts placed below the top cell, such as the device generators' own
+def stray_texts(layout, cell):
+    count = 0
+    for child in cell.each_child_cell():
+        for index in layout.layer_indexes():
+            shapes = db.RecursiveShapeIterator(layout, layout.cell(child), index)
+            shapes.shape_flags = db.Shapes.STexts
+            count += sum(1 for _ in shapes.each())
+    return count
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -187,6 +244,9 @@ def main():
     parser.add_argument("--wide", nargs="+", action="append", default=[],
                         metavar="NAME L/D WIDTH:RUN:SPACE")
     parser.add_argument("--reach", type=float, default=1.0)
+    parser.add_argument("--ties", nargs=11, metavar="L/D")
+    parser.add_argument("--density", nargs="+", metavar="NAME=L/D")
+    parser.add_argument("--labels", action="store_true")
     options = parser.parse_args()
 
     layout, cell = open_cell(options.gds, options.cell)
@@ -200,6 +260,24 @@ def main():
         rules = [tuple(float(part) for part in text.split(":")) for text in job[2:]]
         smallest, violations, polygons = wide_space(layout, cell, spec, rules, options.reach)
         print(f"wide {name} {figure(smallest)} {violations} {polygons}")
+
+    if options.ties:
+        found = rail_contacts(layout, cell, options.ties)
+        if found is None:
+            print("ties none")
+        for kind, count, x, y in found or []:
+            print(f"ties {kind} {count} {x:.3f} {y:.3f}")
+
+    if options.density:
+        names = [item.split("=")[0] for item in options.density]
+        figures = density(layout, cell, [item.split("=")[1] for item in options.density])
+        if figures is None:
+            print("density none")
+        for name, value in zip(names, figures or []):
+            print(f"density {name} {value:.4f}")
+
+    if options.labels:
+        print(f"labels {stray_texts(layout, cell)}")
 
 
 if __name__ == "__main__":

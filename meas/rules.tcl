@@ -1,5 +1,5 @@
 # ==============================================================================
-# rules.tcl -- LU.b and wide-metal spacing on a layout
+# rules.tcl -- LU.b, wide-metal spacing and tie contacts on a layout
 # ==============================================================================
 
 namespace eval rules {
@@ -13,13 +13,22 @@ namespace eval rules {
         NWell        31/0
         PWell_block  46/21
         DigiSub      60/0
+        GatPoly      5/0
+        Cont         6/0
         Metal1       8/0
+        Via1         19/0
         Metal2       10/0
+        Via2         29/0
         Metal3       30/0
+        Via3         49/0
         Metal4       50/0
         Metal5       67/0
+        TopMetal1    126/0
         TopMetal2    134/0
     }
+
+    variable density_layers {Activ GatPoly Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
+    variable known {lub wide ties density labels}
 
     variable lub_um 20.0
 
@@ -83,12 +92,14 @@ proc rules::python {} {
 # Measurement
 # ------------------------------------------------------------------------------
 
-# Returns a dict: lub {worst x y nplus ties activ} and, per wide-rule name,
-# {smallest violations polygons}
+# Returns a dict: lub {worst x y nplus ties activ}, per wide-rule name
+# {smallest violations polygons}, ties {{kind contacts x y} ...}, density
+# {layer percent ...} and labels {count}
 proc rules::measure {gds cell which} {
     variable folder
     variable wide
     variable reach_um
+    variable density_layers
     check_gds $gds
 
     set command [list [python] [file join $folder rules.py] --gds $gds --cell $cell \
@@ -112,6 +123,22 @@ proc rules::measure {gds cell which} {
         }
     }
 
+    if {"ties" in $which} {
+        lappend command --ties
+        foreach name {Activ pSD NWell Cont Metal1 Via1 Metal2 Via2 Metal3 Via3 Metal4} {
+            lappend command [layer $name]
+        }
+    }
+    if {"density" in $which} {
+        lappend command --density
+        foreach name $density_layers {
+            lappend command $name=[layer $name]
+        }
+    }
+    if {"labels" in $which} {
+        lappend command --labels
+    }
+
     # KLayout's reader warnings go straight to stderr, so only figures are parsed
     if {[catch {exec {*}$command 2>@stderr} output]} {
         regsub {\s*child process exited abnormally$} $output "" output
@@ -124,12 +151,31 @@ proc rules::measure {gds cell which} {
         switch -- [lindex $words 0] {
             lub  { dict set result lub [lrange $words 1 end] }
             wide { dict set result [lindex $words 1] [lrange $words 2 end] }
+            ties {
+                if {[lindex $words 1] eq "none"} {
+                    error "no Activ shapes in the cell"
+                }
+                dict lappend result ties [lrange $words 1 end]
+            }
+            density {
+                if {[lindex $words 1] eq "none"} {
+                    error "the cell has no outline"
+                }
+                dict lappend result density {*}[lrange $words 1 end]
+            }
+            labels { dict set result labels [lindex $words 1] }
             ""   {}
             default { error "unexpected line from rules.py: $line" }
         }
     }
     if {"lub" in $which && ![dict exists $result lub]} {
         error "rules.py gave no LU.b figures"
+    }
+    if {"density" in $which && ![dict exists $result density]} {
+        error "rules.py gave no density figures"
+    }
+    if {"labels" in $which && ![dict exists $result labels]} {
+        error "rules.py gave no text count"
     }
     return $result
 }
@@ -206,6 +252,41 @@ proc rules::judge {result which} {
             error "no shapes on Metal1 to Metal5 or TopMetal2 in the cell"
         }
     }
+
+    # Networks are numbered per kind from the bottom left
+    if {"ties" in $which} {
+        if {![dict exists $result ties]} {
+            error "no tie network in the cell"
+        }
+        set serial {p 0 n 0}
+        foreach network [dict get $result ties] {
+            lassign $network kind contacts x y
+            set contacts [count $contacts]
+            dict incr serial $kind
+            set name ${kind}tie_[dict get $serial $kind]
+            lappend lines ${name}_rail_contacts $contacts
+            if {$contacts == 0} {
+                lappend failures "$name at [value $x] [value $y] um has no rail contact"
+            }
+        }
+        foreach kind {p n} {
+            lappend lines ${kind}tie_networks [dict get $serial $kind]
+        }
+    }
+
+    if {"density" in $which} {
+        foreach {name percent} [dict get $result density] {
+            lappend lines density_${name}_pct [format %.2f [value $percent]]
+        }
+    }
+
+    if {"labels" in $which} {
+        set texts [count [dict get $result labels]]
+        lappend lines subcell_texts $texts
+        if {$texts > 0} {
+            lappend failures "$texts texts inside subcells"
+        }
+    }
     return [list $lines $failures]
 }
 
@@ -214,7 +295,8 @@ proc rules::judge {result which} {
 # ------------------------------------------------------------------------------
 
 proc rules::main {argv} {
-    set options {gds "" cell "" rules "lub wide"}
+    variable known
+    set options [list gds "" cell "" rules $known]
     while {[llength $argv]} {
         set argv [lassign $argv word]
         set key [string range $word 2 end]
@@ -229,12 +311,12 @@ proc rules::main {argv} {
     }
     dict with options {}
     if {$gds eq "" || $cell eq ""} {
-        error "usage: rules.tcl --gds FILE --cell NAME ?--rules {lub wide}?"
+        error "usage: rules.tcl --gds FILE --cell NAME ?--rules {$known}?"
     }
     set which [split [string map {, " "} $rules]]
     foreach rule $which {
-        if {$rule ni {lub wide}} {
-            error "unknown rule $rule (known: lub wide)"
+        if {$rule ni $known} {
+            error "unknown rule $rule (known: [join $known {, }])"
         }
     }
 

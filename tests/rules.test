@@ -1,5 +1,5 @@
 # ==============================================================================
-# rules.test -- LU.b and wide-metal spacing on typed-in layouts
+# rules.test -- LU.b, wide-metal spacing and tie contacts on typed-in layouts
 # ==============================================================================
 
 package require tcltest
@@ -335,8 +335,53 @@ test rules-4.10 {layout with metal only fails the LU.b rule} -body {
 } -result {1 {result = fail} 1}
 
 test rules-4.11 {unknown rule name fails} -body {
-    failed [run_case m1_0p23 --rules density] {*unknown rule density*}
+    failed [run_case m1_0p23 --rules antenna] {*unknown rule antenna*}
 } -result {1 {result = fail} 1}
+
+test rules-4.12 {tie count on a layout without Activ fails} -body {
+    failed [run_case m1_0p23 --rules ties] {*no Activ*}
+} -result {1 {result = fail} 1}
+
+test rules-4.13 {Activ with no tie network fails} -body {
+    failed [run_case lub_no_tie --rules ties] {*no tie network*}
+} -result {1 {result = fail} 1}
+
+# ------------------------------------------------------------------------------
+# Rail contacts, density and stray text
+# ------------------------------------------------------------------------------
+
+proc contacts {run} {
+    lmap name {ptie_1_rail_contacts ntie_1_rail_contacts ptie_networks ntie_networks} {
+        figure $run $name
+    }
+}
+
+test rules-5.1 {stacks that reach metal4 count, two cuts as one} -body {
+    set run [run_case ties --rules ties]
+    list [contacts $run] [verdict $run]
+} -result [list {2 1 1 1} $pass]
+
+test rules-5.2 {the same ties inside a placed subcell} -body {
+    set run [run_placed ties {-40 25} --rules ties]
+    list [contacts $run] [verdict $run]
+} -result [list {2 1 1 1} $pass]
+
+test rules-5.3 {tie strip without a rail contact fails} -body {
+    set run [run_case ties_floating --rules ties]
+    list [figure $run ptie_1_rail_contacts] [figure $run ptie_2_rail_contacts] [verdict $run] \
+        [string match {*ptie_2 at -0.100 7.900 um has no rail contact*} [lindex $run 2]]
+} -result [list 1 0 $fail 1]
+
+test rules-5.4 {density over the cell outline, 0.69 of 0.92 um} -body {
+    set run [run_case m1_0p23 --rules density]
+    list [figure $run density_Metal1_pct] [figure $run density_Activ_pct] [verdict $run]
+} -result [list 75.00 0.00 $pass]
+
+test rules-5.5 {text in the top cell passes, inside a subcell fails} -body {
+    set top [run_case labels --rules labels]
+    set placed [run_placed labels {3 3} --rules labels]
+    list [figure $top subcell_texts] [verdict $top] [figure $placed subcell_texts] [verdict $placed]
+} -result [list 0 $pass 1 $fail]
 
 cleanupTests
 file delete -force $scratch

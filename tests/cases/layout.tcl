@@ -8,16 +8,25 @@ namespace eval layout {
     # name         layer  datatype
     variable layers {
         Activ        {1    0}
+        GatPoly      {5    0}
+        Cont         {6    0}
         pSD          {14   0}
         nSD_block    {7   21}
         NWell        {31   0}
         PWell_block  {46  21}
         Metal1       {8    0}
+        Via1         {19   0}
         Metal2       {10   0}
+        Via2         {29   0}
         Metal3       {30   0}
+        Via3         {49   0}
+        Metal4       {50   0}
         TopMetal2    {134  0}
         Text         {63   0}
     }
+
+    # Label writes a Metal1 text at x1 y1 in place of a rectangle
+    variable label {8 0}
 }
 
 # ------------------------------------------------------------------------------
@@ -41,7 +50,7 @@ proc layout::read_case {path} {
         }
         set words [regexp -inline -all {\S+} $line]
         lassign $words name x1 y1 x2 y2
-        if {[llength $words] != 5 || ![dict exists $layers $name]} {
+        if {[llength $words] != 5 || !([dict exists $layers $name] || $name eq "Label")} {
             error "$path:$number: expected a layer name and four coordinates"
         }
         foreach value [list $x1 $y1 $x2 $y2] {
@@ -120,10 +129,21 @@ proc layout::dbu {value} {
 
 proc layout::structure {name rectangles date {extra ""}} {
     variable layers
+    variable label
     set stream [record 0x0502 $date]
     append stream [record 0x0606 [ascii $name]]
     foreach rectangle $rectangles {
         lassign $rectangle layer x1 y1 x2 y2
+        if {$layer eq "Label"} {
+            lassign $label number texttype
+            append stream [record 0x0C00 ""]
+            append stream [record 0x0D02 [binary format Su $number]]
+            append stream [record 0x1602 [binary format Su $texttype]]
+            append stream [record 0x1003 [binary format I2 [list [dbu $x1] [dbu $y1]]]]
+            append stream [record 0x1906 [ascii stray]]
+            append stream [record 0x1100 ""]
+            continue
+        }
         lassign [dict get $layers $layer] number datatype
         set points {}
         foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
