@@ -64,6 +64,7 @@ extract: layout
 	$(SIGNOFF) extract signoff/cp_core.toml cp_core
 	$(TCLSH) layout/merge.tcl cells/cp_core.spice build/extracted/cp_core.spice \
 	    build/extracted/cp_core_merged.spice
+	$(TCLSH) meas/coupling.tcl build/extracted/cp_core.spice
 
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/cp_core.gds doc/cp_core_layout.png
