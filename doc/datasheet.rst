@@ -800,15 +800,79 @@ the same ``make records`` run (model).
 =========
 
 The core is drawn by ``layout/cp_core.tcl``, a Magic script that places the
-kit's sg13_lv device generators. It measures 107.8 um by 129.2 um. Main and
-replica sources and cascodes are interleaved in common centroid with
-dummies at the row ends, every PMOS sits in one n-well inside an n-tap
-ring, and every NMOS inside a p-tap ring. ``signoff run
-signoff/cp_core.toml`` in the ``.ci/run`` of commit a7850cd on a clean clone (25 December 2026) gave no DRC violation, an LVS match of 56
-devices and 13 ports, 1225 fF of extracted wiring capacitance, and a core
-mismatch of at most 0.0065 %.
+kit's sg13_lv device generators. It measures 114.0 um by 129.2 um. Main and
+replica sources and cascodes are interleaved in common centroid with a
+shorted dummy at each row end, every PMOS sits in one n-well inside an
+n-tap ring, and every NMOS inside a p-tap ring. The tie strips and the ring
+metal are 0.5 um wide, and via stacks join the p-tap network to VSS in 16
+places and the n-tap network to VDD in 15, on every ring side.
+``signoff run signoff/cp_core.toml`` on the layout as committed (work tree,
+25 December 2026) gave no DRC violation, an LVS match of 56 devices and 13
+ports, 1252 fF of extracted wiring capacitance, and a core mismatch of at
+most 0.0065 %.
 
 .. image:: cp_core_layout.png
+
+7.1 Fill and density
+--------------------
+
+Fill is left to the chip. A metal fill block (NoMetFiller, 160/0) covers
+both tap rings and every matched row, so the kit's metal filler leaves the
+core empty on Metal1 to TopMetal2. The core carries no Activ or GatPoly
+nofill marker, because Magic reads those markers back over the devices and
+the extraction fails, so the chip must keep its Activ and GatPoly fill off
+the core outline. The table gives each layer's density over the core
+outline, as printed by ``meas/rules.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Activ
+     - GatPoly
+     - Metal1
+     - Metal2
+     - Metal3
+     - Metal4
+     - Metal5 to TopMetal2
+   * - Density
+     - 25.3 %
+     - 15.7 %
+     - 11.0 %
+     - 5.5 %
+     - 31.3 %
+     - 5.1 %
+     - 0 %
+
+7.2 Gate-line coupling
+----------------------
+
+Each switched node couples about twice as much to the gate line of the
+PMOS half of its transmission gate (32 um) as to that of the NMOS half
+(16 um), which is the ratio of their widths. The wiring is not balanced,
+because the gate overlap of the devices themselves scales with the same
+widths. The charge fed through at the leading edge of a pulse returns at
+its trailing edge. The table gives the wiring capacitance from the
+extraction, as printed by ``meas/coupling.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate line
+     - To OUT
+     - To DUM
+   * - UPN
+     - 0.507 fF
+     - 0.263 fF
+   * - UPD
+     - 0.261 fF
+     - 0.505 fF
+   * - DND
+     - 0.503 fF
+     - 0.259 fF
+   * - DNO
+     - 0.260 fF
+     - 0.504 fF
 
 8. Open items
 =============

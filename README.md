@@ -46,7 +46,7 @@ The bias block copies IREF into every line with one core unit of current. IREF d
 
 ### 2.3 Core layout
 
-The core is drawn by `layout/cp_core.tcl`, a Magic script that places the kit's sg13_lv device generators and paints the wiring itself. `make layout` writes `build/layout/cp_core.gds`. The block measures 107.8 um by 129.2 um (13925 um2). Every PMOS sits in one n-well inside an n-tap ring, every NMOS inside a p-tap ring, and tie strips run between the rows of each stack.
+The core is drawn by `layout/cp_core.tcl`, a Magic script that places the kit's sg13_lv device generators and paints the wiring itself. `make layout` writes `build/layout/cp_core.gds`. The block measures 114.0 um by 129.2 um (14729 um2). Every PMOS sits in one n-well inside an n-tap ring, every NMOS inside a p-tap ring, and tie strips run between the rows of each stack.
 
 ![cp_core layout](doc/cp_core_layout.png)
 
@@ -55,26 +55,51 @@ The table gives the matched groups from top to bottom. A is a main unit and B it
 | Group | Units | Arrangement |
 |---|---|---|
 | P sources | 10 A + 10 B, fingers of 8 um, l 0.6 um | two rows, ABBAABBAAB over BAABBAABBA, one shorted dummy at each row end |
-| P cascodes | 20 A + 20 B, fingers of 8 um, l 0.4 um | one row in ABBA order, each unit on its own diffusion with the drain in the middle |
+| P cascodes | 20 A + 20 B, fingers of 8 um, l 0.4 um | one row in ABBA order, each unit on its own diffusion with the drain in the middle, one shorted dummy at each row end (on psd at the left, on rpsd at the right) |
 | Steering and replica gates | 6 PMOS of 8 fingers over 6 NMOS of 4 fingers | one transmission gate a column: replica UP, UP to DUM, UP to OUT, DN to OUT, DN to DUM, replica DN |
-| N cascodes | 10 A + 10 B, fingers of 10 um, l 0.5 um | one row in ABBA order, each unit on its own diffusion |
+| N cascodes | 10 A + 10 B, fingers of 10 um, l 0.5 um | one row in ABBA order, each unit on its own diffusion, one shorted dummy at each row end (on nsd and on rnsd) |
 | N sources | 10 A + 10 B, fingers of 12 um, l 2.5 um | two rows in the pattern of the P sources, with dummies |
 
-Metal3 buses run along each row, metal4 trunks join the rows, and the stripes of the steering gates cross a channel of metal3 rails (pcd, rpcd, OUT, DUM, REP, rncd, ncd). OUT and DUM are adjacent rails of equal length. The drain trunks of pcd, ncd, rpcd and rncd sit on the left of the channel and the trunks of the gate lines (UPN, UPD, DNO, DND) on the right, and neither the drain rails nor the gate lines reach the other side. Each gate line runs on metal3 between two supply shields (VSS above the gates, VDD below), each gate trunk on metal4 between two VSS shield trunks, and all four gate lines have the same length. The two lines of each complementary pair therefore couple equally to the node they switch. `make layout` also writes the gate-area weighted centroid of each group to `build/layout/cp_core.centroids`, and `tests/layout.test` fails when a main group and its replica are more than 0.005 um apart. In the layout as committed, all five groups have both centroids at x = 0 and at the same y.
+Metal3 buses run along each row, metal4 trunks join the rows, and the stripes of the steering gates cross a channel of metal3 rails (pcd, rpcd, OUT, DUM, REP, rncd, ncd). OUT and DUM are adjacent rails of equal length. The drain trunks of pcd, ncd, rpcd and rncd sit on the left of the channel and the trunks of the gate lines (UPN, UPD, DNO, DND) on the right, and neither the drain rails nor the gate lines reach the other side. Each gate line runs on metal3 between two supply shields (VSS above the gates, VDD below), each gate trunk on metal4 between two VSS shield trunks, and all four gate lines have the same length. `make layout` also writes the gate-area weighted centroid of each group to `build/layout/cp_core.centroids`, and `tests/layout.test` fails when a main group and its replica are more than 0.005 um apart. In the layout as committed, all five groups have both centroids at x = 0 and at the same y.
 
-The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corners tt, ss_hot and ff_hot and one row on the core alone: the worst |IUP - IDN| over the 0.4 to 0.7 V window as a share of their mean, with the gate lines from cp_bias, cp_ota and cp_comp and with OUT and DUM held by the bench (`benches/core.sp`). The table gives the results of `signoff run signoff/cp_core.toml` in one run of `.ci/run` on a clean clone of the design as committed, on the extracted layout.
+The two lines of a complementary pair do not couple equally to the node they switch. `make extract` prints the wiring capacitance of each gate line to OUT and DUM from the extraction with `meas/coupling.tcl`, and the table gives the figures for the layout as committed.
+
+| Gate line | To OUT | To DUM |
+|---|---|---|
+| UPN (PMOS of UP to OUT, NMOS of UP to DUM) | 0.507 fF | 0.263 fF |
+| UPD (NMOS of UP to OUT, PMOS of UP to DUM) | 0.261 fF | 0.505 fF |
+| DND (PMOS of DN to OUT, NMOS of DN to DUM) | 0.503 fF | 0.259 fF |
+| DNO (NMOS of DN to OUT, PMOS of DN to DUM) | 0.260 fF | 0.504 fF |
+
+Each node couples about twice as much to the gate line of its PMOS half as to that of its NMOS half, which is the ratio of the two halves (32 um and 16 um). The layout does not balance the wiring, because the devices' own gate overlap scales with the same widths, and a stub on the NMOS lines would leave the pair unbalanced. The charge fed through at the leading edge of a pulse is returned at its trailing edge, and the qnet bench measures what remains on the extracted core.
+
+The tie strips and the metal1 of both rings are 0.5 um wide. Via stacks join each tie network to its rail wherever a centre supply trunk crosses a strip or an outer ring side. A metal4 trunk over each ring side, fed by the supply buses of the source rows, takes a stack at both corners, at every strip and at every bus. The ring sides that face the rail channel lie under its metal3, so on that side the p-tap ring meets the first VSS shield trunk beside the channel, and the n-tap ring has contacts at its two corners only. The kit's generators leave metal1 text in every device cell, which the layout script erases before it places the core's own labels.
+
+Fill is left to the chip, because the core will sit in a macro beside about 94,000 um2 of MIM whose plates set the metal densities there. A metal fill block (NoMetFiller, layer 160/0) covers both tap rings, and with them every matched row, so the kit's metal filler places nothing over the core on Metal1 to TopMetal2. The core carries no Activ or GatPoly nofill marker (1/23, 5/23), because Magic reads these back as obstruction types over the devices of the flattened core and the extraction then fails. The chip must therefore keep its Activ and GatPoly fill off the core outline. The metals' own nofill markers (datatype 23) were left out too, because as obstruction types they shielded the wiring in the capacitance extraction (340 fF of wiring in place of 1252 fF in a scratch extraction). The table gives each layer's density over the core outline, from the rule script.
+
+| Layer | Density |
+|---|---|
+| Activ | 25.3 % |
+| GatPoly | 15.7 % |
+| Metal1 | 11.0 % |
+| Metal2 | 5.5 % |
+| Metal3 | 31.3 % |
+| Metal4 | 5.1 % |
+| Metal5, TopMetal1, TopMetal2 | 0 % |
+
+The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corners tt, ss_hot and ff_hot and one row on the core alone: the worst |IUP - IDN| over the 0.4 to 0.7 V window as a share of their mean, with the gate lines from cp_bias, cp_ota and cp_comp and with OUT and DUM held by the bench (`benches/core.sp`). The table gives the results of `signoff run signoff/cp_core.toml` on the layout as committed (run in a work tree on 25 December 2026, not in `.ci/run`), on the extracted layout.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck in KLayout | no violation |
 | LVS, Magic and netgen | 56 devices and 13 ports match |
-| Extraction, capacitance only | 1225 fF of wiring |
+| Extraction, capacitance only | 1252 fF of wiring |
 | core_mismatch, at most 1.5 % | 0.0018 % (tt), 0.0044 % (ss_hot), 0.0065 % (ff_hot) |
 | Planted fault replica_in_main_slot | caught by tests/layout.test |
 
-Every bench of `signoff/cp.toml` simulates the capacitance-only extraction of the drawn core, and the benches probe only nets of the core (ports and the labelled stack nets psd, pcd, nsd, ncd and their replica twins), because the extraction is flat and renumbered. `make extract` runs the extraction of `signoff/cp_core.toml` and then `layout/merge.tcl`, which merges the extracted fingers back into the devices of the schematic and keeps every extracted capacitor, because one device a finger doubled the time of every transient. `tests/merge.test` checks the merge on a small typed-in case.
+Every bench of `signoff/cp.toml` simulates the capacitance-only extraction of the drawn core, and the benches probe only nets of the core (ports and the labelled stack nets psd, pcd, nsd, ncd and their replica twins), because the extraction is flat and renumbered. `make extract` runs the extraction of `signoff/cp_core.toml`, prints the gate-line coupling, and runs `layout/merge.tcl`, which merges the extracted fingers back into the devices of the schematic and keeps every extracted capacitor, because one device a finger doubled the time of every transient. `tests/merge.test` checks the merge on a small typed-in case.
 
-Two of the kit's rules are also measured by the project's own script, `meas/rules.tcl`, which `make rules` runs on the core's GDS inside `make test`: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside a wide line holds the wide-metal limits of Metal1 to Metal5 and TopMetal2. The geometry (merging, spacing checks, growing the substrate ties) is done in `meas/rules.py` with KLayout's `klayout.db` module run by `$PYTHON_EXE`, because Tcl has no polygon library. On the core as committed it gives a worst LU.b distance of 12.85 um and no wide-line violation (smallest spaces beside wide lines 0.50 um on Metal3 and 0.40 um on Metal4; Metal1 and Metal2 carry no wide line where the rule applies).
+Two of the kit's rules are also measured by the project's own script, `meas/rules.tcl`, which `make rules` runs on the core's GDS inside `make test`: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside a wide line holds the wide-metal limits of Metal1 to Metal5 and TopMetal2. The script also counts the rail contacts of each tie network (a via stack from the network's metal1 up to metal4) and fails on a network without one, prints the density of each layer over the cell outline, and fails on any text below the top cell. The geometry (merging, spacing checks, growing the substrate ties, tracing the stacks) is done in `meas/rules.py` with KLayout's `klayout.db` module run by `$PYTHON_EXE`, because Tcl has no polygon library. On the core as committed it gives a worst LU.b distance of 12.85 um, no wide-line violation (smallest spaces beside wide lines 0.50 um on Metal3 and 0.40 um on Metal4; Metal1 and Metal2 carry no wide line where the rule applies), 16 rail contacts on the p-tap network and 15 on the n-tap network, and no text below the top cell.
 
 ### 2.4 Real-number model
 
