@@ -217,14 +217,15 @@ def density(layout, cell, specs):
             for spec in specs]
 
 
-# Texts placed below the top cell, such as the device generators' own
+# Texts placed below the top cell, such as the device generators' own,
+# counted once for every placement
 def stray_texts(layout, cell):
     count = 0
-    for child in cell.each_child_cell():
-        for index in layout.layer_indexes():
-            shapes = db.RecursiveShapeIterator(layout, layout.cell(child), index)
-            shapes.shape_flags = db.Shapes.STexts
-            count += sum(1 for _ in shapes.each())
+    for index in layout.layer_indexes():
+        shapes = cell.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.STexts
+        shapes.min_depth = 1
+        count += sum(1 for _ in shapes.each())
     return count
 
 
