@@ -92,11 +92,11 @@ proc tie {contact diffusion x0 x1 y} {
 }
 
 # Via stack from a tie or ring at (x, y) to the metal4 above it
-proc stack {x y {top via3}} {
+proc stack {x y} {
     foreach layer {m1 m2 m3} {
         rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
-    foreach layer [lrange {via1 via2 via3} 0 [lsearch {via1 via2 via3} $top]] {
+    foreach layer {via1 via2 via3} {
         via $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
 }
