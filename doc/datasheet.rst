@@ -804,7 +804,7 @@ kit's sg13_lv device generators. It measures 114.0 um by 129.2 um. Main and
 replica sources and cascodes are interleaved in common centroid with a
 shorted dummy at each row end, every PMOS sits in one n-well inside an
 n-tap ring, and every NMOS inside a p-tap ring. The tie strips and the ring
-metal are 0.5 um wide, and via stacks join the p-tap network to VSS in 16
+metal are 0.5 um wide, and via stacks join the p-tap network to VSS in 20
 places and the n-tap network to VDD in 15, on every ring side.
 ``signoff run signoff/cp_core.toml`` on the layout as committed (work tree,
 25 December 2026) gave no DRC violation, an LVS match of 56 devices and 13

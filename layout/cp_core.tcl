@@ -385,13 +385,13 @@ foreach y $nstrips {tie nsc nsd $nleft $nright $y}
 # Rail contacts
 # The centre trunks take a stack at every strip and at the outer ring side.
 # The ring sides facing the rail channel lie under its metal3, so the p-tap
-# ring meets the first VSS shield trunk beside the channel instead, and the
-# n-tap ring only its side trunks.
+# ring meets the VSS shield trunks beside the channel instead, and the n-tap
+# ring only its side trunks.
 ring_tap [dict get $trunk_x VDD] $ntop 1
 ring_tap [dict get $trunk_x VSS] $pbottom -1
 foreach y $pstrips {stack [dict get $trunk_x VSS] $y}
 foreach y $nstrips {stack [dict get $trunk_x VDD] $y}
-stack [lindex $shield_x 0] $ptop
+foreach x $shield_x {stack $x $ptop}
 
 # A metal4 trunk over each ring side, fed by the source supply buses, with a
 # stack at both corners, every strip and every bus.

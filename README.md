@@ -73,7 +73,7 @@ The two lines of a complementary pair do not couple equally to the node they swi
 
 Each node couples about twice as much to the gate line of its PMOS half as to that of its NMOS half, which is the ratio of the two halves (32 um and 16 um). The layout does not balance the wiring, because the devices' own gate overlap scales with the same widths, and a stub on the NMOS lines would leave the pair unbalanced. The charge fed through at the leading edge of a pulse is returned at its trailing edge, and the qnet bench measures what remains on the extracted core.
 
-The tie strips and the metal1 of both rings are 0.5 um wide. Via stacks join each tie network to its rail wherever a centre supply trunk crosses a strip or an outer ring side. A metal4 trunk over each ring side, fed by the supply buses of the source rows, takes a stack at both corners, at every strip and at every bus. The ring sides that face the rail channel lie under its metal3, so on that side the p-tap ring meets the first VSS shield trunk beside the channel, and the n-tap ring has contacts at its two corners only. The kit's generators leave metal1 text in every device cell, which the layout script erases before it places the core's own labels.
+The tie strips and the metal1 of both rings are 0.5 um wide. Via stacks join each tie network to its rail wherever a centre supply trunk crosses a strip or an outer ring side. A metal4 trunk over each ring side, fed by the supply buses of the source rows, takes a stack at both corners, at every strip and at every bus. The ring sides that face the rail channel lie under its metal3, so on that side the p-tap ring meets the five VSS shield trunks beside the channel, and the n-tap ring has contacts at its two corners only. The kit's generators leave metal1 text in every device cell, which the layout script erases before it places the core's own labels.
 
 Fill is left to the chip, because the core will sit in a macro beside about 94,000 um2 of MIM whose plates set the metal densities there. A metal fill block (NoMetFiller, layer 160/0) covers both tap rings, and with them every matched row, so the kit's metal filler places nothing over the core on Metal1 to TopMetal2. The core carries no Activ or GatPoly nofill marker (1/23, 5/23), because Magic reads these back as obstruction types over the devices of the flattened core and the extraction then fails. The chip must therefore keep its Activ and GatPoly fill off the core outline. The metals' own nofill markers (datatype 23) were left out too, because as obstruction types they shielded the wiring in the capacitance extraction (340 fF of wiring in place of 1252 fF in a scratch extraction). The table gives each layer's density over the core outline, from the rule script.
 
@@ -99,7 +99,7 @@ The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corne
 
 Every bench of `signoff/cp.toml` simulates the capacitance-only extraction of the drawn core, and the benches probe only nets of the core (ports and the labelled stack nets psd, pcd, nsd, ncd and their replica twins), because the extraction is flat and renumbered. `make extract` runs the extraction of `signoff/cp_core.toml`, prints the gate-line coupling, and runs `layout/merge.tcl`, which merges the extracted fingers back into the devices of the schematic and keeps every extracted capacitor, because one device a finger doubled the time of every transient. `tests/merge.test` checks the merge on a small typed-in case.
 
-Two of the kit's rules are also measured by the project's own script, `meas/rules.tcl`, which `make rules` runs on the core's GDS inside `make test`: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside a wide line holds the wide-metal limits of Metal1 to Metal5 and TopMetal2. The script also counts the rail contacts of each tie network (a via stack from the network's metal1 up to metal4) and fails on a network without one, prints the density of each layer over the cell outline, and fails on any text below the top cell. The geometry (merging, spacing checks, growing the substrate ties, tracing the stacks) is done in `meas/rules.py` with KLayout's `klayout.db` module run by `$PYTHON_EXE`, because Tcl has no polygon library. On the core as committed it gives a worst LU.b distance of 12.85 um, no wide-line violation (smallest spaces beside wide lines 0.50 um on Metal3 and 0.40 um on Metal4; Metal1 and Metal2 carry no wide line where the rule applies), 16 rail contacts on the p-tap network and 15 on the n-tap network, and no text below the top cell.
+Two of the kit's rules are also measured by the project's own script, `meas/rules.tcl`, which `make rules` runs on the core's GDS inside `make test`: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside a wide line holds the wide-metal limits of Metal1 to Metal5 and TopMetal2. The script also counts the rail contacts of each tie network (a via stack from the network's metal1 up to metal4) and fails on a network without one, prints the density of each layer over the cell outline, and fails on any text below the top cell. The geometry (merging, spacing checks, growing the substrate ties, tracing the stacks) is done in `meas/rules.py` with KLayout's `klayout.db` module run by `$PYTHON_EXE`, because Tcl has no polygon library. On the core as committed it gives a worst LU.b distance of 12.85 um, no wide-line violation (smallest spaces beside wide lines 0.50 um on Metal3 and 0.40 um on Metal4; Metal1 and Metal2 carry no wide line where the rule applies), 20 rail contacts on the p-tap network and 15 on the n-tap network, and no text below the top cell.
 
 ### 2.4 Real-number model
 
