@@ -836,13 +836,13 @@ outline, as printed by ``meas/rules.tcl``.
      - Metal4
      - Metal5 to TopMetal2
    * - Density
-     - 25.3 %
-     - 15.7 %
-     - 11.0 %
-     - 5.5 %
-     - 31.3 %
-     - 5.1 %
-     - 0 %
+     - 25.32 %
+     - 15.74 %
+     - 10.98 %
+     - 5.49 %
+     - 31.35 %
+     - 5.14 %
+     - 0.00 %
 
 7.2 Gate-line coupling
 ----------------------

@@ -79,13 +79,13 @@ Fill is left to the chip, because the core will sit in a macro beside about 94,0
 
 | Layer | Density |
 |---|---|
-| Activ | 25.3 % |
-| GatPoly | 15.7 % |
-| Metal1 | 11.0 % |
-| Metal2 | 5.5 % |
-| Metal3 | 31.3 % |
-| Metal4 | 5.1 % |
-| Metal5, TopMetal1, TopMetal2 | 0 % |
+| Activ | 25.32 % |
+| GatPoly | 15.74 % |
+| Metal1 | 10.98 % |
+| Metal2 | 5.49 % |
+| Metal3 | 31.35 % |
+| Metal4 | 5.14 % |
+| Metal5, TopMetal1, TopMetal2 | 0.00 % |
 
 The drawn core has a sign-off of its own, `signoff/cp_core.toml`, with the corners tt, ss_hot and ff_hot and one row on the core alone: the worst |IUP - IDN| over the 0.4 to 0.7 V window as a share of their mean, with the gate lines from cp_bias, cp_ota and cp_comp and with OUT and DUM held by the bench (`benches/core.sp`). The table gives the results of `signoff run signoff/cp_core.toml` on the layout as committed (run in a work tree on 25 December 2026, not in `.ci/run`), on the extracted layout.
 
