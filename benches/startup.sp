@@ -4,8 +4,9 @@ startup bench: enable and supply ramp from a discharged filter
 * ==============================================================================
 * Run en: supplies up, filter discharged, EN rising at 100 ns, UP held high.
 * Run ramp: supplies ramp from 0 V in 1 us with EN tied high, filter
-* discharged, UP held high. Run hold: filter at 0.55 V, UP and DN idle, EN
-* rising at 100 ns, for the charge that the enable puts on OUT.
+* discharged, UP held high. Runs enable: filter preset to 0.40 and to
+* 0.70 V, UP and DN idle, EN rising at 100 ns, for the step that the enable
+* puts on OUT and for DUM 10 us later.
 * UP is held high as a phase detector holds it during acquisition, until the
 * C1 node of the filter reaches 0.5 V, and then falls. Holding it longer
 * drives OUT out of the top of the window, because OUT sits 0.54 V above the
@@ -52,16 +53,20 @@ let vrep = v(xtop.rep)
 let ilf = i(vlf)
 wrdata startup_ramp.txt vout vrep ilf
 
-* enable with the filter preset
+* enable with the filter preset to each window end, run past 10 us
 alterparam vstart=1
 alterparam ten=100n
-alterparam vset=0.55
 alterparam upon=0
-reset
-save v(out) i(vlf)
-tran 1n 3u
-let vout = v(out)
-let ilf = i(vlf)
-wrdata startup_hold.txt vout ilf
+foreach point 0.40 0.70
+  alterparam vset=$point
+  reset
+  save v(out) v(xtop.dum) i(vlf)
+  tran 1n 10.4u
+  let vout = v(out)
+  let vdum = v(xtop.dum)
+  let ilf = i(vlf)
+  wrdata startup_enable_{$point}.txt vout vdum ilf
+  destroy all
+end
 .endc
 .end

@@ -18,7 +18,7 @@ proc startup::positive {name value} {
 
 proc startup::check {options} {
     dict with options {}
-    foreach name {low high nominal tolerance hold rep_band} {
+    foreach name {low high nominal tolerance hold rep_band dum_after} {
         positive $name [set $name]
     }
     if {![string is double -strict $ten] || !($ten >= 0) || $ten > 1e300} {
@@ -111,12 +111,28 @@ proc startup::settle {data reference options} {
 # Enable with a preset filter
 # ------------------------------------------------------------------------------
 
-proc startup::hold {data ten} {
+# Charge into the filter and step of OUT from ten to the end of the run, and
+# the largest |VDUM - VOUT| from dum_after past ten to the end
+proc startup::enable {data ten dum_after} {
+    set path [dict get $data path]
     set time [wrdata::scale $data time]
     set vout [wrdata::real $data vout]
-    set q [charge::between $data ilf $ten [lindex $time end]]
+    set vdum [wrdata::real $data vdum]
+    set end [lindex $time end]
+    set from [expr {$ten + $dum_after}]
+    if {$from > $end} {
+        error [format "%s: the run ends at %.4g us, before %.4g us after enable" \
+            $path [expr {$end * 1e6}] [expr {$dum_after * 1e6}]]
+    }
+    set q [charge::between $data ilf $ten $end]
     set step [expr {[lindex $vout end] - [charge::sample $time $vout $ten]}]
-    return [dict create q_enable_fc [expr {$q * 1e15}] out_step_mv [expr {$step * 1e3}]]
+    set offset {}
+    foreach a $vdum b $vout {
+        lappend offset [expr {$a - $b}]
+    }
+    set dum [charge::peak $time $offset $from $end]
+    return [dict create q_enable_fc [expr {$q * 1e15}] out_step_mv [expr {$step * 1e3}] \
+        dum_mv [expr {$dum * 1e3}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -128,23 +144,35 @@ proc startup::measure {folder options} {
     set ten [dict get $options ten]
     set en   [wrdata::read [file join $folder startup_en.txt]]
     set ramp [wrdata::read [file join $folder startup_ramp.txt]]
-    set held [wrdata::read [file join $folder startup_hold.txt]]
 
     set en_us   [dict get [settle $en $ten $options] settle_us]
     set ramp_us [dict get [settle $ramp 0.0 $options] settle_us]
-    set enable  [hold $held $ten]
+
+    # worst of the two window ends, by magnitude
+    set q 0.0
+    set step 0.0
+    set dum 0.0
+    foreach point {0.40 0.70} {
+        set data [wrdata::read [file join $folder startup_enable_$point.txt]]
+        set got [enable $data $ten [dict get $options dum_after]]
+        if {abs([dict get $got q_enable_fc]) > abs($q)} {
+            set q [dict get $got q_enable_fc]
+        }
+        set step [expr {max($step, abs([dict get $got out_step_mv]))}]
+        set dum [expr {max($dum, [dict get $got dum_mv])}]
+    }
 
     return [list settle_en_us $en_us settle_ramp_us $ramp_us \
         settle_us [expr {max($en_us, $ramp_us)}] \
-        q_enable_fc [dict get $enable q_enable_fc] \
-        out_step_mv [dict get $enable out_step_mv]]
+        q_enable_fc $q enable_step_mv $step enable_dum_mv $dum]
 }
 
 # The servo counts as settled with REP within 10 mV of OUT. The replica node
 # conducts at most 6 uS (schematic block run with VBP held, ss_cold, OUT at
 # 0.7 V), so that band holds the static error far inside 1 % of the pump
 # current. The filter current must also stay within 1 % of the pump current
-# of its final value, so acquisition has ended.
+# of its final value, so acquisition has ended. DUM is read from 10 us after
+# enable, the limit of the start-up row.
 proc startup::main {argv} {
     set defaults {
         dir       .
@@ -155,6 +183,7 @@ proc startup::main {argv} {
         tolerance 0.01
         hold      200e-9
         rep_band  10e-3
+        dum_after 10e-6
     }
     lassign [charge::options $argv $defaults] options rest
     if {[llength $rest]} {

@@ -12,7 +12,7 @@ source [file join $cases signals.tcl]
 set scratch [signals::scratch startup]
 
 set defaults [dict create ten 100e-9 low 0.4 high 0.7 nominal 100e-6 tolerance 0.01 hold 200e-9 \
-    rep_band 10e-3]
+    rep_band 10e-3 dum_after 10e-6]
 
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
@@ -76,22 +76,43 @@ proc simple {path t_vout t_servo {stop 3e-6}} {
 
 # The enable puts q fC on OUT in a 200 ns pulse from 150 ns, and OUT ends
 # step mV from where it was at 100 ns. A 200 fC pulse and a 1 mV rise come
-# before 100 ns and must be left out.
-proc held {path q step} {
+# before 100 ns and must be left out. DUM sits 5 mV off OUT until 4 us,
+# then dum mV off, with a 10 ns spike of spike mV at 10.2 us.
+proc held {path q step {dum 0.3} {spike 0.0} {stop 10.4e-6}} {
     set current {}
     signals::pulse current 20e-9 40e-9 5e-6
     signals::pulse current 150e-9 200e-9 [expr {$q * 1e-15 / 200e-9}]
     set level {}
     lappend level {0.0 0.0} {200e-9 2e-3} \
-        [list 1e-6 [expr {1e-3 + $step * 1e-3}]] [list 3e-6 [expr {1e-3 + $step * 1e-3}]]
+        [list 1e-6 [expr {1e-3 + $step * 1e-3}]] [list $stop [expr {1e-3 + $step * 1e-3}]]
+    set offset [list {0.0 5e-3} {4e-6 5e-3}]
+    foreach t {4.000001e-6 10.2e-6 10.200001e-6 10.21e-6 10.210001e-6} \
+            v [list $dum $dum [expr {max($dum, $spike)}] [expr {max($dum, $spike)}] $dum] {
+        lappend offset [list $t [expr {$v * 1e-3}]]
+    }
     set breaks {}
-    foreach point [concat $current $level] {
+    foreach point [concat $current $level $offset] {
         lappend breaks [lindex $point 0]
     }
-    set times [grid 3e-6 {*}$breaks]
+    set times {}
+    foreach t [grid 3e-6 {*}$breaks] {
+        if {$t <= $stop} {
+            lappend times $t
+        }
+    }
+    for {set t 3.1e-6} {$t < $stop} {set t [expr {$t + 0.1e-6}]} {
+        lappend times $t
+    }
+    lappend times $stop
+    set times [lsort -real -unique $times]
     set ilf [signals::values $current $times]
     set vout [signals::values $level $times 0.55]
-    return [signals::write $path {time vout ilf} [signals::columns $times $vout $ilf]]
+    set apart [signals::values $offset $times]
+    set vdum {}
+    foreach v $vout extra $apart {
+        lappend vdum [expr {$v + $extra}]
+    }
+    return [signals::write $path {time vout vdum ilf} [signals::columns $times $vout $vdum $ilf]]
 }
 
 # ------------------------------------------------------------------------------
@@ -99,12 +120,14 @@ proc held {path q step} {
 # ------------------------------------------------------------------------------
 
 # en and ramp are {t_vout t_servo} of each run
-proc bench {name en ramp {enable {-26.0 -26.0}}} {
+# low and high are the enable runs at the window ends, {q step dum spike}
+proc bench {name en ramp {low {-26.0 -26.0}} {high {-26.0 -26.0}}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     simple [file join $folder startup_en.txt] {*}$en 3e-6
     simple [file join $folder startup_ramp.txt] {*}$ramp 4e-6
-    held [file join $folder startup_hold.txt] {*}$enable
+    held [file join $folder startup_enable_0.40.txt] {*}$low
+    held [file join $folder startup_enable_0.70.txt] {*}$high
     return $folder
 }
 
@@ -122,11 +145,14 @@ proc settle_us {path reference {options {}}} {
 
 # en: window at 1.0 us after the servo at 0.6 us, settled at 1.001 us.
 # ramp: servo at 1.5 us after the window at 0.8 us, settled at 1.505 us.
-set ramp_worse [bench ramp_worse {1.0e-6 0.6e-6} {0.8e-6 1.5e-6} {-300.0 -26.0}]
+# enable: -300 fC and -26 mV at 0.40 V, DUM 0.3 mV off at both ends.
+set ramp_worse [bench ramp_worse {1.0e-6 0.6e-6} {0.8e-6 1.5e-6} {-300.0 -26.0} {100.0 8.0}]
 
 # en: servo at 1.9 us after the window at 0.5 us, settled at 1.904 us.
 # ramp: window at 1.2 us after the servo at 0.7 us, settled at 1.204 us.
-set en_worse [bench en_worse {0.5e-6 1.9e-6} {1.2e-6 0.7e-6} {450.0 12.0}]
+# enable: 450 fC and 12 mV at 0.70 V, DUM 1.5 mV off at 0.40 V with a
+# 4 mV spike at 0.70 V.
+set en_worse [bench en_worse {0.5e-6 1.9e-6} {1.2e-6 0.7e-6} {-20.0 -3.0 1.5} {450.0 12.0 0.3 4.0}]
 
 # ------------------------------------------------------------------------------
 # Known answers
@@ -212,15 +238,27 @@ test startup-1.9c {negative filter current is held to the same band} -body {
     near [settle_us $path 100e-9] 1.601 1e-9
 } -result 1
 
-test startup-1.10 {enable charge and output step, negative} -body {
+test startup-1.10 {enable charge and output step, negative at the low end} -body {
     set got [figures $ramp_worse]
-    list [near [dict get $got q_enable_fc] -300.0 1e-6] [near [dict get $got out_step_mv] -26.0 1e-9]
+    list [near [dict get $got q_enable_fc] -300.0 1e-6] [near [dict get $got enable_step_mv] 26.0 1e-9] \
+        [near [dict get $got enable_dum_mv] 0.3 1e-9]
+} -result {1 1 1}
+
+test startup-1.11 {enable charge and output step, positive at the high end} -body {
+    set got [figures $en_worse]
+    list [near [dict get $got q_enable_fc] 450.0 1e-6] [near [dict get $got enable_step_mv] 12.0 1e-9]
 } -result {1 1}
 
-test startup-1.11 {enable charge and output step, positive} -body {
+test startup-1.11b {DUM spike after 10 us counts, offset before it does not} -body {
     set got [figures $en_worse]
-    list [near [dict get $got q_enable_fc] 450.0 1e-6] [near [dict get $got out_step_mv] 12.0 1e-9]
-} -result {1 1}
+    near [dict get $got enable_dum_mv] 4.0 1e-9
+} -result 1
+
+test startup-1.11c {DUM read from a later time with the dum_after option} -body {
+    # from 10.3 us only the steady 1.5 mV at 0.40 V remains
+    set got [figures $en_worse {dum_after 10.2e-6}]
+    near [dict get $got enable_dum_mv] 1.5 1e-9
+} -result 1
 
 test startup-1.12 {hold option shortens the settled stretch needed} -body {
     # Settled at 2.905 us, 95 ns before the end of the run
@@ -282,9 +320,25 @@ test startup-2.8 {reference time outside the data fails} -body {
 test startup-2.9 {missing file fails} -body {
     set folder [file join $scratch missing]
     file copy $en_worse $folder
-    file delete [file join $folder startup_hold.txt]
+    file delete [file join $folder startup_enable_0.70.txt]
     figures $folder
-} -returnCodes error -match glob -result {*startup_hold.txt: no such file}
+} -returnCodes error -match glob -result {*startup_enable_0.70.txt: no such file}
+
+test startup-2.9b {enable run shorter than 10 us fails} -body {
+    set folder [file join $scratch short]
+    file copy $en_worse $folder
+    held [file join $folder startup_enable_0.40.txt] -20.0 -3.0 1.5 0.0 9e-6
+    figures $folder
+} -returnCodes error -match glob \
+    -result {*startup_enable_0.40.txt: the run ends at 9 us, before 10 us after enable}
+
+test startup-2.9c {enable run without a vdum column fails} -body {
+    set folder [file join $scratch novdum]
+    file copy $en_worse $folder
+    set path [file join $folder startup_enable_0.70.txt]
+    signals::rename_column $path $path vdum v_dum
+    figures $folder
+} -returnCodes error -match glob -result {*startup_enable_0.70.txt: no column 'vdum'*}
 
 test startup-2.10 {missing column fails} -body {
     set folder [file join $scratch column]
@@ -305,10 +359,10 @@ test startup-2.11 {garbled line fails} -body {
 test startup-2.12 {NaN fails} -body {
     set folder [file join $scratch nan]
     file copy $en_worse $folder
-    set path [file join $folder startup_hold.txt]
-    signals::replace_line $path $path 60 " 4.1e-07 nan 0.0"
+    set path [file join $folder startup_enable_0.40.txt]
+    signals::replace_line $path $path 60 " 4.1e-07 nan 0.5 0.0"
     figures $folder
-} -returnCodes error -match glob -result {*startup_hold.txt:60: not a finite number: 'nan'}
+} -returnCodes error -match glob -result {*startup_enable_0.40.txt:60: not a finite number: 'nan'}
 
 test startup-2.13 {window with low above high fails} -body {
     figures $en_worse {low 0.8}
@@ -326,7 +380,8 @@ test startup-3.1 {command line with a folder} -body {
 settle_ramp_us = 1.505
 settle_us = 1.505
 q_enable_fc = -300
-out_step_mv = -26} {}}
+enable_step_mv = 26
+enable_dum_mv = 0.3} {}}
 
 test startup-3.2 {command line in the run folder} -body {
     lassign [signals::run [file join $root meas startup.tcl] $en_worse] status output errors
@@ -342,7 +397,8 @@ test startup-3.3 {later enable time moves the en reference} -body {
 test startup-3.4 {tolerance and hold options on the command line} -body {
     set folder [file join $scratch options]
     file mkdir $folder
-    file copy [file join $ramp_worse startup_hold.txt] [file join $ramp_worse startup_ramp.txt] $folder
+    file copy [file join $ramp_worse startup_enable_0.40.txt] [file join $ramp_worse startup_enable_0.70.txt] \
+        [file join $ramp_worse startup_ramp.txt] $folder
     file copy [file join $scratch late.txt] [file join $folder startup_en.txt]
     lassign [signals::run [file join $root meas startup.tcl] $folder --hold 50e-9 \
         --tolerance 0.02] status output errors
