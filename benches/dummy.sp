@@ -4,13 +4,16 @@ dummy bench: dummy node after a held DN and after holds at the servo's end
 * ==============================================================================
 * Run held_dn: 50 cycles of DN held high, as the held UP of the recovery
 * bench, then equal 200 ps pulses. A held DN puts OUT 0.54 V below the C1
-* node, so C1 starts at 0.8 V and OUT ends near 0.1 V.
+* node, so with C1 starting at 0.8 V OUT ends near 0.03 V. The filter
+* starts settled at 0.8 V, because from OUT at 0.26 V every DC stepping
+* method failed at tt and the start fell back to a transient one that
+* dropped the initial conditions.
 * Runs windup and sink start from the operating point of an endless hold,
-* with OUT held by vhold through a switch and one side held high, so the
-* buffer carries a steady 100 uA and any offset servo sits where that load
-* leaves it. The switch opens at 1 ns, the hold ends at 2 ns, and equal
-* pulses follow. UP held makes the buffer source at the top of the window,
-* DN held makes it sink at the bottom.
+* with OUT held through a switch where a held side leaves it, the C1 node
+* 0.54 V away, and the buffer carrying a steady 100 uA, so any offset servo
+* sits at the end of its range. UP held puts OUT at 1.05 V, as at the
+* release of the recovery bench at 1.14 V, and DN held puts it at 0.10 V.
+* The switch opens at 1 ns, the hold ends at 2 ns, and equal pulses follow.
 * Every figure is |VDUM - VOUT| 50 ps before the sixth rising edge after
 * release, in mV.
 
@@ -45,7 +48,7 @@ sw     out vh swc 0 swhold
 vh     vh 0 {vhold}
 .model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
-.param icout=0.26 icmid=0.8
+.param icout=0.8 icmid=0.8
 .ic v(out)={icout} v(xlf.mid)={icmid}
 
 .control
@@ -57,14 +60,14 @@ let dumerr = 1000*abs(v(xtop.dum) - v(out))
 meas tran dum_held_dn_mv find dumerr at=352.95n
 meas tran out_held_dn_v find v(out) at=352.95n
 
-* endless UP held at the top of the window
+* endless UP held
 alterparam hold=2n
 alterparam hon=1
 alterparam upheld=1
 alterparam dnheld=0
-alterparam vhold=0.7
-alterparam icout=0.7
-alterparam icmid=0.7
+alterparam vhold=1.05
+alterparam icout=1.05
+alterparam icmid=0.51
 reset
 tran 10p 40n 0 100p
 let dumerr = 1000*abs(v(xtop.dum) - v(out))
@@ -72,12 +75,12 @@ meas tran dum_windup_start_mv find dumerr at=0.5n
 meas tran dum_windup_mv find dumerr at=34.95n
 meas tran out_windup_v find v(out) at=34.95n
 
-* endless DN held at the bottom of the window
+* endless DN held
 alterparam upheld=0
 alterparam dnheld=1
-alterparam vhold=0.4
-alterparam icout=0.4
-alterparam icmid=0.4
+alterparam vhold=0.10
+alterparam icout=0.10
+alterparam icmid=0.64
 reset
 tran 10p 40n 0 100p
 let dumerr = 1000*abs(v(xtop.dum) - v(out))

@@ -26,7 +26,7 @@ xtop   vdda 0 en iref up dn out cp_top
 xlf    out 0 cp_lf
 xvco   out 0 cap_cmim w=11.5u l=11.5u
 lhold  out vh 10
-vh     vh 0 {vset}
+vh     vh 0 dc {vset} ac 0
 
 * ------------------------------------------------------------------------------
 * Filter alone
@@ -34,7 +34,7 @@ vh     vh 0 {vset}
 xlfa   outa 0 cp_lf
 xvcoa  outa 0 cap_cmim w=11.5u l=11.5u
 lholda outa vha 10
-vha    vha 0 {vset}
+vha    vha 0 dc {vset} ac 0
 
 * same start as the noise bench
 .nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
@@ -46,32 +46,36 @@ vha    vha 0 {vset}
 let worst = 0
 let worst_pump = 0
 let worst_filter = 0
+let pump = 0
+let filter = 0
+let ratio = 0
 foreach point 0.40 0.55 0.70
   alterparam vset=$point
   reset
   noise v(out) vh dec 50 2meg 50meg
   setplot noise2
-  let pump = sqrt(onoise_total)*1e6
-  destroy noise1 noise2
+  let const.pump = onoise_total*1e6
+  destroy all
   noise v(outa) vha dec 50 2meg 50meg
   setplot noise2
-  let filter = sqrt(onoise_total)*1e6
+  let const.filter = onoise_total*1e6
+  destroy all
+  setplot const
   let ratio = pump/filter
   echo "point $point V: $&pump uV rms with the pump, $&filter uV rms from the filter alone, ratio $&ratio"
-  if pump > const.worst_pump
-    let const.worst_pump = pump
+  if pump > worst_pump
+    let worst_pump = pump
   end
-  if filter > const.worst_filter
-    let const.worst_filter = filter
+  if filter > worst_filter
+    let worst_filter = filter
   end
-  if ratio > const.worst
-    let const.worst = ratio
+  if ratio > worst
+    let worst = ratio
   end
-  destroy all
 end
 echo "estimate from .noise on a frozen switch state"
-echo "out_noise_uv = $&const.worst_pump"
-echo "filter_noise_uv = $&const.worst_filter"
-echo "noise_ratio = $&const.worst"
+echo "out_noise_uv = $&worst_pump"
+echo "filter_noise_uv = $&worst_filter"
+echo "noise_ratio = $&worst"
 .endc
 .end

@@ -136,11 +136,11 @@ xrbn     bn       VSS      VSS           rppd         w=0.5u  l=36u
 * error before each edge would grow by the mean DUM current over G.
 * Cx sits across the mirror and is shorted while EN is low, so the servo
 * restarts balanced.
-xsa      md       INN      st       VSS  sg13_lv_nmos w=4u    l=4u
-xsb      sx       INP      st       VSS  sg13_lv_nmos w=4u    l=4u
+xsa      md       INN      st       VSS  sg13_lv_nmos w=16u   l=8u    ng=2
+xsb      sx       INP      st       VSS  sg13_lv_nmos w=16u   l=8u    ng=2
 xst      st       bt       VSS      VSS  sg13_lv_nmos w=0.5u  l=7.7u
-xsm1     md       md       VDD      VDD  sg13_lv_pmos w=1u    l=4u
-xsm2     sx       md       VDD      VDD  sg13_lv_pmos w=1u    l=4u
+xsm1     md       md       VDD      VDD  sg13_lv_pmos w=4u    l=16u
+xsm2     sx       md       VDD      VDD  sg13_lv_pmos w=4u    l=16u
 xcx      sx       md                     cap_cmim     w=57.7u l=57.7u
 xspre    sx       EN       md       VDD  sg13_lv_pmos w=1u    l=0.13u
 
@@ -194,14 +194,31 @@ xbdn     bt       bt       VSS      VSS  sg13_lv_nmos w=0.5u  l=7.7u
 xbfl     bt       VPB      VDD      VDD  sg13_lv_pmos w=0.5u  l=40u
 
 * ------------------------------------------------------------------------------
-* Dummy node capacitor
+* Dummy node capacitor and disable switch
 * ------------------------------------------------------------------------------
-* 6660 um2 for 10.0 pF, returned to INP in place of VSS. DUM then follows the
-* ramp of the filter between pulses without lag, and a 100 fC pulse moves DUM
-* against OUT by 10 mV while the pump charge reaches the filter through the
-* buffer a few ns later. Below the buffer bandwidth the capacitor is
-* bootstrapped and does not load the filter.
-xcdum    OUT      INP                    cap_cmim     w=81.6u l=81.6u
+* Returned to VSS, so the buffer's noise on DUM does not reach the VCO line
+* and an enable moves no filter charge. 10.0 pF keeps the loop as it was.
+xcdum    OUT      VSS                    cap_cmim     w=81.6u l=81.6u
+
+* The current of Cff lifts dn through the common-gate device xffn and
+* throttles the N output, so the buffer sources about Cdum dVOUT/dt and DUM
+* follows the ramps of OUT without a capacitor from DUM to OUT. Into the
+* fold node un the same capacitor put 2.8 times the filter's noise on OUT,
+* so each side has a quiet common-gate leg of two bias units of its own.
+* xffp balances the dc current of dp. The filter's C2 is smaller by Cff.
+xcff     INP      ffs                    cap_cmim     w=31.6u l=31.6u
+xffn     dn       vcn      ffs      VSS  sg13_lv_nmos w=8u    l=0.25u ng=2
+xffs1    ffs      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
+xffs2    ffs      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
+xffp     dp       vcn      ffr      VSS  sg13_lv_nmos w=8u    l=0.25u ng=2
+xffr1    ffr      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
+xffr2    ffr      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
+
+* Holds DUM at the control voltage while EN is low, so the buffer starts
+* without an error to remove. Opens as EN rises, with under 1 fC of channel
+* charge onto the filter.
+xholdn   OUT      enb      INP      VSS  sg13_lv_nmos w=1u    l=0.13u
+xholdp   OUT      EN       INP      VDD  sg13_lv_pmos w=2u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
