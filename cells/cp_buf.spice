@@ -17,6 +17,7 @@ xoffcp   vcp      EN       VDD      VDD  sg13_lv_pmos w=1u    l=0.13u
 xoffcn   vcn      enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 xoffng   ngate    enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 xoffbt   bt       enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
+xofffd   fd       enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Input pairs
@@ -135,7 +136,8 @@ xrbn     bn       VSS      VSS           rppd         w=0.5u  l=36u
 * pulses would null the average error that balances the pulse dip, and the
 * error before each edge would grow by the mean DUM current over G.
 * Cx sits across the mirror and is shorted while EN is low, so the servo
-* restarts balanced.
+* restarts balanced. The pair and the mirror set the offset left on DUM:
+* 4u/4u and 1u/4u gave sigma 0.88 mV at tt over 30 seeds, these 0.45 mV.
 xsa      md       INN      st       VSS  sg13_lv_nmos w=16u   l=8u    ng=2
 xsb      sx       INP      st       VSS  sg13_lv_nmos w=16u   l=8u    ng=2
 xst      st       bt       VSS      VSS  sg13_lv_nmos w=0.5u  l=7.7u
@@ -194,25 +196,33 @@ xbdn     bt       bt       VSS      VSS  sg13_lv_nmos w=0.5u  l=7.7u
 xbfl     bt       VPB      VDD      VDD  sg13_lv_pmos w=0.5u  l=40u
 
 * ------------------------------------------------------------------------------
-* Dummy node capacitor and disable switch
+* Dummy node capacitor, feedforward and disable switch
 * ------------------------------------------------------------------------------
 * Returned to VSS, so the buffer's noise on DUM does not reach the VCO line
-* and an enable moves no filter charge. 10.0 pF keeps the loop as it was.
+* and an enable moves no filter charge. 10.0 pF keeps the loop as it was;
+* 5 pF left 40 deg of phase margin at tt.
 xcdum    OUT      VSS                    cap_cmim     w=81.6u l=81.6u
 
-* The current of Cff lifts dn through the common-gate device xffn and
-* throttles the N output, so the buffer sources about Cdum dVOUT/dt and DUM
-* follows the ramps of OUT without a capacitor from DUM to OUT. Into the
-* fold node un the same capacitor put 2.8 times the filter's noise on OUT,
-* so each side has a quiet common-gate leg of two bias units of its own.
-* xffp balances the dc current of dp. The filter's C2 is smaller by Cff.
-xcff     INP      ffs                    cap_cmim     w=31.6u l=31.6u
+* Feedforward of the OUT slope, so the output gives about Cdum dVOUT/dt and
+* DUM follows the ramps of OUT without a capacitor from DUM to OUT. The
+* current of xcffn lifts dn through the common-gate device xffn and
+* throttles the N output. The current of xcffp enters the diode xfpd, and
+* its mirror xfpm pulls dp down and opens the P output. Each path alone
+* ran out where its output device cut off (DUM 5.5 mV off five cycles after
+* a held DN at tt with the N path only), so each carries half of the 1.5 pF.
+* Into the fold node un the same capacitor put 2.8 times the filter's noise
+* on OUT, so both paths have quiet legs of two bias units of their own. The
+* filter's C2 is smaller by the 1.5 pF.
+xcffn    INP      ffs                    cap_cmim     w=22.4u l=22.4u
 xffn     dn       vcn      ffs      VSS  sg13_lv_nmos w=8u    l=0.25u ng=2
 xffs1    ffs      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
 xffs2    ffs      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
-xffp     dp       vcn      ffr      VSS  sg13_lv_nmos w=8u    l=0.25u ng=2
-xffr1    ffr      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
-xffr2    ffr      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
+
+xcffp    INP      fd                     cap_cmim     w=22.4u l=22.4u
+xfpb1    fd       VPB      VDD      VDD  sg13_lv_pmos w=16u   l=1u
+xfpb2    fd       VPB      VDD      VDD  sg13_lv_pmos w=16u   l=1u
+xfpd     fd       fd       VSS      VSS  sg13_lv_nmos w=4u    l=0.5u
+xfpm     dp       fd       VSS      VSS  sg13_lv_nmos w=4u    l=0.5u
 
 * Holds DUM at the control voltage while EN is low, so the buffer starts
 * without an error to remove. Opens as EN rises, with under 1 fC of channel
