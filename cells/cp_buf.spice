@@ -17,7 +17,6 @@ xoffcp   vcp      EN       VDD      VDD  sg13_lv_pmos w=1u    l=0.13u
 xoffcn   vcn      enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 xoffng   ngate    enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 xoffbt   bt       enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
-xofffd   fd       enb      VSS      VSS  sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Input pairs
@@ -137,9 +136,11 @@ xrbn     bn       VSS      VSS           rppd         w=0.5u  l=36u
 * error before each edge would grow by the mean DUM current over G.
 * Cx sits across the mirror and is shorted while EN is low, so the servo
 * restarts balanced. The pair and the mirror set the offset left on DUM:
-* 4u/4u and 1u/4u gave sigma 0.88 mV at tt over 30 seeds, these 0.45 mV.
-xsa      md       INN      st       VSS  sg13_lv_nmos w=16u   l=8u    ng=2
-xsb      sx       INP      st       VSS  sg13_lv_nmos w=16u   l=8u    ng=2
+* 4u/4u and 1u/4u gave a mean plus 3 sigma of 3.68 mV at tt over 30 seeds,
+* 16u/8u and 4u/16u 1.82 mV, this pair 1.12 mV. A larger mirror alone
+* gained little, so the pair dominates.
+xsa      md       INN      st       VSS  sg13_lv_nmos w=32u   l=16u   ng=4
+xsb      sx       INP      st       VSS  sg13_lv_nmos w=32u   l=16u   ng=4
 xst      st       bt       VSS      VSS  sg13_lv_nmos w=0.5u  l=7.7u
 xsm1     md       md       VDD      VDD  sg13_lv_pmos w=4u    l=16u
 xsm2     sx       md       VDD      VDD  sg13_lv_pmos w=4u    l=16u
@@ -196,37 +197,17 @@ xbdn     bt       bt       VSS      VSS  sg13_lv_nmos w=0.5u  l=7.7u
 xbfl     bt       VPB      VDD      VDD  sg13_lv_pmos w=0.5u  l=40u
 
 * ------------------------------------------------------------------------------
-* Dummy node capacitor, feedforward and disable switch
+* Dummy node capacitor
 * ------------------------------------------------------------------------------
-* Returned to VSS, so the buffer's noise on DUM does not reach the VCO line
-* and an enable moves no filter charge. 10.0 pF keeps the loop as it was;
-* 5 pF left 40 deg of phase margin at tt.
-xcdum    OUT      VSS                    cap_cmim     w=81.6u l=81.6u
+* 6660 um2 for 10.0 pF, returned to INP in place of VSS. DUM then follows the
+* ramp of the filter between pulses without lag, and a 100 fC pulse moves DUM
+* against OUT by 10 mV while the pump charge reaches the filter through the
+* buffer a few ns later. Below the buffer bandwidth the capacitor is
+* bootstrapped and does not load the filter.
+xcdum    OUT      INP                    cap_cmim     w=81.6u l=81.6u
 
-* Feedforward of the OUT slope, so the output gives about Cdum dVOUT/dt and
-* DUM follows the ramps of OUT without a capacitor from DUM to OUT. The
-* current of xcffn lifts dn through the common-gate device xffn and
-* throttles the N output. The current of xcffp enters the diode xfpd, and
-* its mirror xfpm pulls dp down and opens the P output. Each path alone
-* ran out where its output device cut off (DUM 5.5 mV off five cycles after
-* a held DN at tt with the N path only), so each carries half of the 1.5 pF.
-* Into the fold node un the same capacitor put 2.8 times the filter's noise
-* on OUT, so both paths have quiet legs of two bias units of their own. The
-* filter's C2 is smaller by the 1.5 pF.
-xcffn    INP      ffs                    cap_cmim     w=22.4u l=22.4u
-xffn     dn       vcn      ffs      VSS  sg13_lv_nmos w=8u    l=0.25u ng=2
-xffs1    ffs      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
-xffs2    ffs      VNB      VSS      VSS  sg13_lv_nmos w=4u    l=1u
-
-xcffp    INP      fd                     cap_cmim     w=22.4u l=22.4u
-xfpb1    fd       VPB      VDD      VDD  sg13_lv_pmos w=16u   l=1u
-xfpb2    fd       VPB      VDD      VDD  sg13_lv_pmos w=16u   l=1u
-xfpd     fd       fd       VSS      VSS  sg13_lv_nmos w=4u    l=0.5u
-xfpm     dp       fd       VSS      VSS  sg13_lv_nmos w=4u    l=0.5u
-
-* Holds DUM at the control voltage while EN is low, so the buffer starts
-* without an error to remove. Opens as EN rises, with under 1 fC of channel
-* charge onto the filter.
+* Holds DUM at the control voltage while EN is low, so Cdum holds no charge
+* at enable and DUM does not drag OUT while disabled.
 xholdn   OUT      enb      INP      VSS  sg13_lv_nmos w=1u    l=0.13u
 xholdp   OUT      EN       INP      VDD  sg13_lv_pmos w=2u    l=0.13u
 

@@ -34,11 +34,11 @@ xc1_14 mid VSS cap_cmim w=67.7u l=67.7u
 xc1_15 mid VSS cap_cmim w=67.7u l=67.7u
 
 * ------------------------------------------------------------------------------
-* C2, 6.5 pF
+* C2, 8.0 pF
 * ------------------------------------------------------------------------------
-* 8.5 pF less the 0.2 pF VCO load, about 0.3 pF of pump, buffer and servo
-* input and the buffer's 1.5 pF feedforward capacitor on the control line.
-xc2_0  VCTRL VSS cap_cmim w=46.5u l=46.5u
-xc2_1  VCTRL VSS cap_cmim w=46.5u l=46.5u
+* 8.5 pF less the 0.2 pF VCO load and about 0.3 pF of pump, buffer and servo
+* input on the control line.
+xc2_0  VCTRL VSS cap_cmim w=51.6u l=51.6u
+xc2_1  VCTRL VSS cap_cmim w=51.6u l=51.6u
 
 .ends cp_lf
