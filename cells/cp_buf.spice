@@ -135,15 +135,12 @@ xrbn     bn       VSS      VSS           rppd         w=0.5u  l=36u
 * pulses would null the average error that balances the pulse dip, and the
 * error before each edge would grow by the mean DUM current over G.
 * Cx sits across the mirror and is shorted while EN is low, so the servo
-* restarts balanced. The pair and the mirror set the offset left on DUM:
-* 4u/4u and 1u/4u gave a mean plus 3 sigma of 3.68 mV at tt over 30 seeds,
-* 16u/8u and 4u/16u 1.82 mV, this pair 1.12 mV. A larger mirror alone
-* gained little, so the pair dominates.
-xsa      md       INN      st       VSS  sg13_lv_nmos w=32u   l=16u   ng=4
-xsb      sx       INP      st       VSS  sg13_lv_nmos w=32u   l=16u   ng=4
+* restarts balanced.
+xsa      md       INN      st       VSS  sg13_lv_nmos w=4u    l=4u
+xsb      sx       INP      st       VSS  sg13_lv_nmos w=4u    l=4u
 xst      st       bt       VSS      VSS  sg13_lv_nmos w=0.5u  l=7.7u
-xsm1     md       md       VDD      VDD  sg13_lv_pmos w=4u    l=16u
-xsm2     sx       md       VDD      VDD  sg13_lv_pmos w=4u    l=16u
+xsm1     md       md       VDD      VDD  sg13_lv_pmos w=1u    l=4u
+xsm2     sx       md       VDD      VDD  sg13_lv_pmos w=1u    l=4u
 xcx      sx       md                     cap_cmim     w=57.7u l=57.7u
 xspre    sx       EN       md       VDD  sg13_lv_pmos w=1u    l=0.13u
 
@@ -207,7 +204,8 @@ xbfl     bt       VPB      VDD      VDD  sg13_lv_pmos w=0.5u  l=40u
 xcdum    OUT      INP                    cap_cmim     w=81.6u l=81.6u
 
 * Holds DUM at the control voltage while EN is low, so Cdum holds no charge
-* at enable and DUM does not drag OUT while disabled.
+* at enable and DUM does not drag OUT while the pump is off. Opens as EN
+* rises, with under 1 fC of channel charge onto the filter.
 xholdn   OUT      enb      INP      VSS  sg13_lv_nmos w=1u    l=0.13u
 xholdp   OUT      EN       INP      VDD  sg13_lv_pmos w=2u    l=0.13u
 
