@@ -304,3 +304,69 @@ to 20 ps (see its header for the accuracy against 5 ps), and
 ``signoff/cp_core.toml`` runs beside ``signoff/cp.toml``. The ``.ci/run`` of
 commit a7850cd on a clean clone then took 1642 s, with 1103 s in the spec
 check and 482 s in the faults check of ``signoff/cp.toml``.
+
+19. Lead stretched by driver nodes that had not settled
+=======================================================
+
+With the qnet step at 5 ps, a 40 ps lead at ss_hot and 0.55 V added 18.7 %
+more charge than 4 fC. Scratch runs of the whole pump with OUT held by a
+source at 0.55 V, reading the 50 % width of each pulse at every driver node,
+traced about half of it to the drivers. The lead reached the switches as
+43.4 ps. Two kit inverters on their own pass a 40 ps lead as 40.0 ps into
+one inv_2 of load but as 41.8 ps into an inv_8, and the difference is gone
+for pulses of 400 ps. The excess comes from nodes that have not settled when
+the next edge of a 200 ps pulse arrives, so the delay of each edge depends on
+the width. The enable gate loaded the kit inverter with 8 um of gate, and
+the enable gate itself drove 12 um with two 4 um devices in series.
+
+Four front ends were tried (scratch runs, ss_hot, 0.55 V):
+
+- Smaller enable gate and first inverter (2u/1.5u, 1.5u/3u): the lead
+  arrived clean at the gate output, but the weak inverter after it stretched
+  it to 47.3 ps.
+- All stages small (down to 1u/2u): 43.4 ps, the stretch moving to the
+  inverter that drives both branches.
+- Two inverters before the enable gate, 1.5u/3u and 4u/8u, an enable gate
+  with 8 um devices in series, and 6u/12u after it: 41.9 ps at the switches,
+  and 10.4 % with Cdum returned to VSS.
+- The same with the cross-coupled pairs halved: 41.8 ps and 9.4 %, but the
+  spread of the crossing levels grew to 0.62 to 0.67 V, the equal-pulse
+  charge rose to 0.74 fC at ff_hot and the UP-DN difference to 4.9 % at tt.
+
+The third is in the design. The qnet bench at ss_hot then gives 11.6 %
+(extracted core, trapezoid sum of the current), against 18.7 %. The rest is
+the source drain nodes pcd and ncd. Both switches of a pair are off for
+about 20 ps at the crossing, which lifts pcd by about 10 mV, and pcd settles
+back with a time constant of about 300 ps, so a wider pulse takes more of
+that charge to OUT. ``lead_response`` stays in ``signoff/pending``.
+
+20. Charge per cycle summed from a stiff current
+================================================
+
+The time-step check of the qnet centre runs (``make step-check``, tt, OUT at
+0.55 V) first gave 0.176 fC between 5 ps and 2.5 ps, where 0.02 fC is asked.
+The benches summed the filter's ground-return current by the trapezoid
+rule over the points of a gear run, which does not follow the charge that
+gear integrates on the filter capacitors. Scratch runs with an integrator
+in the deck (a current-controlled source into 1 nF, 1 V per fC) gave 4.2655
+and 4.2430 fC for the UP lead at 5 ps and 2.5 ps, where the trapezoid sum gave
+4.4194 and 4.2438 fC from the same runs. The lead changes agreed within
+0.007 fC and every charge within 0.023 fC. At 10 ps and 20 ps the lead
+changes were off by up to 0.065 fC, not in step order.
+
+Fix: the qnet deck and its step check charge the integrator, and
+``meas/qnet.tcl`` reads the charge from it. The other benches still sum the
+current at their own steps.
+
+21. Nofill markers broke the sign-off extraction
+================================================
+
+Magic read the per-layer nofill markers (datatype 23) back as obstruction
+types. With the Activ and GatPoly markers, LVS extracted 116 NMOS and 180
+PMOS devices in place of 10 and 10. With the metal markers alone, the
+extracted wiring fell from 1252 fF to 340 fF, because the obstructions
+shielded the metal in the capacitance extraction.
+
+Fix: one metal fill block (160/0) on Magic's comment plane over both tap
+rings, which the kit's metal filler keeps clear and the extraction ignores.
+Activ and GatPoly fill are left to the chip, and the README says so.
