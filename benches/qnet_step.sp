@@ -4,7 +4,7 @@ qnet step bench: the centre runs of the qnet bench at two time steps
 * ==============================================================================
 * Equal pulses and 40 ps leads at OUT = 0.55 V, as in qnet.sp, once with a
 * 5 ps and once with a 2.5 ps maximum step. meas/qnet_step.tcl prints the
-* largest difference of a charge or a lead change. Outside CI: run with
+* largest difference of a charge and of a lead change. Outside CI: run with
 *   signoff sim benches/step.toml qnet_step --corner tt
 
 .include harness.spice

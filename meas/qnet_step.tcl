@@ -28,19 +28,22 @@ proc qnet_step::figures {charges} {
     variable kinds
     variable steps
     set figures {}
-    set worst -1.0
     foreach step $steps {
         foreach kind $kinds {
             lappend figures q_${kind}_${step}_fc [dict get $charges "$kind $step"]
         }
     }
 
-    # each charge and each lead change, fine step against coarse
+    # each charge, fine step against coarse
     lassign $steps coarse fine
+    set worst_charge -1.0
     foreach kind $kinds {
         set diff [expr {[dict get $charges "$kind $fine"] - [dict get $charges "$kind $coarse"]}]
-        set worst [expr {max($worst, abs($diff))}]
+        set worst_charge [expr {max($worst_charge, abs($diff))}]
     }
+
+    # each lead change against the equal pulses, fine step against coarse
+    set worst_lead -1.0
     foreach kind {up dn} {
         set lead {}
         foreach step $steps {
@@ -48,9 +51,9 @@ proc qnet_step::figures {charges} {
         }
         lassign $lead at_coarse at_fine
         lappend figures dq_${kind}_${coarse}_fc $at_coarse dq_${kind}_${fine}_fc $at_fine
-        set worst [expr {max($worst, abs($at_fine - $at_coarse))}]
+        set worst_lead [expr {max($worst_lead, abs($at_fine - $at_coarse))}]
     }
-    lappend figures step_diff_fc $worst
+    lappend figures charge_diff_fc $worst_charge lead_diff_fc $worst_lead
     return $figures
 }
 

@@ -46,21 +46,22 @@ proc figure {folder name} {
 
 test qnet_step-1.1 {equal steps give no difference} -body {
     set folder [bench same {0.1 4.2 -4.0} {0.1 4.2 -4.0}]
-    near [figure $folder step_diff_fc] 0.0 1e-6
-} -result 1
+    list [near [figure $folder charge_diff_fc] 0.0 1e-6] [near [figure $folder lead_diff_fc] 0.0 1e-6]
+} -result {1 1}
 
-test qnet_step-1.2 {worst is a lead change} -body {
+test qnet_step-1.2 {worst charge and worst lead change} -body {
     # charges move by 0.03, 0.08 and 0.01; the UP lead by 0.05, the DN lead by 0.02
     set folder [bench lead {0.10 4.20 -4.00} {0.13 4.28 -3.99}]
-    near [figure $folder step_diff_fc] 0.08 1e-6
-} -result 1
+    list [near [figure $folder charge_diff_fc] 0.08 1e-6] [near [figure $folder lead_diff_fc] 0.05 1e-6]
+} -result {1 1}
 
-test qnet_step-1.3 {worst is a charge that both leads follow} -body {
+test qnet_step-1.3 {a shift common to every charge leaves the leads} -body {
     # every charge moves by -0.06, so neither lead change moves
     set folder [bench common {0.10 4.20 -4.00} {0.04 4.14 -4.06}]
-    list [near [figure $folder step_diff_fc] 0.06 1e-6] \
+    list [near [figure $folder charge_diff_fc] 0.06 1e-6] \
+        [near [figure $folder lead_diff_fc] 0.0 1e-6] \
         [near [figure $folder dq_up_2p5_fc] 4.10 1e-6]
-} -result {1 1}
+} -result {1 1 1}
 
 # ------------------------------------------------------------------------------
 # Bad input
