@@ -16,7 +16,7 @@ namespace eval tables {
     # windows of tables_pulse.sp
     variable lead    2e-9
     variable slot    19.2e-9
-    variable widths  4
+    variable widths  6
 
     # quiet time before the packet of tables_buffer.sp
     variable quiet   3e-9
@@ -138,17 +138,23 @@ proc tables::init_folder {dir} {
 # The log is taken from ngspice's output pipe and not written with -o,
 # because -o closes the pipe at once and the end of the run is then missed.
 
+# SPICE_JOBS can lower the width while other work shares the machine
 namespace eval tables {
-    variable width    4
+    variable width    [expr {[info exists ::env(SPICE_JOBS)] ? $::env(SPICE_JOBS) : 4}]
     variable queue    {}
     variable running  {}
     variable finished {}
     variable ended    ""
 }
 
-proc tables::submit {deck} {
+# A deck submitted with first set goes to the head of the queue
+proc tables::submit {deck {first 0}} {
     variable queue
-    lappend queue $deck
+    if {$first} {
+        set queue [linsert $queue 0 $deck]
+    } else {
+        lappend queue $deck
+    }
     fill
 }
 
@@ -279,6 +285,7 @@ proc tables::make {header netlist dir} {
     set header [file normalize $header]
     set netlist [file normalize $netlist]
     set dir [file normalize $dir]
+    set top [supply $header]
     file mkdir $dir
     set ::env(SPICE_USERINIT_DIR) [init_folder $dir]
 
@@ -308,7 +315,7 @@ proc tables::make {header netlist dir} {
                              [file join $folder tables_mismatch_high.txt]]
     }
     set rows [dict create \
-        currents [currents $halves $spread] \
+        currents [currents $halves $spread $top] \
         timing   [timing [file join $dir pulse_[tag $timing] tables_pulse.txt]] \
         charge   [charge $pulses $lead $slot $widths] \
         buffer   [buffer $steps $quiet] \
@@ -324,14 +331,40 @@ proc tables::make {header netlist dir} {
     return $written
 }
 
-# The DC run comes first, because its node voltages seed the transient
-# decks. Every other deck then goes into the queue.
+# VDD of the corner, from the '.param vdd=' line of the header
+proc tables::supply {header} {
+    set found [regexp -all -inline -line -nocase {^\.param\s+vdd\s*=\s*(\S+)\s*$} [slurp $header]]
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        error "$header: no single '.param vdd=' line with a number"
+    }
+    return [lindex $found 1]
+}
+
+# Worst window mismatch of every sample, from the files of make in dir
+proc tables::sample_worst {dir} {
+    variable samples
+    variable points
+    set halves {}
+    foreach half {low high} {
+        lappend halves [file join $dir dc tables_dc_$half.txt]
+    }
+    set spread {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set folder [file join $dir mismatch [format %02d $seed]]
+        lappend spread [list [file join $folder tables_mismatch_low.txt] \
+                             [file join $folder tables_mismatch_high.txt]]
+    }
+    return [worst_shares $halves $spread $points]
+}
+
+# The DC run goes to the head of the queue, because its node voltages seed
+# the transient decks. Every other deck then goes to its end.
 proc tables::runs {header netlist dir log} {
     variable samples
     variable points
 
     set dc [file join $dir dc]
-    timed $log $dir [list [deck tables_dc $header $netlist $dc]]
+    timed $log $dir [list [deck tables_dc $header $netlist $dc]] 1
     set nodes [list [file join $dc tables_dc_nodes_low.txt] [file join $dc tables_dc_nodes_high.txt]]
 
     set decks {}
@@ -354,9 +387,9 @@ proc tables::runs {header netlist dir log} {
     timed $log $dir $decks
 }
 
-proc tables::timed {log dir decks} {
-    foreach deck $decks {
-        submit $deck
+proc tables::timed {log dir decks {first 0}} {
+    foreach deck [expr {$first ? [lreverse $decks] : $decks}] {
+        submit $deck $first
     }
     foreach deck $decks seconds [wait $decks] {
         puts $log [format "%-40s %8.1f s" [string range $deck [string length $dir/] end] $seconds]

@@ -4,7 +4,8 @@ tables pulse bench: lone UP and DN pulses into a held OUT
 * ==============================================================================
 * Each pulse has a window of three 6.4 ns cycles to itself and starts 1 ns
 * into it. The first window stays quiet and gives the baseline. UP pulses of
-* 100, 150, 300 and 600 ps come first, then DN pulses of the same widths.
+* 100, 150, 300, 600, 1200 and 2200 ps come first, then DN pulses of the
+* same widths.
 * Widths below are at 50 % of the source swing. The pin widths differ by a
 * few ps and are measured.
 
@@ -15,6 +16,7 @@ tables pulse bench: lone UP and DN pulses into a held OUT
 .param period=6.4n edge=40p slot={3*period} lead=2n
 .param at1={lead+1*slot+1n} at2={lead+2*slot+1n} at3={lead+3*slot+1n} at4={lead+4*slot+1n}
 .param at5={lead+5*slot+1n} at6={lead+6*slot+1n} at7={lead+7*slot+1n} at8={lead+8*slot+1n}
+.param at9={lead+9*slot+1n} at10={lead+10*slot+1n} at11={lead+11*slot+1n} at12={lead+12*slot+1n}
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -22,12 +24,16 @@ tables pulse bench: lone UP and DN pulses into a held OUT
 vu1    upsrc u1 pulse(0 {vdd} {at1} {edge} {edge} {100p-edge} 1u 1)
 vu2    u1    u2 pulse(0 {vdd} {at2} {edge} {edge} {150p-edge} 1u 1)
 vu3    u2    u3 pulse(0 {vdd} {at3} {edge} {edge} {300p-edge} 1u 1)
-vu4    u3    0  pulse(0 {vdd} {at4} {edge} {edge} {600p-edge} 1u 1)
+vu4    u3    u4 pulse(0 {vdd} {at4} {edge} {edge} {600p-edge} 1u 1)
+vu5    u4    u5 pulse(0 {vdd} {at5} {edge} {edge} {1200p-edge} 1u 1)
+vu6    u5    0  pulse(0 {vdd} {at6} {edge} {edge} {2200p-edge} 1u 1)
 
-vd1    dnsrc d1 pulse(0 {vdd} {at5} {edge} {edge} {100p-edge} 1u 1)
-vd2    d1    d2 pulse(0 {vdd} {at6} {edge} {edge} {150p-edge} 1u 1)
-vd3    d2    d3 pulse(0 {vdd} {at7} {edge} {edge} {300p-edge} 1u 1)
-vd4    d3    0  pulse(0 {vdd} {at8} {edge} {edge} {600p-edge} 1u 1)
+vd1    dnsrc d1 pulse(0 {vdd} {at7} {edge} {edge} {100p-edge} 1u 1)
+vd2    d1    d2 pulse(0 {vdd} {at8} {edge} {edge} {150p-edge} 1u 1)
+vd3    d2    d3 pulse(0 {vdd} {at9} {edge} {edge} {300p-edge} 1u 1)
+vd4    d3    d4 pulse(0 {vdd} {at10} {edge} {edge} {600p-edge} 1u 1)
+vd5    d4    d5 pulse(0 {vdd} {at11} {edge} {edge} {1200p-edge} 1u 1)
+vd6    d5    0  pulse(0 {vdd} {at12} {edge} {edge} {2200p-edge} 1u 1)
 
 vensrc ensrc 0 {vdd}
 
@@ -54,7 +60,7 @@ vout   out 0 {vset}
 set wr_singlescale
 set wr_vecnames
 save v(up) v(dn) v(xtop.upn) v(xtop.upd) v(xtop.dno) v(xtop.dnd) i(vout)
-tran 100p 174.8n 0 100p
+tran 100p 251.6n 0 100p
 let vup = v(up)
 let vdn = v(dn)
 let upn = v(xtop.upn)

@@ -11,7 +11,7 @@ namespace eval plots {
     variable size     {640 400}
 
     variable currents_names {vout_v iup_a idn_a ileak_a sigma_a}
-    variable currents_rows  13
+    variable currents_span  {0.30 0.90}
     variable charge_names   {phase_s vout_v q_c}
 }
 
@@ -77,13 +77,17 @@ proc plots::read_table {path names} {
     return $rows
 }
 
-# Rows of VOUT (V), IUP, IDN (uA) from a currents.tbl
+# Rows of VOUT (V), IUP, IDN (uA) from a currents.tbl, which must cover the
+# plotted span
 proc plots::read_currents {path} {
     variable currents_names
-    variable currents_rows
+    variable currents_span
     set rows [read_table $path $currents_names]
-    if {[llength $rows] != $currents_rows} {
-        error "$path: [llength $rows] rows, expected $currents_rows"
+    lassign $currents_span low high
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {!($first <= $low + 1e-6) || !($last >= $high - 1e-6)} {
+        error [format "%s: VOUT runs from %.2f to %.2f V, not over %.2f to %.2f V" $path $first $last $low $high]
     }
 
     set result {}

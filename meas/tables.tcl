@@ -5,8 +5,8 @@
 source [file join [file dirname [file normalize [info script]]] charge.tcl]
 
 namespace eval tables {
-    # rows each table must hold
-    variable counts {currents 13 timing 4 charge 24 buffer 3 filter 1}
+    # rows each table must hold, where the count is fixed
+    variable counts {timing 4 buffer 3 filter 1}
 
     variable headers {
         currents {vout_v  iup_a  idn_a  ileak_a  sigma_a}
@@ -16,9 +16,9 @@ namespace eval tables {
         filter   {r1_ohm  c1_f  c2_f}
     }
 
-    # DC sweep of OUT
-    variable sweep_first 0.30
+    # DC sweep of OUT, from 0 V to the first step at or above VDD
     variable sweep_step  0.05
+    variable window      {0.40 0.70}
 
     # accuracy of the pulse runs, in C
     variable noise       0.05e-15
@@ -110,20 +110,19 @@ proc tables::deviation {values} {
 # Currents
 # ------------------------------------------------------------------------------
 
-# Sweep column of a DC file, checked against 0.30 to 0.90 V in 0.05 V steps
-proc tables::sweep {data} {
-    variable counts
-    variable sweep_first
+# Sweep column of a DC file, checked against 0 V to the first 0.05 V step at
+# or above top
+proc tables::sweep {data top} {
     variable sweep_step
     set path [dict get $data path]
     set vout [wrdata::real $data vout]
-    set rows [dict get $counts currents]
+    set rows [expr {int(ceil($top / $sweep_step - 1e-6)) + 1}]
     if {[llength $vout] != $rows} {
-        error "$path: [llength $vout] sweep points, expected $rows"
+        error "$path: [llength $vout] sweep points, expected $rows from 0 V to $top V"
     }
     set k 0
     foreach v $vout {
-        set expected [expr {$sweep_first + $k * $sweep_step}]
+        set expected [expr {$k * $sweep_step}]
         if {abs($v - $expected) > 1e-6} {
             error "$path: sweep point [expr {$k + 1}] is $v V, expected $expected V"
         }
@@ -182,11 +181,15 @@ proc tables::joined {paths} {
     return [dict create path [join $paths " + "] names $names columns $columns rows [llength $kept]]
 }
 
-# Rows of currents.tbl. nominal lists the files with iup, idn and ileak, and
-# each entry of samples those of one sample with idiff, both sides on.
-proc tables::currents {nominal samples} {
+# Rows of currents.tbl up to top (VDD). nominal lists the files with iup,
+# idn and ileak, and each entry of samples those of one sample with idiff,
+# both sides on. Outside the window a source may run out of headroom, so
+# only the window needs both currents positive.
+proc tables::currents {nominal samples top} {
+    variable window
+    lassign $window low high
     set data [joined $nominal]
-    set vout [sweep $data]
+    set vout [sweep $data $top]
     set iup [wrdata::real $data iup]
     set idn [wrdata::real $data idn]
     set ileak [wrdata::real $data ileak]
@@ -194,14 +197,14 @@ proc tables::currents {nominal samples} {
     set columns {}
     foreach paths $samples {
         set sample [joined $paths]
-        sweep $sample
+        sweep $sample $top
         lappend columns [wrdata::real $sample idiff]
     }
 
     set rows {}
     set k 0
     foreach v $vout up $iup dn $idn leak $ileak {
-        if {!($up > 0) || !($dn > 0)} {
+        if {$v > $low - 1e-6 && $v < $high + 1e-6 && (!($up > 0) || !($dn > 0))} {
             error "[dict get $data path]: IUP $up A and IDN $dn A at $v V must both be positive"
         }
         set spread {}
@@ -212,6 +215,46 @@ proc tables::currents {nominal samples} {
         incr k
     }
     return $rows
+}
+
+# Worst |IUP - IDN| of each sample over the given points, in percent of the
+# nominal mean of IUP and IDN there. nominal and samples as for currents.
+proc tables::worst_shares {nominal samples points} {
+    set data [joined $nominal]
+    set vout [wrdata::real $data vout]
+    set iup [wrdata::real $data iup]
+    set idn [wrdata::real $data idn]
+    set rows {}
+    foreach point $points {
+        set k -1
+        set index 0
+        foreach v $vout {
+            if {abs($v - $point) < 1e-6} {
+                set k $index
+            }
+            incr index
+        }
+        if {$k < 0} {
+            error "[dict get $data path]: no sweep point at $point V"
+        }
+        lappend rows [list $k [expr {0.5 * ([lindex $iup $k] + [lindex $idn $k])}]]
+    }
+    set shares {}
+    foreach paths $samples {
+        set sample [joined $paths]
+        set idiff [wrdata::real $sample idiff]
+        set sample_vout [wrdata::real $sample vout]
+        set worst 0.0
+        foreach row $rows {
+            lassign $row k mean
+            if {abs([lindex $sample_vout $k] - [lindex $vout $k]) > 1e-6} {
+                error "[dict get $sample path]: sweep differs from the nominal one"
+            }
+            set worst [expr {max($worst, 100.0 * abs([lindex $idiff $k]) / $mean)}]
+        }
+        lappend shares $worst
+    }
+    return $shares
 }
 
 # ------------------------------------------------------------------------------
@@ -345,7 +388,9 @@ proc tables::lone {data side lead slot} {
     return $found
 }
 
-# Rows of charge.tbl from runs given as a list of {vout path}, UP first
+# Rows of charge.tbl from runs given as a list of {vout path}, UP first.
+# Each side and point starts with a pulse of width 0 and no charge, so the
+# model interpolates below the narrowest pulse.
 proc tables::charge {runs lead slot pulses} {
     set rows {}
     foreach side {up dn} {
@@ -355,6 +400,7 @@ proc tables::charge {runs lead slot pulses} {
             if {[llength $found] != $pulses} {
                 error "$path: [llength $found] lone $side pulses, expected $pulses"
             }
+            lappend rows [list $side $vout 0.0 0.0]
             foreach pair $found {
                 lappend rows [list $side $vout {*}$pair]
             }
@@ -520,12 +566,14 @@ proc tables::field {value} {
 proc tables::write {folder name rows} {
     variable counts
     variable headers
-    if {![dict exists $counts $name]} {
+    if {![dict exists $headers $name]} {
         error "no table called $name"
     }
-    set expected [dict get $counts $name]
-    if {[llength $rows] != $expected} {
-        error "$name: [llength $rows] rows, expected $expected"
+    if {[dict exists $counts $name] && [llength $rows] != [dict get $counts $name]} {
+        error "$name: [llength $rows] rows, expected [dict get $counts $name]"
+    }
+    if {![llength $rows]} {
+        error "$name: no rows"
     }
     set width [llength [dict get $headers $name]]
     set lines [list "# [dict get $headers $name]"]

@@ -124,9 +124,9 @@ test plots-3.3 {garbled number in a currents file fails} -body {
     plot garbled currents:tt tt=[case currents_garbled.tbl]
 } -match glob -result {1 {} {plots.tcl: *currents_garbled.tbl:7: not a finite number: '1.0000e-04x'}}
 
-test plots-3.4 {currents file one row short fails} -body {
+test plots-3.4 {currents file that stops short of the plot fails} -body {
     plot short currents:ss_cold ss_cold=[case currents_short.tbl]
-} -match glob -result {1 {} {plots.tcl: *currents_short.tbl: 12 rows, expected 13}}
+} -match glob -result {1 {} {plots.tcl: *currents_short.tbl: VOUT runs from 0.30 to 0.85 V, not over 0.30 to 0.90 V}}
 
 test plots-3.5 {swapped IUP and IDN columns fail} -body {
     plot swapped currents:tt tt=[case currents_columns_swapped.tbl]

@@ -248,24 +248,24 @@ test tables-3.1 {lone UP and DN charges, both positive, baseline removed} -body 
         lappend rows $side [format %.1f [expr {1e12 * $width}]] [format %.3f [expr {1e15 * $q}]]
     }
     set rows
-} -result {up 100.0 7.000 up 150.0 15.000 up 300.0 31.000 up 600.0 61.000 dn 100.0 6.000 dn 150.0 15.500 dn 300.0 30.000 dn 600.0 62.000}
+} -result {up 0.0 0.000 up 100.0 7.000 up 150.0 15.000 up 300.0 31.000 up 600.0 61.000 dn 0.0 0.000 dn 100.0 6.000 dn 150.0 15.500 dn 300.0 30.000 dn 600.0 62.000}
 
 test tables-3.2 {leakage of 1 nA is not counted as charge} -body {
     set path [pulse_run [file join $::scratch leak.txt] $::ups $::downs 1e-9]
-    set q [lindex [tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4] 4 3]
+    set q [lindex [tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4] 6 3]
     format %.3f [expr {1e15 * $q}]
 } -result 6.000
 
 test tables-3.3 {a slow tail is counted within the window} -body {
     set path [pulse_run [file join $::scratch tail.txt] $::ups $::downs 0.0 0.8]
-    set q [lindex [tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4] 3 3]
+    set q [lindex [tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4] 4 3]
     format %.3f [expr {1e15 * $q}]
 } -result 61.000
 
 test tables-3.4 {a swallowed pulse within the accuracy of zero is kept} -body {
     set small [lreplace $::ups 0 0 [list [at 1] 100e-12 -0.04e-15]]
     set path [pulse_run [file join $::scratch small.txt] $small $::downs]
-    set q [lindex [tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4] 0 3]
+    set q [lindex [tables::charge [list [list 0.40 $path]] 2e-9 19.2e-9 4] 1 3]
     format %.3f [expr {1e15 * $q}]
 } -result -0.040
 
@@ -432,9 +432,9 @@ proc halves {count first} {
     return [list $low $high]
 }
 
-# Nominal DC files with IUP of 100 uA + k uA at row k, IDN 1 uA lower and a
-# leakage of -0.1 nA * k
-proc dc_files {name {count 13} {first 0.30}} {
+# Nominal DC files from 0 to 1.2 V with IUP of 100 uA + k uA at row k, IDN
+# 1 uA lower and a leakage of -0.1 nA * k
+proc dc_files {name {count 25} {first 0.0}} {
     set paths {}
     foreach half {low high} points [halves $count $first] {
         set rows {}
@@ -448,11 +448,11 @@ proc dc_files {name {count 13} {first 0.30}} {
 }
 
 # Sample s of 30 gives (s odd ? 1 : -1) * (1 + 0.1 k) uA at row k, plus 5 nA
-proc sample_files {prefix {count 13}} {
+proc sample_files {prefix {count 25}} {
     set samples {}
     for {set s 1} {$s <= 30} {incr s} {
         set paths {}
-        foreach half {low high} points [halves $count 0.30] {
+        foreach half {low high} points [halves $count 0.0] {
             set rows {}
             foreach point $points {
                 lassign $point k v
@@ -467,12 +467,21 @@ proc sample_files {prefix {count 13}} {
 }
 
 test tables-6.1 {currents and sigma per row} -body {
-    set rows [tables::currents [dc_files dc] [sample_files sample]]
-    lassign [lindex $rows 12] v up dn leak sigma
-    set expected [expr {2.2e-6 * sqrt(30.0 / 29.0)}]
-    list [llength $rows] [format %.2f $v] [near $up 112e-6 1e-12] [near $dn 111e-6 1e-12] \
-        [near $leak -1.2e-9 1e-9] [near $sigma $expected 1e-9]
-} -result {13 0.90 1 1 1 1}
+    set rows [tables::currents [dc_files dc] [sample_files sample] 1.2]
+    lassign [lindex $rows 24] v up dn leak sigma
+    set expected [expr {3.4e-6 * sqrt(30.0 / 29.0)}]
+    list [llength $rows] [format %.2f $v] [near $up 124e-6 1e-12] [near $dn 123e-6 1e-12] \
+        [near $leak -2.4e-9 1e-9] [near $sigma $expected 1e-9]
+} -result {25 1.20 1 1 1 1}
+
+test tables-6.11 {a supply of 1.14 V takes the sweep to 1.15 V} -body {
+    set rows [tables::currents [dc_files dc114 24] [sample_files sample114 24] 1.14]
+    list [llength $rows] [format %.2f [lindex $rows end 0]]
+} -result {24 1.15}
+
+test tables-6.12 {a sweep that stops below the supply fails} -body {
+    tables::currents [dc_files dc] [sample_files sample] 1.26
+} -returnCodes error -match glob -result {*25 sweep points, expected 27 from 0 V to 1.26 V}
 
 test tables-6.2 {halves joined in sweep order with 0.55 V once} -body {
     set data [tables::joined [dc_files dc]]
@@ -481,51 +490,75 @@ test tables-6.2 {halves joined in sweep order with 0.55 V once} -body {
         lappend points [format %.2f $v] [format %.0f [expr {1e6 * $up}]]
     }
     set points
-} -result {0.30 100 0.35 101 0.40 102 0.45 103 0.50 104 0.55 105 0.60 106 0.65 107 0.70 108 0.75 109 0.80 110 0.85 111 0.90 112}
+} -result {0.00 100 0.05 101 0.10 102 0.15 103 0.20 104 0.25 105 0.30 106 0.35 107 0.40 108 0.45 109 0.50 110 0.55 111 0.60 112 0.65 113 0.70 114 0.75 115 0.80 116 0.85 117 0.90 118 0.95 119 1.00 120 1.05 121 1.10 122 1.15 123 1.20 124}
 
 test tables-6.3 {halves given the other way round join the same} -body {
     set data [tables::joined [lreverse [dc_files dc]]]
     list [dict get $data rows] [lindex [wrdata::real $data iup] 0] [lindex [wrdata::real $data iup] end]
-} -result {13 0.0001 0.000112}
+} -result {25 0.0001 0.000124}
 
 test tables-6.4 {halves with different columns fail} -body {
     lassign [dc_files dc] low high
     tables::joined [list $low [lindex [lindex [sample_files odd] 0] 1]]
 } -returnCodes error -match glob -result {*odd_1_high.txt: columns 'v-sweep vout idiff' differ*}
 
-test tables-6.5 {twelve sweep points fail} -body {
-    tables::currents [dc_files dc12 12] [sample_files sample]
-} -returnCodes error -match glob -result {*12 sweep points, expected 13}
+test tables-6.5 {a sweep one point short fails} -body {
+    tables::currents [dc_files dc24 24] [sample_files sample] 1.2
+} -returnCodes error -match glob -result {*24 sweep points, expected 25 from 0 V to 1.2 V}
 
 test tables-6.6 {sample with twelve points fails} -body {
     set samples [sample_files sample]
-    lset samples 7 [lindex [sample_files short 12] 7]
-    tables::currents [dc_files dc] $samples
-} -returnCodes error -match glob -result {*short_8_high.txt: 12 sweep points, expected 13}
+    lset samples 7 [lindex [sample_files short 24] 7]
+    tables::currents [dc_files dc] $samples 1.2
+} -returnCodes error -match glob -result {*short_8_high.txt: 24 sweep points, expected 25 from 0 V to 1.2 V}
 
-test tables-6.7 {sweep starting at 0.25 V fails} -body {
-    tables::currents [dc_files shifted 13 0.25] [sample_files sample]
-} -returnCodes error -match glob -result {*sweep point 1 is 0.25 V, expected 0.3 V}
+test tables-6.7 {sweep starting at 0.05 V fails} -body {
+    tables::currents [dc_files shifted 25 0.05] [sample_files sample] 1.2
+} -returnCodes error -match glob -result {*sweep point 1 is 0.05 V, expected 0.0 V}
 
 test tables-6.8 {garbled sample fails} -body {
     set samples [sample_files sample]
     set bad [signals::replace_line [lindex $samples 3 0] [file join $::scratch bad.txt] 5 " 0.4 0.4 nan"]
     lset samples 3 0 $bad
-    tables::currents [dc_files dc] $samples
+    tables::currents [dc_files dc] $samples 1.2
 } -returnCodes error -match glob -result {*bad.txt:5: not a finite number*}
 
 test tables-6.9 {missing sample half fails} -body {
     set samples [sample_files sample]
     lset samples 29 1 [file join $::scratch gone.txt]
-    tables::currents [dc_files dc] $samples
+    tables::currents [dc_files dc] $samples 1.2
 } -returnCodes error -match glob -result {*gone.txt: no such file}
 
 test tables-6.10 {negative IDN fails} -body {
     lassign [dc_files dc] low high
     set path [signals::replace_line $low [file join $::scratch sign.txt] 3 \
         " 0.5 0.5 1e-4 -1e-4 0.0"]
-    tables::currents [list $path $high] [sample_files sample]
+    tables::currents [list $path $high] [sample_files sample] 1.2
 } -returnCodes error -match glob -result {*must both be positive}
+
+test tables-6.13 {no IDN at 0.10 V, outside the window, is kept} -body {
+    lassign [dc_files dc] low high
+    set path [signals::replace_line $low [file join $::scratch floor.txt] 11 \
+        " 0.1 0.1 1e-4 -1e-9 0.0"]
+    set rows [tables::currents [list $path $high] [sample_files sample] 1.2]
+    lindex $rows 2 2
+} -result -1e-9
+
+test tables-6.14 {worst sample share over the window points} -body {
+    # row k of the sample is (1 + 0.1 k) uA against a mean of 99.5 + k uA,
+    # plus 5 nA, so 0.70 V (row 14) is the worst of the three
+    set shares [tables::worst_shares [dc_files dc] [sample_files sample] {0.40 0.55 0.70}]
+    list [llength $shares] [format %.4f [lindex $shares 0]] [format %.4f [lindex $shares 1]]
+} -result {30 2.1189 2.1101}
+
+test tables-6.15 {the worst point is found in either order} -body {
+    set shares [tables::worst_shares [dc_files dc] [sample_files sample] {0.70 0.55 0.40}]
+    format %.4f [lindex $shares 0]
+} -result 2.1189
+
+test tables-6.16 {a point off the sweep fails} -body {
+    tables::worst_shares [dc_files dc] [sample_files sample] {0.42}
+} -returnCodes error -match glob -result {*no sweep point at 0.42 V}
 
 # ------------------------------------------------------------------------------
 # Table files
