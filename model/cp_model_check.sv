@@ -8,8 +8,9 @@ module cp_model_check;
 
     import cp_model_pkg::*;
 
-    localparam IDEAL = "tests/cases/model";
-    localparam SKEW  = "tests/cases/model/skew";
+    localparam IDEAL  = "tests/cases/model";
+    localparam SKEW   = "tests/cases/model/skew";
+    localparam JOINED = "tests/cases/model/joined";
 
     // -------------------------------------------------------------------------
     // Values typed from the test tables
@@ -25,10 +26,15 @@ module cp_model_check;
     localparam real START_S      = 1e-9;
     localparam real PERIOD_S     = 6.4e-9;
 
+    // skewed tables: IUP = SKEW_IUP0_A + SKEW_SLOPE_S * VOUT
+    localparam real SKEW_IUP0_A  = 88e-6;
+    localparam real SKEW_SLOPE_S = 40e-6;
+    localparam real JOINED_R1    = 1e3;
+
     int passed;
     int failed;
     int samples;
-    bit flagged [0:31];
+    bit flagged [0:39];
 
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
@@ -147,6 +153,34 @@ module cp_model_check;
         .vctrl (whole_vctrl)
     );
 
+    // UP held from 1 ns on the ideal tables, which end at 1.2 V
+    logic held_up, held_dn, held_up_on, held_dn_on;
+    real  held_dum_v, held_v1, held_vctrl;
+
+    cp_model #(.TABLES(IDEAL)) held (
+        .up    (held_up),
+        .dn    (held_dn),
+        .up_on (held_up_on),
+        .dn_on (held_dn_on),
+        .dum_v (held_dum_v),
+        .v1    (held_v1),
+        .vctrl (held_vctrl)
+    );
+
+    // UP held from 1 ns on the skewed tables, with a filter whose C1 holds V1
+    logic joined_up, joined_dn, joined_up_on, joined_dn_on;
+    real  joined_dum_v, joined_v1, joined_vctrl;
+
+    cp_model #(.TABLES(JOINED)) joined (
+        .up    (joined_up),
+        .dn    (joined_dn),
+        .up_on (joined_up_on),
+        .dn_on (joined_dn_on),
+        .dum_v (joined_dum_v),
+        .v1    (joined_v1),
+        .vctrl (joined_vctrl)
+    );
+
     // -------------------------------------------------------------------------
     // Filters alone, fed by the bench
     // -------------------------------------------------------------------------
@@ -253,7 +287,7 @@ module cp_model_check;
               (skew.q_filter_c - start_c - SKEW_LEAK_A * (PERIOD_S + 30e-9)) * 1e15,
               95.78, 1e-3, "fC");
 
-        // lone DN, 80 ps, below the narrowest
+        // lone DN, 80 ps, between width 0 and the narrowest
         start_c  = skew.q_filter_c;
         pin_time = $realtime + START_S * 1e12;
         skew_source.single(1'b0, 80e-12);
@@ -263,7 +297,7 @@ module cp_model_check;
         skew.advance();
         check("skew lone DN 80 ps, charge less leakage",
               (skew.q_filter_c - start_c - SKEW_LEAK_A * (PERIOD_S + 30e-9)) * 1e15,
-              -10.498, 1e-3, "fC");
+              -9.84, 1e-3, "fC");
 
         // equal pulses and 40 ps leads
         qnet_skew(0.0, 0.0, skew_fc, seeded_fc);
@@ -278,8 +312,38 @@ module cp_model_check;
         check("skew DN lead 40 ps", skew_fc, 3.873333, 1e-3, "fC");
     endtask
 
+    // The buffer table differs across the window, so DUM - OUT at 0.475 V
+    // follows the tau and Cdum interpolated there (0.9 ns, 1.1 pF). The
+    // gate is on for 230 ps and the switching charge of the pulse lands on
+    // Cdum at turn-off.
     task automatic low_sequence;
-        real start_c;
+        real start_c, tau_s, cdum_f, current_a, gate_s, packet_c, off_v;
+        realtime off_time;
+
+        tau_s     = 0.9e-9;
+        cdum_f    = 1.1e-12;
+        current_a = SKEW_IUP0_A + SKEW_SLOPE_S * vout_low_v - SKEW_LEAK_A;
+        gate_s    = 230e-12;
+        packet_c  = (2.0 + 1.0 / 3.0 + 0.25) * 1e-15 + SKEW_LEAK_A * gate_s;
+        off_v     = -current_a * tau_s / cdum_f * (1.0 - $exp(-gate_s / tau_s))
+                    - packet_c / cdum_f;
+        fork
+            low_source.single(1'b1, 200e-12);
+            begin
+                @(negedge low_up_on);
+                off_time = $realtime;
+                #1;
+                low.advance();
+                check("skew DUM - OUT at 0.475 V, 1 ps after turn-off", low.dum_v * 1e3,
+                      off_v * $exp(-1e-12 / tau_s) * 1e3, 1e-4, "mV");
+                #(1000.0 - 1.0);
+                low.advance();
+                check("skew DUM - OUT at 0.475 V, 1 ns after turn-off", low.dum_v * 1e3,
+                      off_v * $exp(-1e-9 / tau_s) * 1e3, 1e-4, "mV");
+            end
+        join
+        #30000;
+
         low_source.run(8, 0.0, 0.0);
         low.advance();
         start_c = low.q_filter_c;
@@ -304,6 +368,42 @@ module cp_model_check;
               0.0, 1e-5, "fC");
         check("joined model, pumped charge in 20 cycles",
               (delivered_c - IDEAL_CDUM_F * whole.pump.dum_v) * 1e15, 80.0, 1e-4, "fC");
+    endtask
+
+    // VCTRL passes the top of the ideal tables about 130 ns into the hold
+    task automatic held_sequence;
+        #1000;
+        held_up = 1'b1;
+        #49000;
+        held.pump.advance();
+        check("held UP, steps outside the tables by 50 ns", held.pump.outside_steps, 0.0, 0.0, "");
+        #270000;
+        held.pump.advance();
+        check("held UP, VCTRL above 1.2 V at 320 ns", held_vctrl > 1.2, 1.0, 0.0, "");
+        check("held UP, steps outside the tables are counted", held.pump.outside_steps > 1000,
+              1.0, 0.0, "");
+        held_up = 1'b0;
+    endtask
+
+    // With V1 held by C1, the held UP settles where the current through R1
+    // equals IUP at VCTRL: VCTRL = (V1 + R1 IUP0) / (1 - R1 slope). A pump
+    // that reads V1, or that keeps the current of an earlier VCTRL, settles
+    // about 4.6 mV lower. V1 still rises by 0.11 mV/us, and VCTRL follows
+    // that ramp about 1 uV behind, hence the tolerance.
+    task automatic joined_sequence;
+        real expected_v;
+
+        #1000;
+        joined_up = 1'b1;
+        #299000;
+        joined.pump.advance();
+        #1;
+        expected_v = (joined_v1 + JOINED_R1 * SKEW_IUP0_A) / (1.0 - JOINED_R1 * SKEW_SLOPE_S);
+        check("joined skew, held UP, VCTRL against R1 IUP(VCTRL)", joined_vctrl * 1e3,
+              expected_v * 1e3, 5e-3, "mV");
+        check("joined skew, held UP, VCTRL - V1", (joined_vctrl - joined_v1) * 1e3,
+              (expected_v - joined_v1) * 1e3, 5e-3, "mV");
+        joined_up = 1'b0;
     endtask
 
     // -------------------------------------------------------------------------
@@ -434,6 +534,11 @@ module cp_model_check;
         watch_real(26, "packet_filter.v2", packet_v2);
         watch_real(27, "fine_filter.v2",  fine_v2);
         watch_real(28, "coarse_filter.v2", coarse_v2);
+        watch_logic(29, "held.up_on",     held_up_on);
+        watch_logic(30, "joined.up_on",   joined_up_on);
+        watch_real(31, "held.vctrl",      held_vctrl);
+        watch_real(32, "joined.vctrl",    joined_vctrl);
+        watch_real(33, "joined.v1",       joined_v1);
     endtask
 
     // A sequence that waits for an edge which never comes must still end the run
@@ -456,8 +561,8 @@ module cp_model_check;
     // -------------------------------------------------------------------------
     initial begin
         // Every instance names its own tables, and +tables would override them all
-        if ($test$plusargs("tables"))
-            $fatal(1, "cp_model_check takes no +tables");
+        if ($test$plusargs("tables") || $test$plusargs("seed"))
+            $fatal(1, "cp_model_check takes no +tables and no +seed");
 
         passed      = 0;
         failed      = 0;
@@ -468,12 +573,18 @@ module cp_model_check;
         packet_step = 1'b0;
         fine_step   = 1'b0;
         coarse_step = 1'b0;
+        held_up     = 1'b0;
+        held_dn     = 1'b0;
+        joined_up   = 1'b0;
+        joined_dn   = 1'b0;
 
         fork
             ideal_sequence();
             skew_sequence();
             low_sequence();
             whole_sequence();
+            held_sequence();
+            joined_sequence();
             packet_sequence();
             ramp_sequence();
         join
@@ -482,7 +593,7 @@ module cp_model_check;
 
         if (failed == 0) begin
             passed++;
-            $display("PASS  no X or Z on 14 logic outputs, no NaN on 15 real outputs, %0d samples",
+            $display("PASS  no X or Z on 16 logic outputs, no NaN on 18 real outputs, %0d samples",
                      samples);
         end
         if (failed > 0)

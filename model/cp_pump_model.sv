@@ -24,14 +24,14 @@ module cp_pump_model #(
     // -------------------------------------------------------------------------
     // Table layout
     // -------------------------------------------------------------------------
-    localparam int  SWEEP_ROWS   = 13;
-    localparam real SWEEP_FROM_V = 0.30;
-    localparam real SWEEP_STEP_V = 0.05;
+    localparam int  MAX_SWEEP    = 64;
     localparam int  POINTS       = 3;
     localparam real POINT_FROM_V = 0.40;
     localparam real POINT_STEP_V = 0.15;
-    localparam int  WIDTHS       = 4;
-    localparam int  MAX_ROWS     = 32;
+    localparam real WINDOW_LOW_V  = POINT_FROM_V;
+    localparam real WINDOW_HIGH_V = POINT_FROM_V + (POINTS - 1) * POINT_STEP_V;
+    localparam int  MAX_WIDTHS   = 8;
+    localparam int  MAX_ROWS     = 64;
 
     localparam int IUP   = 0;
     localparam int IDN   = 1;
@@ -47,10 +47,12 @@ module cp_pump_model #(
     int    row_count;
     bit    loaded;
 
-    real sweep         [0:3][0:SWEEP_ROWS-1];
+    real sweep_v       [0:MAX_SWEEP-1];
+    real sweep         [0:3][0:MAX_SWEEP-1];
+    int  sweep_rows;
     real buffer        [0:1][0:POINTS-1];
-    real lone_width_s  [0:1][0:POINTS-1][0:WIDTHS-1];
-    real lone_charge_c [0:1][0:POINTS-1][0:WIDTHS-1];
+    real lone_width_s  [0:1][0:POINTS-1][0:MAX_WIDTHS-1];
+    real lone_charge_c [0:1][0:POINTS-1][0:MAX_WIDTHS-1];
     int  lone_count    [0:1][0:POINTS-1];
 
     real up_rise_s;
@@ -61,7 +63,9 @@ module cp_pump_model #(
     // -------------------------------------------------------------------------
     // State
     // -------------------------------------------------------------------------
+    int      seed;
     real     mismatch_z;
+    int      outside_steps;
     bit      up_steered;
     bit      dn_steered;
     realtime last_time;
@@ -81,7 +85,8 @@ module cp_pump_model #(
         return value > target - 1e-6 && value < target + 1e-6;
     endfunction
 
-    // Icarus 12 reads lines only into a vector, so text is one
+    // Icarus 12 reads lines only into a vector, so text is one. An expected
+    // count of 0 or less takes any count from -expected up to MAX_ROWS.
     task automatic load(input string name, input int expected);
         reg    [8*1024-1:0] text;
         string path;
@@ -103,8 +108,11 @@ module cp_pump_model #(
             end
         end
         $fclose(file);
-        if (row_count != expected)
+        if (expected > 0 && row_count != expected)
             $fatal(1, "%m: %s has %0d rows, expected %0d", path, row_count, expected);
+        if (expected <= 0 && (row_count < -expected || row_count > MAX_ROWS))
+            $fatal(1, "%m: %s has %0d rows, expected %0d to %0d", path, row_count,
+                   -expected, MAX_ROWS);
     endtask
 
     function automatic string row_text(input int row);
@@ -115,24 +123,38 @@ module cp_pump_model #(
         $fatal(1, "%m: %s/%s row %0d cannot be read: %s", directory, name, row + 1, rows[row]);
     endtask
 
+    // The sweep starts at 0 V and rises. Outside the window a source may
+    // have no headroom left, so only the window needs positive currents.
     task automatic read_currents;
         real vout_v, iup_a, idn_a, ileak_a, sigma_a;
         string extra;
+        bit    in_window;
 
-        load("currents.tbl", SWEEP_ROWS);
-        for (int row = 0; row < SWEEP_ROWS; row++) begin
+        load("currents.tbl", -2);
+        if (row_count > MAX_SWEEP)
+            $fatal(1, "%m: %s/currents.tbl has %0d rows, at most %0d", directory, row_count,
+                   MAX_SWEEP);
+        sweep_rows = row_count;
+        for (int row = 0; row < sweep_rows; row++) begin
             if ($sscanf(row_text(row), "%g %g %g %g %g %s",
                         vout_v, iup_a, idn_a, ileak_a, sigma_a, extra) != 5
                     || !finite(vout_v) || !finite(iup_a) || !finite(idn_a)
-                    || !finite(ileak_a) || !finite(sigma_a)
-                    || !near(vout_v, SWEEP_FROM_V + row * SWEEP_STEP_V)
-                    || iup_a <= 0.0 || idn_a <= 0.0 || sigma_a < 0.0)
+                    || !finite(ileak_a) || !finite(sigma_a) || sigma_a < 0.0
+                    || (row == 0 && !near(vout_v, 0.0))
+                    || (row > 0 && vout_v <= sweep_v[row-1] + 1e-6))
                 bad_row("currents.tbl", row);
+            in_window = vout_v > WINDOW_LOW_V - 1e-6 && vout_v < WINDOW_HIGH_V + 1e-6;
+            if (in_window && (iup_a <= 0.0 || idn_a <= 0.0))
+                bad_row("currents.tbl", row);
+            sweep_v[row]      = vout_v;
             sweep[IUP][row]   = iup_a;
             sweep[IDN][row]   = idn_a;
             sweep[ILEAK][row] = ileak_a;
             sweep[SIGMA][row] = sigma_a;
         end
+        if (sweep_v[sweep_rows-1] < WINDOW_HIGH_V - 1e-6)
+            $fatal(1, "%m: %s/currents.tbl ends at %0.3f V, inside the window", directory,
+                   sweep_v[sweep_rows-1]);
     endtask
 
     task automatic read_timing;
@@ -173,15 +195,15 @@ module cp_pump_model #(
 
         // A pulse that the drivers swallow delivers nothing, and its
         // measured charge can sit a few aC below zero.
-        load("charge.tbl", 2 * POINTS * WIDTHS);
+        load("charge.tbl", -4 * POINTS);
         for (int side_index = 0; side_index < 2; side_index++)
             for (int p = 0; p < POINTS; p++)
                 lone_count[side_index][p] = 0;
-        for (int row = 0; row < 2 * POINTS * WIDTHS; row++) begin
+        for (int row = 0; row < row_count; row++) begin
             if ($sscanf(row_text(row), "%s %g %g %g %s",
                         side_name, vout_v, width, charge, extra) != 4
                     || !finite(vout_v) || !finite(width) || !finite(charge)
-                    || width <= 0.0 || charge < -0.05e-15)
+                    || width < 0.0 || charge < -0.05e-15)
                 bad_row("charge.tbl", row);
             if (side_name == "up")
                 side = UP;
@@ -193,7 +215,7 @@ module cp_pump_model #(
             for (int p = 0; p < POINTS; p++)
                 if (near(vout_v, POINT_FROM_V + p * POINT_STEP_V))
                     point = p;
-            if (point < 0 || lone_count[side][point] == WIDTHS)
+            if (point < 0 || lone_count[side][point] == MAX_WIDTHS)
                 bad_row("charge.tbl", row);
 
             // widths kept in rising order
@@ -209,6 +231,15 @@ module cp_pump_model #(
             lone_charge_c[side][point][slot] = charge;
             lone_count[side][point]++;
         end
+
+        // every side and point starts from no charge at width 0
+        for (int side_index = 0; side_index < 2; side_index++)
+            for (int p = 0; p < POINTS; p++)
+                if (lone_count[side_index][p] < 2 || lone_width_s[side_index][p][0] != 0.0
+                        || lone_charge_c[side_index][p][0] != 0.0)
+                    $fatal(1, "%m: %s/charge.tbl has no width-0 row of charge 0 and one pulse for %s at %0.2f V",
+                           directory, side_index == UP ? "up" : "dn",
+                           POINT_FROM_V + p * POINT_STEP_V);
     endtask
 
     task automatic read_buffer;
@@ -230,23 +261,28 @@ module cp_pump_model #(
     // -------------------------------------------------------------------------
     // Interpolation
     // -------------------------------------------------------------------------
+    // Outside the sweep the edge row holds. advance() counts every step
+    // that ends there.
     function automatic real sweep_at(input int column, input real v);
-        real position;
-        int  row;
+        int row;
 
-        position = (v - SWEEP_FROM_V) / SWEEP_STEP_V;
-        if (position < 0.0)
-            position = 0.0;
-        if (position > SWEEP_ROWS - 1)
-            position = SWEEP_ROWS - 1;
-        row = $rtoi(position);
-        if (row > SWEEP_ROWS - 2)
-            row = SWEEP_ROWS - 2;
+        if (v <= sweep_v[0])
+            return sweep[column][0];
+        if (v >= sweep_v[sweep_rows-1])
+            return sweep[column][sweep_rows-1];
+        row = 0;
+        while (v > sweep_v[row+1])
+            row++;
         return sweep[column][row]
-               + (position - row) * (sweep[column][row+1] - sweep[column][row]);
+               + (v - sweep_v[row]) * (sweep[column][row+1] - sweep[column][row])
+                 / (sweep_v[row+1] - sweep_v[row]);
     endfunction
 
-    // Window tables are clamped to 0.40 to 0.70 V
+    function automatic bit outside(input real v);
+        return v < sweep_v[0] || v > sweep_v[sweep_rows-1];
+    endfunction
+
+    // Buffer and charge tables are clamped to the window, 0.40 to 0.70 V
     function automatic real window_position(input real v);
         real position;
 
@@ -276,19 +312,19 @@ module cp_pump_model #(
         return sweep_at(IDN, v) + sweep_at(ILEAK, v);
     endfunction
 
-    // Charge of a lone pulse at one window point. Outside the tabled widths
-    // the side current carries on from the nearest width.
+    // Charge of a lone pulse at one window point. Beyond the widest pulse
+    // the side current carries on from it.
     function automatic real point_charge(input int side, input int point, input real width);
         real current_a;
-        int  k;
+        int  k, last;
 
+        last      = lone_count[side][point] - 1;
         current_a = side_current(side, POINT_FROM_V + point * POINT_STEP_V);
-        if (width <= lone_width_s[side][point][0])
-            return lone_charge_c[side][point][0]
-                   + current_a * (width - lone_width_s[side][point][0]);
-        if (width >= lone_width_s[side][point][WIDTHS-1])
-            return lone_charge_c[side][point][WIDTHS-1]
-                   + current_a * (width - lone_width_s[side][point][WIDTHS-1]);
+        if (width <= 0.0)
+            return 0.0;
+        if (width >= lone_width_s[side][point][last])
+            return lone_charge_c[side][point][last]
+                   + current_a * (width - lone_width_s[side][point][last]);
         k = 0;
         while (width > lone_width_s[side][point][k+1])
             k++;
@@ -341,11 +377,22 @@ module cp_pump_model #(
         end
     endtask
 
+    // IUP - IDN of the draw at the last step, in percent of their mean
+    function automatic real mismatch_pct();
+        return 100.0 * (up_a - dn_a) / (0.5 * (up_a + dn_a));
+    endfunction
+
     task automatic advance;
         real dt_s, decay, steer_a, dum_next_v;
 
         if (!finite(vout))
             $fatal(1, "%m: VOUT is not a number at %0.3f ps", $realtime);
+        if (outside(vout)) begin
+            if (outside_steps == 0)
+                $warning("%m: VOUT of %0.4f V at %0.3f ps is outside the currents table (%0.3f to %0.3f V), steps there are counted",
+                         vout, $realtime, sweep_v[0], sweep_v[sweep_rows-1]);
+            outside_steps++;
+        end
         dt_s = ($realtime - last_time) * 1e-12;
         if (dt_s > 0.0) begin
             operating_point();
@@ -387,6 +434,7 @@ module cp_pump_model #(
         last_time   = 0.0;
         loaded      = 1'b0;
         operating_v = -1.0;
+        outside_steps = 0;
 
         directory = TABLES;
         void'($value$plusargs("tables=%s", directory));
@@ -394,7 +442,9 @@ module cp_pump_model #(
         read_timing();
         read_charge();
         read_buffer();
-        mismatch_z = SEED != 0 ? normal_draw(SEED) : 0.0;
+        seed = SEED;
+        void'($value$plusargs("seed=%d", seed));
+        mismatch_z = seed != 0 ? normal_draw(seed) : 0.0;
         loaded     = 1'b1;
     end
 

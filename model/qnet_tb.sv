@@ -49,6 +49,8 @@ module qnet_tb;
         pump.advance();
 
         $display("q_fc = %.6g", (pump.q_filter_c - start_c) / 6.0 * 1e15);
+        $display("mismatch_pct = %.6g", pump.mismatch_pct());
+        $display("outside_steps = %0d", pump.outside_steps);
         $finish(0);
     end
 

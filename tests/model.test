@@ -93,6 +93,31 @@ test model-1.3 {half the current is caught} -body {
     list $status [regexp {FAIL  ideal UP lead 40 ps\s+2\.000000 fC} $output]
 } -result {1 1}
 
+test model-1.4 {a pump that never reads VOUT again is caught} -body {
+    lassign [build [copy frozen frozen_vout.patch] cp_model_check.sv] image log
+    lassign [run $image] status output
+    list $status [expr {"joined skew, held UP, VCTRL against R1 IUP(VCTRL)" in [failures $output]}]
+} -result {1 1}
+
+test model-1.5 {the pump on V1 in place of VCTRL is caught} -body {
+    lassign [build [copy on_v1 pump_on_v1.patch] cp_model_check.sv] image log
+    lassign [run $image] status output
+    list $status [expr {"joined skew, held UP, VCTRL against R1 IUP(VCTRL)" in [failures $output]}]
+} -result {1 1}
+
+test model-1.6 {a buffer table read at its centre row alone is caught} -body {
+    lassign [build [copy flat flat_buffer.patch] cp_model_check.sv] image log
+    lassign [run $image] status output
+    list $status [expr {"skew DUM - OUT at 0.475 V, 1 ps after turn-off" in [failures $output]}]
+} -result {1 1}
+
+test model-1.7 {held UP leaves the tables once, with one warning that names VOUT} -body {
+    lassign [build [copy warned] cp_model_check.sv] image log
+    lassign [run $image] status output
+    list $status [llength [regexp -all -inline {held\.pump\S*: VOUT of \S+ V at \S+ ps is outside the currents table \(0\.000 to 1\.200 V\)} $output]] \
+        [llength [regexp -all -inline -line {^WARNING} $output]]
+} -result {0 1 1}
+
 # ------------------------------------------------------------------------------
 # qnet bench
 # ------------------------------------------------------------------------------
@@ -109,23 +134,49 @@ proc qnet {args} {
     return [run $::qnet {*}$args]
 }
 
+# Lines after q_fc: the draw's share of the mean current and the steps spent
+# outside the currents table
+proc charge_line {result} {
+    lassign $result status output
+    list $status [lindex [split $output \n] 0]
+}
+
 test model-2.1 {UP lead of 40 ps, ideal tables} -body {
-    qnet +tables=tests/cases/model +vout=0.55 +uplead=40e-12 +dnlead=0
+    charge_line [qnet +tables=tests/cases/model +vout=0.55 +uplead=40e-12 +dnlead=0]
 } -result {0 {q_fc = 4}}
 
 test model-2.2 {DN lead of 40 ps, ideal tables} -body {
-    qnet +tables=tests/cases/model +vout=0.55 +uplead=0 +dnlead=40e-12
+    charge_line [qnet +tables=tests/cases/model +vout=0.55 +uplead=0 +dnlead=40e-12]
 } -result {0 {q_fc = -4}}
 
 test model-2.3 {equal pulses, ideal tables} -body {
     lassign [qnet +tables=tests/cases/model +vout=0.40 +uplead=0 +dnlead=0] status output
-    list $status [regexp {^q_fc = (\S+)$} $output -> q] [expr {abs($q) < 1e-6}]
+    list $status [regexp -line {^q_fc = (\S+)$} $output -> q] [expr {abs($q) < 1e-6}]
 } -result {0 1 1}
 
 test model-2.4 {skewed tables, UP and then DN lead} -body {
-    list [qnet +tables=tests/cases/model/skew +vout=0.55 +uplead=40e-12 +dnlead=0] \
-        [qnet +tables=tests/cases/model/skew +vout=0.55 +uplead=0 +dnlead=40e-12]
+    list [charge_line [qnet +tables=tests/cases/model/skew +vout=0.55 +uplead=40e-12 +dnlead=0]] \
+        [charge_line [qnet +tables=tests/cases/model/skew +vout=0.55 +uplead=0 +dnlead=40e-12]]
 } -result {{0 {q_fc = 12.14}} {0 {q_fc = 3.87333}}}
+
+test model-2.7 {no seed draws nothing and stays inside the tables} -body {
+    qnet +tables=tests/cases/model +vout=0.55 +uplead=0 +dnlead=0
+} -result {0 {q_fc = 0
+mismatch_pct = 0
+outside_steps = 0}}
+
+test model-2.8 {seed 3 moves the charge by its share of 2 uA} -body {
+    # sigma 2 uA on 100 uA, so the share is 2 % times the draw, and the
+    # charge moves by the draw's current over the 200 ps gates
+    lassign [qnet +tables=tests/cases/model +vout=0.55 +uplead=0 +dnlead=0 +seed=3] status output
+    regexp {q_fc = (\S+)\nmismatch_pct = (\S+)\noutside_steps = 0} $output -> q share
+    list $status [expr {abs($share) > 0.1}] [expr {abs($q - $share / 100.0 * 100e-6 * 200e-12 * 1e15) < 1e-4}]
+} -result {0 1 1}
+
+test model-2.9 {a VOUT above the tables is counted} -body {
+    lassign [qnet +tables=tests/cases/model +vout=1.25 +uplead=0 +dnlead=0] status output
+    list $status [regexp {outside_steps = ([1-9]\d*)} $output] [string match {*WARNING*1.2500 V*} $output]
+} -result {0 1 1}
 
 test model-2.5 {missing plusarg fails} -body {
     lassign [qnet +tables=tests/cases/model +vout=0.55 +uplead=0] status output
@@ -174,9 +225,26 @@ test model-3.1 {missing table fails} -body {
     list $status $printed [string match {*cannot open *tables_missing/buffer.tbl*} $output]
 } -result {1 0 1}
 
-test model-3.2 {missing row fails} -body {
-    lassign [faulted [tables short currents.tbl {lreplace $lines 5 5}]] status printed output
-    list $status $printed [string match {*currents.tbl has 12 rows, expected 13*} $output]
+test model-3.2 {currents table that ends inside the window fails} -body {
+    lassign [faulted [tables short currents.tbl {lrange $lines 0 15}]] status printed output
+    list $status $printed [string match {*currents.tbl ends at 0.650 V, inside the window*} $output]
+} -result {1 0 1}
+
+test model-3.12 {currents table that does not start at 0 V fails} -body {
+    lassign [faulted [tables late currents.tbl {lreplace $lines 2 2}]] status printed output
+    list $status $printed [string match {*currents.tbl row 1 cannot be read*} $output]
+} -result {1 0 1}
+
+test model-3.13 {charge table without its width-0 row fails} -body {
+    lassign [faulted [tables no_zero charge.tbl {lrange $lines 0 end-1}]] status printed output
+    list $status $printed [string match {*charge.tbl has no width-0 row of charge 0*dn at 0.70 V*} $output]
+} -result {1 0 1}
+
+test model-3.14 {a width-0 row with charge fails} -body {
+    lassign [faulted [tables zero_charge charge.tbl {
+        lset lines end [string map {{0.000000e+00  0.000000e+00} {0.000000e+00  1.000000e-16}} [lindex $lines end]]
+    }]] status printed output
+    list $status $printed [string match {*charge.tbl has no width-0 row of charge 0*} $output]
 } -result {1 0 1}
 
 test model-3.3 {extra row fails} -body {
@@ -240,7 +308,7 @@ test model-3.9 {sweep row out of order fails} -body {
         lset lines 3 [lindex $lines 4]
         lset lines 4 $row
     }]] status printed output
-    list $status $printed [string match {*currents.tbl row 2 cannot be read*} $output]
+    list $status $printed [string match {*currents.tbl row 3 cannot be read*} $output]
 } -result {1 0 1}
 
 # ------------------------------------------------------------------------------
