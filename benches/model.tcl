@@ -16,6 +16,13 @@ namespace eval model {
     variable leads  {eq {0 0} up {40e-12 0} dn {0 40e-12}}
     variable sources {cp_model_pkg.sv cp_steer_timing.sv cp_pump_model.sv cp_pulse_source.sv qnet_tb.sv}
 
+    # short leads of the qnet bench, at the centre only
+    variable centre 0.55
+    variable short  {up10 {10e-12 0} dn10 {0 10e-12} up20 {20e-12 0} dn20 {0 20e-12}}
+
+    # seeds of the model's mismatch draw, as many as the table samples
+    variable seeds  30
+
     # window of meas/qnet.tcl as signoff/cp.toml gives it for the qnet bench
     variable period 6.4e-9
     variable start  51.2e-9
@@ -44,46 +51,126 @@ proc model::compile {folder} {
     return $binary
 }
 
+# One run of qnet_tb. A run in which VOUT left the currents table fails.
+proc model::run_once {binary tables vout uplead dnlead {seed 0}} {
+    set status [catch {exec vvp -n $binary +tables=$tables +vout=$vout \
+        +uplead=$uplead +dnlead=$dnlead +seed=$seed 2>@1} output]
+    if {$status} {
+        error "model run at $vout V (leads $uplead s and $dnlead s, seed $seed) failed: $output"
+    }
+    set outside [agreement::model_value $output outside_steps]
+    if {$outside != 0} {
+        error "model run at $vout V left its currents table in $outside steps: $output"
+    }
+    return $output
+}
+
 proc model::run_model {binary tables} {
     variable points
     variable leads
-    set charges {}
+    variable centre
+    variable short
+    set runs {}
     foreach vout $points {
         dict for {kind lead} $leads {
-            lassign $lead uplead dnlead
-            set status [catch {exec vvp -n $binary +tables=$tables +vout=$vout \
-                +uplead=$uplead +dnlead=$dnlead 2>@1} output]
-            if {$status} {
-                error "model run at $vout V ($kind) failed: $output"
-            }
-            dict set charges "$kind [tables::tag $vout]" [agreement::model_fc $output]
+            lappend runs $kind $vout $lead
         }
     }
+    dict for {kind lead} $short {
+        lappend runs $kind $centre $lead
+    }
+    set charges {}
+    foreach {kind vout lead} $runs {
+        set output [run_once $binary $tables $vout {*}$lead]
+        dict set charges "$kind [tables::tag $vout]" [agreement::model_fc $output]
+    }
     return $charges
+}
+
+# Equal pulses with every seed at every window point. Returns, for each seed,
+# its worst |IUP - IDN| over the points in percent of the mean current, and
+# the equal-pulse charge at each point as {point {charge ...}}.
+proc model::run_seeds {binary tables} {
+    variable points
+    variable seeds
+    set worst {}
+    set charges {}
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        set largest 0.0
+        foreach vout $points {
+            set output [run_once $binary $tables $vout 0 0 $seed]
+            set share [agreement::model_value $output mismatch_pct]
+            set largest [expr {max($largest, abs($share))}]
+            dict lappend charges [tables::tag $vout] [agreement::model_fc $output]
+        }
+        lappend worst $largest
+    }
+    return [list $worst $charges]
 }
 
 # ------------------------------------------------------------------------------
 # Transistors, the deck of the qnet bench
 # ------------------------------------------------------------------------------
 
-# The deck is split into one run for each window point. The runs go into the
-# queue ahead of the block runs, because together they take about as long.
+# The deck is split into one deck for each tran run, with the parameters
+# that the alterparam lines before it have set. The decks go into the queue
+# ahead of the block runs, because together they take about as long.
+proc model::split_qnet {lines} {
+    set begin [lsearch -regexp $lines {^\.control\s*$}]
+    set end [lsearch -regexp $lines {^\.endc\s*$}]
+    if {$begin < 0 || $end < $begin} {
+        error "qnet.sp: no .control section"
+    }
+    set first [lsearch -regexp [lrange $lines $begin $end] {^alterparam\s}]
+    if {$first < 0} {
+        error "qnet.sp: no alterparam line in .control"
+    }
+    set head [lrange $lines 0 $begin]
+    foreach line [lrange $lines $begin+1 [expr {$begin + $first - 1}]] {
+        if {![string match {\**} [string trim $line]]} {
+            lappend head $line
+        }
+    }
+    set tail [lrange $lines $end end]
+
+    set params [dict create]
+    set runs {}
+    set run {}
+    foreach line [lrange $lines [expr {$begin + $first}] [expr {$end - 1}]] {
+        set line [string trim $line]
+        if {[llength $run]} {
+            lappend run $line
+            if {[regexp {^wrdata\s+(\S+)\.txt\s} $line -> name]} {
+                set settings [dict values [dict map {key value} $params {
+                    set value "alterparam $key=$value"
+                }]]
+                lappend runs $name [concat $head $settings reset $run $tail]
+                set run {}
+            }
+        } elseif {[regexp {^alterparam\s+(\w+)\s*=\s*(\S+)$} $line -> key value]} {
+            dict set params $key $value
+        } elseif {[regexp {^tran\s} $line]} {
+            set run [list $line]
+        } elseif {$line ne "reset" && $line ne "" && ![string match {\**} $line]} {
+            error "qnet.sp: unexpected line in .control: $line"
+        }
+    }
+    if {[llength $run]} {
+        error "qnet.sp: the last tran run writes no file"
+    }
+    if {![llength $runs]} {
+        error "qnet.sp: no tran run in .control"
+    }
+    return $runs
+}
+
 proc model::start_spice {header netlist folder} {
     set full [tables::deck qnet $header $netlist $folder]
     set lines [split [tables::slurp $full] \n]
     file delete $full
-    set starts [lsearch -all -regexp $lines {^alterparam\s+vset\s*=}]
-    set end [lsearch -regexp $lines {^\.endc}]
-    if {[llength $starts] != 3 || $end < 0} {
-        error "qnet.sp: expected three 'alterparam vset=' sections in .control"
-    }
-    set head [lrange $lines 0 [lindex $starts 0]-1]
-    set tail [lrange $lines $end end]
     set decks {}
-    foreach first $starts last [concat [lrange $starts 1 end] $end] {
-        regexp {vset\s*=\s*(\S+)} [lindex $lines $first] -> vout
-        set path [tables::spill [file join $folder qnet_[tables::tag $vout].sp] \
-            [concat $head [lrange $lines $first $last-1] $tail]]
+    foreach {name deck} [split_qnet $lines] {
+        set path [tables::spill [file join $folder $name.sp] $deck]
         tables::submit $path
         lappend decks $path
     }
@@ -139,13 +226,17 @@ proc model::main {argv} {
         tables::make $header $netlist $dir
         set binary [compile [file join $dir model]]
         set model [run_model $binary [file join $dir tables]]
+        lassign [run_seeds $binary [file join $dir tables]] model_worst seeded
+        set spice_worst [tables::sample_worst $dir]
         set spice [finish_spice $decks $folder]
     } message options]} {
         tables::stop
         return -options $options $message
     }
     write_points $spice [file join $dir transistor_points.txt]
-    charge::report [agreement::figures $model $spice]
+    set figures [agreement::figures $model $spice]
+    lappend figures {*}[agreement::spread $model_worst $spice_worst $seeded]
+    charge::report $figures
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

@@ -76,4 +76,47 @@ test agreement-2.7 {figures name both sides and the worst} -body {
         [format %.3f [dict get $figures worst_fc]] [format %.3f [dict get $figures qnet_err_fc]]
 } -result {0.2 0.1 0.300 0.300}
 
+test agreement-2.8 {figures give both sides' lead error and symmetry} -body {
+    # later misses by 1 fC on the DN side at 0.70 V
+    set figures [agreement::figures $close $later]
+    lmap name {model_lead_err_pct spice_lead_err_pct model_lead_sym_pct spice_lead_sym_pct} {
+        format %.2f [dict get $figures $name]
+    }
+} -result {7.50 25.00 10.00 27.50}
+
+# ------------------------------------------------------------------------------
+# Model output lines
+# ------------------------------------------------------------------------------
+
+test agreement-3.1 {the mismatch and outside lines are read by name} -body {
+    set text "q_fc = 0.5\nmismatch_pct = -1.25\noutside_steps = 0\n"
+    list [agreement::model_value $text mismatch_pct] [agreement::model_value $text outside_steps]
+} -result {-1.25 0}
+
+test agreement-3.2 {a missing outside line fails} -body {
+    agreement::model_value "q_fc = 0.5\n" outside_steps
+} -returnCodes error -match glob -result {*0 outside_steps lines*}
+
+# ------------------------------------------------------------------------------
+# Mismatch spread
+# ------------------------------------------------------------------------------
+
+test agreement-4.1 {mean plus 3 sigma of 1, 2 and 3} -body {
+    agreement::mean_3sigma {1 2 3}
+} -result 5.0
+
+test agreement-4.2 {one value fails} -body {
+    agreement::mean_3sigma {1}
+} -returnCodes error -match glob -result {*two values or more*}
+
+test agreement-4.3 {model and transistors side by side, and the charge spread} -body {
+    set figures [agreement::spread {1 2 3} {2 4 6} {0p55 {0.1 0.3 0.2}}]
+    list [dict get $figures model_mismatch_3sigma_pct] [dict get $figures spice_mismatch_3sigma_pct] \
+        [format %.3f [dict get $figures model_seed_0p55_3sigma_fc]]
+} -result {5.0 10.0 0.300}
+
+test agreement-4.4 {fewer model seeds than samples fail} -body {
+    agreement::spread {1 2} {2 4 6} {}
+} -returnCodes error -match glob -result {*2 model seeds against 3 transistor samples*}
+
 cleanupTests
