@@ -187,7 +187,7 @@ proc model::finish_spice {decks folder} {
 
 # Transistor points for the linearity plot, phase error positive when UP leads
 proc model::write_points {charges path} {
-    set phases {eq 0 up 40e-12 dn -40e-12}
+    set phases {eq 0 up 40e-12 dn -40e-12 up10 10e-12 dn10 -10e-12 up20 20e-12 dn20 -20e-12}
     set f [open $path w]
     puts $f "# phase_s vout_v q_c"
     dict for {case q} $charges {

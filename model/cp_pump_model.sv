@@ -377,9 +377,15 @@ module cp_pump_model #(
         end
     endtask
 
-    // IUP - IDN of the draw at the last step, in percent of their mean
+    // Tabled IUP - IDN plus the draw at the VOUT of the last step, in
+    // percent of the mean of IUP and IDN
     function automatic real mismatch_pct();
-        return 100.0 * (up_a - dn_a) / (0.5 * (up_a + dn_a));
+        real iup_a, idn_a;
+
+        iup_a = sweep_at(IUP, operating_v);
+        idn_a = sweep_at(IDN, operating_v);
+        return 100.0 * (iup_a - idn_a + sweep_at(SIGMA, operating_v) * mismatch_z)
+               / (0.5 * (iup_a + idn_a));
     endfunction
 
     task automatic advance;
