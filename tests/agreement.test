@@ -119,4 +119,34 @@ test agreement-4.4 {fewer model seeds than samples fail} -body {
     agreement::spread {1 2} {2 4 6} {}
 } -returnCodes error -match glob -result {*2 model seeds against 3 transistor samples*}
 
+# ------------------------------------------------------------------------------
+# qnet deck split into one deck a run
+# ------------------------------------------------------------------------------
+
+source [file join $root benches model.tcl]
+
+proc settings {deck} {
+    lsearch -all -inline -regexp $deck {^(alterparam|reset|tran|wrdata)}
+}
+
+set qnet_lines [split [tables::slurp [file join $root benches qnet.sp]] \n]
+
+test agreement-5.1 {the qnet deck gives one deck for each of its 13 runs} -body {
+    dict keys [model::split_qnet $qnet_lines]
+} -result {qnet_eq_0p40 qnet_up_0p40 qnet_dn_0p40 qnet_eq_0p55 qnet_up_0p55 qnet_dn_0p55 qnet_up10_0p55 qnet_dn10_0p55 qnet_up20_0p55 qnet_dn20_0p55 qnet_eq_0p70 qnet_up_0p70 qnet_dn_0p70}
+
+test agreement-5.2 {a short-lead deck carries every parameter set before it} -body {
+    settings [dict get [model::split_qnet $qnet_lines] qnet_dn10_0p55]
+} -result {{alterparam vset=0.55} {alterparam uplead=0} {alterparam dnlead=10p} reset {tran 10p 90n 0 5p} {wrdata qnet_dn10_0p55.txt ilf}}
+
+test agreement-5.3 {an unknown line in .control fails} -body {
+    set lines [linsert $qnet_lines [lsearch $qnet_lines {reset}] {op}]
+    model::split_qnet $lines
+} -returnCodes error -match glob -result {*unexpected line in .control: op}
+
+test agreement-5.4 {a run that writes no file fails} -body {
+    set last [lindex [lsearch -all $qnet_lines {wrdata *}] end]
+    model::split_qnet [lreplace $qnet_lines $last $last]
+} -returnCodes error -match glob -result {*the last tran run writes no file}
+
 cleanupTests
