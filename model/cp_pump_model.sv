@@ -414,15 +414,24 @@ module cp_pump_model #(
     endtask
 
     // Switching charge of the pulse that just ended, as an impulse into OUT
-    // that lands on Cdum and reaches the filter through the buffer
+    // that lands on Cdum and reaches the filter through the buffer. It is
+    // taken at VOUT within the window and at a width within the widest
+    // tabled pulse, so a long held pulse outside the window adds the charge
+    // of that widest pulse and not its width times a current difference.
     task automatic switch_off(input int side, input real width);
-        real gate_width_s, packet_c;
+        real gate_width_s, packet_c, tabled_s, window_v;
 
+        tabled_s = width;
+        for (int p = 0; p < POINTS; p++)
+            if (tabled_s > lone_width_s[side][p][lone_count[side][p]-1])
+                tabled_s = lone_width_s[side][p][lone_count[side][p]-1];
+        window_v = vout < WINDOW_LOW_V ? WINDOW_LOW_V : vout > WINDOW_HIGH_V ? WINDOW_HIGH_V : vout;
         if (side == UP)
-            gate_width_s = width + up_fall_s - up_rise_s;
+            gate_width_s = tabled_s + up_fall_s - up_rise_s;
         else
-            gate_width_s = width + dn_fall_s - dn_rise_s;
-        packet_c = pulse_charge(side, width, vout) - side_current(side, vout) * gate_width_s;
+            gate_width_s = tabled_s + dn_fall_s - dn_rise_s;
+        packet_c = pulse_charge(side, tabled_s, window_v)
+                   - side_current(side, window_v) * gate_width_s;
         if (side == DN)
             packet_c = -packet_c;
         dum_v = dum_v - packet_c / buffer_at(CDUM, vout);
