@@ -23,6 +23,12 @@ namespace eval model {
     # seeds of the model's mismatch draw, as many as the table samples
     variable seeds  30
 
+    # Maximum step of the transistor runs here. The qnet bench runs at 5 ps
+    # for its rows. At 20 ps the charges moved by up to 0.036 fC and the lead
+    # changes by up to 0.019 fC against 2.5 ps (scratch runs, tt, 0.55 V),
+    # small beside the 0.5 fC of the agreement row.
+    variable spice_step 20p
+
     # window of meas/qnet.tcl as signoff/cp.toml gives it for the qnet bench
     variable period 6.4e-9
     variable start  51.2e-9
@@ -149,8 +155,10 @@ proc model::split_qnet {lines} {
             }
         } elseif {[regexp {^alterparam\s+(\w+)\s*=\s*(\S+)$} $line -> key value]} {
             dict set params $key $value
+        } elseif {[regexp {^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> step stop begin]} {
+            set run [list "tran $step $stop $begin $::model::spice_step"]
         } elseif {[regexp {^tran\s} $line]} {
-            set run [list $line]
+            error "qnet.sp: tran line without a maximum step: $line"
         } elseif {$line ne "reset" && $line ne "" && ![string match {\**} $line]} {
             error "qnet.sp: unexpected line in .control: $line"
         }
