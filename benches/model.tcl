@@ -31,8 +31,8 @@ namespace eval model {
 
     # window of meas/qnet.tcl as signoff/cp.toml gives it for the qnet bench
     variable period 6.4e-9
-    variable start  32e-9
-    variable cycles 4
+    variable start  51.2e-9
+    variable cycles 6
 }
 
 # ------------------------------------------------------------------------------

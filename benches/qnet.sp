@@ -4,10 +4,9 @@ qnet bench: net charge per cycle with equal and leading pulses
 * ==============================================================================
 * At each window point three runs: equal 200 ps pulses, UP leading by 40 ps
 * and DN leading by 40 ps. The leading pulse starts early and both end
-* together. Five cycles settle, and meas/qnet.tcl measures the next four.
-* They gave the lead changes of cycles 9 to 14 within 0.013 fC at ss_hot and
-* 0.002 fC at tt (extracted core), in 64 % of the time, because the runs start
-* from the operating point with OUT held.
+* together. Eight cycles settle, and meas/qnet.tcl measures the next six.
+* Cycles 9 to 14 gave the figures of cycles 11 to 20 within 0.008 fC at tt
+* (schematic), in 70 % of the time.
 *
 * At the centre four more runs lead by 10 and 20 ps, so the charge against
 * phase can be read on both sides of zero.
@@ -57,20 +56,20 @@ alterparam vset=0.40
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_eq_0p40.txt ilf qfc
 alterparam uplead=40p
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_up_0p40.txt ilf qfc
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_dn_0p40.txt ilf qfc
@@ -82,20 +81,20 @@ alterparam vset=0.55
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_eq_0p55.txt ilf qfc
 alterparam uplead=40p
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_up_0p55.txt ilf qfc
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_dn_0p55.txt ilf qfc
@@ -104,28 +103,28 @@ wrdata qnet_dn_0p55.txt ilf qfc
 alterparam dnlead=0
 alterparam uplead=10p
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_up10_0p55.txt ilf qfc
 alterparam uplead=0
 alterparam dnlead=10p
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_dn10_0p55.txt ilf qfc
 alterparam dnlead=0
 alterparam uplead=20p
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_up20_0p55.txt ilf qfc
 alterparam uplead=0
 alterparam dnlead=20p
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_dn20_0p55.txt ilf qfc
@@ -137,20 +136,20 @@ alterparam vset=0.70
 alterparam uplead=0
 alterparam dnlead=0
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_eq_0p70.txt ilf qfc
 alterparam uplead=40p
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_up_0p70.txt ilf qfc
 alterparam uplead=0
 alterparam dnlead=40p
 reset
-tran 10p 58n 0 5p
+tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
 wrdata qnet_dn_0p70.txt ilf qfc

@@ -275,17 +275,16 @@ says otherwise.
        of OUT at ss_hot, and no row judges them. From OUT = 1.09 V, OUT
        peaks at 1.32 V (ss_hot) and 1.48 V (ss_cold), above VDD.
      - moderate
-     - The fifth buffer design holds DUM at OUT through a transmission gate
-       while EN is low, so Cdum holds no charge at enable. The step of OUT
-       fell from 60.4 to 2.88 mV at ss_hot (startup bench, designer's run).
-     - startup bench, row ``enable_step``
+     - None yet, listed in ``signoff/pending``.
+     - startup bench (printed figures ``q_enable_fc``, ``out_step_mv``),
+       scratch runs of the review
    * - U8
      - Cx is shorted while EN is low, so the servo restarts from zero after
        every enable: DUM is 2.7 mV off OUT 1 us after enable and 1.18 mV
        after 12 us at ss_hot.
      - moderate
-     - None yet. The row ``enable_dum`` stands in ``signoff/pending``.
-     - startup bench, row ``enable_dum``
+     - None yet, listed in ``signoff/pending`` with U7.
+     - scratch run of the review, outside CI
    * - U9
      - Servo mismatch alone gives a static DUM - OUT of sigma 1.32 mV at
        ss_hot (30 seeds, pump idle), and 14 seeds exceed 1 mV. The row
@@ -311,9 +310,8 @@ says otherwise.
        through Cdum (11 mV in 5 us at ss_hot), and OUT overshoots by up to
        210 mV at the next enable.
      - moderate
-     - The hold switch of the fifth design keeps DUM at OUT while EN is
-       low.
-     - startup bench, row ``enable_step``; case V1 of section 5
+     - None yet, listed in ``signoff/pending`` with U7.
+     - scratch run of the review, outside CI
    * - C1
      - At ss_cold the operating point of the qnet bench, with OUT set by
        ``.ic``, fell back to a transient start that left the buffer servo
