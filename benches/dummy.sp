@@ -12,7 +12,9 @@ dummy bench: dummy node after a held DN and after holds at the servo's end
 * with OUT held through a switch where a held side leaves it, the C1 node
 * 0.54 V away, and the buffer carrying a steady 100 uA, so any offset servo
 * sits at the end of its range. UP held puts OUT at 1.05 V, as at the
-* release of the recovery bench at 1.14 V, and DN held puts it at 0.10 V.
+* release of the recovery bench at 1.14 V. DN held is taken with OUT at the
+* low window end, 0.40 V, where the servo ran out of range at ss_hot_bcs;
+* at 0.10 V it still nulled the offset.
 * The switch opens at 1 ns, the hold ends at 2 ns, and equal pulses follow.
 * Every figure is |VDUM - VOUT| 50 ps before the sixth rising edge after
 * release, in mV.
@@ -78,9 +80,9 @@ meas tran out_windup_v find v(out) at=34.95n
 * endless DN held
 alterparam upheld=0
 alterparam dnheld=1
-alterparam vhold=0.10
-alterparam icout=0.10
-alterparam icmid=0.64
+alterparam vhold=0.40
+alterparam icout=0.40
+alterparam icmid=0.94
 reset
 tran 10p 40n 0 100p
 let dumerr = 1000*abs(v(xtop.dum) - v(out))

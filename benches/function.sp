@@ -35,13 +35,6 @@ xvco   out lfgnd cap_cmim w=11.5u l=11.5u
 vlf    lfgnd 0 0
 .ic v(out)=0.55 v(xlf.mid)=0.55
 
-* With the buffer's hold switch the operating point at tt failed every
-* stepping method from the default start, and the transient start that
-* followed left DUM 70 mV off OUT. The start of the mismatch bench finds it.
-.nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
-.nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
-.nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
-
 .control
 set wr_singlescale
 set wr_vecnames

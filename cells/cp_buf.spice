@@ -203,12 +203,6 @@ xbfl     bt       VPB      VDD      VDD  sg13_lv_pmos w=0.5u  l=40u
 * bootstrapped and does not load the filter.
 xcdum    OUT      INP                    cap_cmim     w=81.6u l=81.6u
 
-* Holds DUM at the control voltage while EN is low, so Cdum holds no charge
-* at enable and DUM does not drag OUT while the pump is off. Opens as EN
-* rises, with under 1 fC of channel charge onto the filter.
-xholdn   OUT      enb      INP      VSS  sg13_lv_nmos w=1u    l=0.13u
-xholdp   OUT      EN       INP      VDD  sg13_lv_pmos w=2u    l=0.13u
-
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------

@@ -111,8 +111,9 @@ proc startup::settle {data reference options} {
 # Enable with a preset filter
 # ------------------------------------------------------------------------------
 
-# Charge into the filter and step of OUT from ten to the end of the run, and
-# the largest |VDUM - VOUT| from dum_after past ten to the end
+# Charge into the filter and step of OUT from ten to the end of the run, the
+# largest |VDUM - VOUT| from dum_after past ten to the end, and the largest
+# excursion of OUT from its value at ten
 proc startup::enable {data ten dum_after} {
     set path [dict get $data path]
     set time [wrdata::scale $data time]
@@ -131,8 +132,16 @@ proc startup::enable {data ten dum_after} {
         lappend offset [expr {$a - $b}]
     }
     set dum [charge::peak $time $offset $from $end]
+
+    # largest excursion of OUT on the way, against its value at ten
+    set start [charge::sample $time $vout $ten]
+    set excursion {}
+    foreach b $vout {
+        lappend excursion [expr {$b - $start}]
+    }
+    set swing [charge::peak $time $excursion $ten $end]
     return [dict create q_enable_fc [expr {$q * 1e15}] out_step_mv [expr {$step * 1e3}] \
-        dum_mv [expr {$dum * 1e3}]]
+        dum_mv [expr {$dum * 1e3}] swing_mv [expr {$swing * 1e3}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -152,6 +161,7 @@ proc startup::measure {folder options} {
     set q 0.0
     set step 0.0
     set dum 0.0
+    set swing 0.0
     foreach point {0.40 0.70} {
         set data [wrdata::read [file join $folder startup_enable_$point.txt]]
         set got [enable $data $ten [dict get $options dum_after]]
@@ -160,11 +170,12 @@ proc startup::measure {folder options} {
         }
         set step [expr {max($step, abs([dict get $got out_step_mv]))}]
         set dum [expr {max($dum, [dict get $got dum_mv])}]
+        set swing [expr {max($swing, [dict get $got swing_mv])}]
     }
 
     return [list settle_en_us $en_us settle_ramp_us $ramp_us \
         settle_us [expr {max($en_us, $ramp_us)}] \
-        q_enable_fc $q enable_step_mv $step enable_dum_mv $dum]
+        q_enable_fc $q enable_step_mv $step enable_dum_mv $dum enable_swing_mv $swing]
 }
 
 # The servo counts as settled with REP within 10 mV of OUT. The replica node

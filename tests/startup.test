@@ -249,6 +249,14 @@ test startup-1.11 {enable charge and output step, positive at the high end} -bod
     list [near [dict get $got q_enable_fc] 450.0 1e-6] [near [dict get $got enable_step_mv] 12.0 1e-9]
 } -result {1 1}
 
+test startup-1.11a {swing of OUT on the way beyond its final step} -body {
+    # OUT is 1 mV above its value at ten at 200 ns and ends 0.5 and 0.2 mV
+    # above it at the two window ends
+    set folder [bench swing {1.0e-6 0.6e-6} {0.8e-6 1.5e-6} {10.0 0.5} {10.0 0.2}]
+    set got [figures $folder]
+    list [near [dict get $got enable_step_mv] 0.5 1e-9] [near [dict get $got enable_swing_mv] 1.0 1e-9]
+} -result {1 1}
+
 test startup-1.11b {DUM spike after 10 us counts, offset before it does not} -body {
     set got [figures $en_worse]
     near [dict get $got enable_dum_mv] 4.0 1e-9
@@ -381,7 +389,8 @@ settle_ramp_us = 1.505
 settle_us = 1.505
 q_enable_fc = -300
 enable_step_mv = 26
-enable_dum_mv = 0.3} {}}
+enable_dum_mv = 0.3
+enable_swing_mv = 26} {}}
 
 test startup-3.2 {command line in the run folder} -body {
     lassign [signals::run [file join $root meas startup.tcl] $en_worse] status output errors

@@ -18,7 +18,7 @@ The IP is built from the blocks below, one hand-written SPICE subcircuit a file 
 | cp_drv | UP and DN drivers, two complementary gates per steering pair | VDD VSS EN UP DN UPN UPD DNO DND |
 | cp_core | ten-unit P and N sources with cascodes, both steering pairs, replica branch | VDD VSS VBP VBN VCP VCN UPN UPD DNO DND OUT DUM REP |
 | cp_ota | servo OTA with VBP clamp and enable preset | VDD VSS EN INP INN OUT VPB VNB |
-| cp_buf | dummy-node buffer with complementary folded inputs, class-AB output, Cdum, a slow offset servo that freezes while DUM is far from OUT, and a switch holding DUM at OUT while disabled | VDD VSS EN INP INN OUT VPB VNB |
+| cp_buf | dummy-node buffer with complementary folded inputs, class-AB output, Cdum and a slow offset servo that freezes while DUM is far from OUT | VDD VSS EN INP INN OUT VPB VNB |
 | cp_lf | R1 in series with C1, in parallel with C2 | VCTRL VSS |
 | cp_top | one of each block but the filter, and the servo's Cc and Rz | VDD VSS EN IREF UP DN OUT |
 
@@ -40,7 +40,7 @@ The servo OTA's noise corner is predicted as the weighted per-device sum of that
 
 ### 2.2 Changes against the plan
 
-Cdum is placed inside cp_buf, so the buffer is one block with its own load, and it is tied from DUM to OUT rather than to ground. DUM then rides OUT through every pulse and every ramp of the filter, and the buffer only has to remove the charge of the lead. Below the buffer's bandwidth Cdum carries no signal and does not load the filter. While EN is low a transmission gate holds DUM at OUT, so Cdum holds no charge at enable and DUM does not drag OUT while the pump is off. The servo's Cc and Rz stay in cp_top, between REP and VBP, because a probe between REP and the servo input must leave them on the replica side to break every loop. cp_buf has a separate sense input INN, tied to its output in cp_top, so the stability bench can open the buffer loop. In the same way cp_bias has a separate input REFGATE, the gate of its VBN follower, tied to IREF in cp_top for the reference loop. The steering switches are transmission gates, because at 1.14 V neither device type alone conducts across the whole window. A held UP lifts OUT to about 1.05 V at 1.14 V, above the window, so the buffer's input pairs are folded and complementary like the servo's, and its P output is not cascoded and reaches about 1.0 V while sourcing 100 uA.
+Cdum is placed inside cp_buf, so the buffer is one block with its own load, and it is tied from DUM to OUT rather than to ground. DUM then rides OUT through every pulse and every ramp of the filter, and the buffer only has to remove the charge of the lead. Below the buffer's bandwidth Cdum carries no signal and does not load the filter. The servo's Cc and Rz stay in cp_top, between REP and VBP, because a probe between REP and the servo input must leave them on the replica side to break every loop. cp_buf has a separate sense input INN, tied to its output in cp_top, so the stability bench can open the buffer loop. In the same way cp_bias has a separate input REFGATE, the gate of its VBN follower, tied to IREF in cp_top for the reference loop. The steering switches are transmission gates, because at 1.14 V neither device type alone conducts across the whole window. A held UP lifts OUT to about 1.05 V at 1.14 V, above the window, so the buffer's input pairs are folded and complementary like the servo's, and its P output is not cascoded and reaches about 1.0 V while sourcing 100 uA.
 
 The bias block copies IREF into every line with one core unit of current. IREF drives the gate line VBN through a follower, which lifts the reference cascode's drain one VGS above VBN, so that cascode is saturated like the core cascode, and every leg that feeds VPB, VNB, VCN and VCP is cascoded from VCN. A small start-up device feeds the VCN leg while VCN is still at 0 V. The VDS of the N sources comes from a unit cascode diode over a triode device (L = 1 um, gate on VCN), which tracks the source VDSAT and does not depend on the resistor corner, and the VSD of the P sources from a triode PMOS in series with 15 squares of rppd. The reference loop (follower, 2.4 pF on IREF, about 6.8 pF of gates on VBN) has a row of its own, bias_loop_pm, and the copy of IREF into a core unit the row bias_copy (1 %).
 
