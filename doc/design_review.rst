@@ -220,7 +220,7 @@ says otherwise.
      - minor
      - Comment corrected, README results taken again from bench runs of
        the design as committed, on the extracted core.
-     - README section 3
+     - README section 2
    * - U1
      - The fourth buffer design misses the own row ``dum_tracking`` at the
        1.14 V corners: 2.48 mV at ss_hot (function bench), 3.69 mV at
@@ -304,7 +304,7 @@ says otherwise.
        (73.2 deg), against 57.5 deg at ss_cold for the fourth.
      - minor
      - README results taken again from runs of this design.
-     - README section 3
+     - README section 2
    * - U12
      - While EN is low DUM discharges by about 24 mV/us and drags OUT
        through Cdum (11 mV in 5 us at ss_hot), and OUT overshoots by up to
@@ -651,3 +651,242 @@ sign-off corners ss_cold and ss_hot already fail the same rows by as much.
 The first qnet run at ss_cold_bcs gave 26.2 fC per cycle, from the same
 operating point fault as case C1. The supply current row holds at tt only,
 and the crossings give it for reference.
+
+5. Third round and the planned work
+===================================
+
+The third round of the review took the model, the drawn core and the
+behaviour near zero phase (cases M1 to M5, F1 to F5 and Z1 to Z3), and a
+review of the planned work after it added P1 to P5. The fifth buffer design
+had a review of its own, given the specification, the dummy-node part of the
+work and the change, which worked the cases at ss_hot_bcs and ss_hot and
+added V1 onwards. The table gives each case as section 1 does. P4 concerns
+the hard macro and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - UP held for 320 ns at tt. The tables spanned 0.3 to 0.9 V and the
+       model held the edge value beyond them without a word, so VCTRL
+       reached 3.22 V where the transistors stop near 1.05 V.
+     - serious
+     - The DC and mismatch tables sweep OUT from 0 V to the first 50 mV
+       step at or above VDD. The pump counts each step whose VOUT lies
+       outside the currents table and warns at the first, and the model
+       bench fails a run that counts one. With the model bench's tables the
+       held UP ends at 1.151 V at tt and 1.091 V at ss_hot (scratch model
+       runs). DUM - OUT after release is not modelled.
+     - ``make model-test`` (held UP past the 1.2 V end of the typed-in
+       tables), ``tests/model.test`` 1.7 and 2.9, model bench
+       (``outside_steps``)
+   * - M2
+     - Three mutations passed every check: a pump that never re-reads
+       VOUT, the pump on the filter's V1, and a buffer table without its
+       VOUT dependence.
+     - serious
+     - A joined check of pump and filter on skewed tables, a held UP
+       against VCTRL = (V1 + R1 IUP0) / (1 - R1 slope), and a DUM check at
+       0.475 V against the tau and Cdum interpolated there. The three
+       mutations are the planted patches ``frozen_vout``, ``pump_on_v1``
+       and ``flat_buffer``.
+     - ``make model-test``, ``tests/model.test`` 1.4 to 1.6
+   * - M3
+     - SEED was 0 in every run, so the mismatch table reached no figure.
+     - serious
+     - The model bench runs seeds 1 to 30 and prints the model's mean plus
+       3 sigma of the worst IUP - IDN beside that of the 30 table samples,
+       and the 3 sigma of the equal-pulse charge at each window point.
+     - model bench (``model_mismatch_3sigma_pct``,
+       ``spice_mismatch_3sigma_pct``)
+   * - M4
+     - Below the narrowest tabled pulse the charge was extrapolated and
+       went negative (-7 fC for 20 ps at tt).
+     - serious
+     - Every side and point of the charge table starts at width 0 with
+       charge 0, and the model rejects a table without it. The model's 10
+       and 20 ps leads, its lead error and its symmetry are printed beside
+       the transistors'.
+     - ``tests/model.test`` 3.13 and 3.14, model bench
+       (``model_lead_err_pct``, ``model_lead_sym_pct``)
+   * - M5
+     - Beyond 600 ps the linearity record restated the DC table.
+     - serious
+     - Lone pulses of 1200 and 2200 ps are tabled.
+     - model bench tables, ``make records``
+   * - C4
+     - The DC table deck at ff, 105 C, 1.14 V and mismatch sample 22 at fs,
+       -20 C, 1.14 V found no operating point (trouble with node enb).
+     - serious
+     - Nodesets on the EN inverter pair in both decks.
+     - scratch runs of the DC deck and 30 samples at both corners, outside
+       CI
+   * - F1
+     - Each tie network reached its rail through one via stack, and the
+       tie strips were 0.16 um of Metal1 over 87 um.
+     - serious
+     - 0.5 um Metal1 on the strips and rings, stacks where the centre
+       trunks cross a strip or an outer ring side, and a Metal4 trunk over
+       each ring side fed by the source supply buses. The p-tap ring's
+       channel side meets the five VSS shield trunks, the n-tap ring's
+       channel side has its two corners only. 20 and 15 rail contacts,
+       against 1 and 1.
+     - ``make rules`` (fails on a tie network without a rail contact),
+       ``tests/rules.test`` 5.1 to 5.3
+   * - F2
+     - Activ 26.2 %, Metal1 8.8 %, Metal5 and TopMetal 0 %, and no nofill
+       marker.
+     - serious
+     - Density is left to the chip. A metal fill block (160/0) covers both
+       tap rings, and the chip keeps its Activ and GatPoly fill off the
+       core (doc/failures.rst, item 21). The rule script prints each
+       layer's density.
+     - ``make rules``, ``tests/rules.test`` 5.4, LVS and extraction in
+       ``signoff run signoff/cp_core.toml``
+   * - F3
+     - 576 generator texts on Metal1 inside the device cells.
+     - serious
+     - The layout script erases the labels of every device cell before it
+       labels the ports, and none remain.
+     - ``make rules`` (fails on text below the top cell),
+       ``tests/rules.test`` 5.5
+   * - F4
+     - The cascode rows had no end dummies.
+     - minor
+     - One shorted dummy at each end of both cascode rows, on psd and rpsd
+       and on nsd and rnsd, so main and replica carry equal load.
+     - LVS of ``signoff run signoff/cp_core.toml`` (56 devices, shorted
+       dummies dropped), ``tests/layout.test``
+   * - F5
+     - The README claimed equal coupling of the complementary gate lines
+       to the node they switch, but the extraction gives UPN to OUT
+       0.507 fF against UPD to OUT 0.261 fF.
+     - minor
+     - Not balanced. The PMOS half of each pair is twice as wide as the
+       NMOS half (32 um against 16 um), and its own gate overlap scales the
+       same way, so a stub on the NMOS line would leave the pair unequal.
+       The README and the datasheet give the eight extracted figures.
+     - ``make extract`` (``meas/coupling.tcl``), ``tests/coupling.test``
+   * - Z1
+     - The charge against phase differed on the two sides of zero, read at
+       a 20 ps step: 4.259 fC for a 40 ps UP lead and 3.970 fC for a DN
+       lead at tt and 0.55 V, and a gain error of 19 % at ss_hot.
+     - serious
+     - The qnet bench runs at 5 ps and reads the charge from an integrator
+       in the deck (doc/failures.rst, item 20), and prints 10 and 20 ps
+       leads at 0.55 V. The drivers got two small inverters before the
+       enable gate (item 19). UP and DN sides now agree within 4.8 % of
+       4 fC at every corner (row ``lead_symmetry``), and the gain error at
+       40 ps is 10.7 to 11.9 % at the ss corners, against 16 to 19 %.
+     - qnet bench, rows ``lead_response`` (pending) and ``lead_symmetry``;
+       ``make step-check``
+   * - Z2
+     - A lone 100 ps pulse did not switch the pump at ss_cold.
+     - minor
+     - None beyond the driver change of Z1. The 200 ps pulses of the
+       specification pass, and the 10 and 20 ps leads are printed.
+     - qnet bench (``dq_up10_0p55_fc`` to ``dq_dn20_0p55_fc``), row
+       ``lead_response``
+   * - Z3
+     - A static DUM - OUT offset adds about 0.3 fC per mV to the charge per
+       cycle, so the buffer's own mismatch reaches qnet.
+     - serious
+     - None yet. The buffer's offset is judged from a DC deck of the idle
+       pump (row ``dum_offset``, pending); the seeded qnet record is not
+       built and stands in ``signoff/pending``.
+     - dummy_mismatch bench, row ``dum_offset``
+   * - P1
+     - 30 seeds of the qnet deck at five corners would cost about an hour
+       of CI, and the fifth corner adds a quarter to every bench.
+     - serious
+     - The buffer's mismatch is taken from a DC deck, the model bench runs
+       its transistor comparison at 20 ps, and the qnet bench's step check
+       is a make target outside CI.
+     - the time of ``.ci/run`` on a clean clone
+   * - P2
+     - At a 20 ps step the bench could not resolve lead_symmetry.
+     - serious
+     - 5 ps step and the deck's integrator; the centre runs at 5 ps agree
+       with 2.5 ps within 0.004 fC on the lead changes and 0.022 fC on the
+       charges (``make step-check``, tt, extracted core). The second misses
+       the 0.02 fC asked and stands in ``signoff/pending``.
+     - ``make step-check``
+   * - P3
+     - Enable within 2 us contradicted dum_tracking.
+     - serious
+     - The enable row reads DUM from 10 us after EN rising (row
+       ``enable_dum``). The servo still restarts from zero (U8), and the
+       row is pending.
+     - startup bench, rows ``enable_step`` and ``enable_dum``
+   * - P5
+     - The buffer's noise reaches the VCO through Cdum: v(OUT) 104 uV rms
+       over 5 to 50 MHz at tt, 94 % from cp_buf.
+     - serious
+     - None yet. Returning Cdum to VSS removes it (ratio 0.99 at tt) but
+       leaves DUM far behind OUT after a hold (doc/failures.rst, item 22).
+     - dummy_noise bench, row ``dum_noise`` (6.25 at tt, pending)
+   * - V1
+     - Enable from a preset filter: OUT dips by 129 to 231 mV and then
+       overshoots by 163 to 189 mV within 0.4 us at ss_hot_bcs, with the
+       hold switch, and by 417 mV without it. The startup bench printed
+       only the step from EN to the end of the run.
+     - serious
+     - None yet. VBN wakes about 70 ns before the buffer's bias and 110 ns
+       before VBP, so the N sources pull DUM down before the buffer is
+       alive; the wake-up needs sequencing. The startup bench now prints
+       the largest excursion as ``enable_swing_mv``.
+     - startup bench (``enable_swing_mv``), ``tests/startup.test`` 1.11a
+   * - V2
+     - With the hold switch and EN low for 10 us, OUT fell by 184 to 208 mV
+       at ff_hot (6 to 9 mV without the switch): the switch ties the
+       floating filter to about 2 uA of leakage on the core's dummy side.
+     - serious
+     - The switch was taken out (doc/failures.rst, item 22).
+     - scratch runs of the review, outside CI
+   * - V3
+     - The sink hold held OUT at 0.10 V, where the servo still nulled the
+       offset, so no row saw the 55.9 mV of case U4.
+     - serious
+     - The sink hold now holds OUT at 0.40 V.
+     - dummy bench, row ``dum_sink``
+   * - V4
+     - Enable followed by the lead bursts of the function bench: DUM edge
+       error 7.22 mV and OUT swinging by about 0.19 V at ss_hot_bcs.
+     - serious
+     - None yet; follows from V1 and U8.
+     - scratch run of the review, outside CI; ``signoff/pending``
+   * - V5
+     - The windup figure is read while OUT still falls toward C1.
+     - minor
+     - None yet.
+     - ``signoff/pending``
+   * - V6
+     - The held-DN run starts with C1 at 0.8 V, not at the window centre.
+     - minor
+     - None yet. From OUT at 0.26 V every DC stepping method failed at tt.
+     - ``signoff/pending``
+   * - V7
+     - dum_offset takes mean plus 3 sigma of the largest |offset| over the
+       window, which reads near 2.6 sigma of a signed offset.
+     - minor
+     - None yet.
+     - ``signoff/pending``
+   * - V8
+     - The supply-ramp run of the startup bench does not save DUM.
+     - minor
+     - None yet; no failure was shown.
+     - ``signoff/pending``
+   * - V9
+     - The nodesets added to the function bench with the hold switch might
+       hide a second operating point.
+     - minor
+     - None found: without them the operating point converges at tt,
+       ss_cold and ss_hot_bcs with DUM within 0.4 mV of OUT. They went out
+       with the switch.
+     - scratch runs of the review, outside CI

@@ -370,3 +370,39 @@ shielded the metal in the capacitance extraction.
 Fix: one metal fill block (160/0) on Magic's comment plane over both tap
 rings, which the kit's metal filler keeps clear and the extraction ignores.
 Activ and GatPoly fill are left to the chip, and the README says so.
+
+22. Fifth dummy-node design
+===========================
+
+The benches of the dummy-node cases (``dummy``, ``dummy_mismatch``,
+``dummy_noise`` and the enable runs of ``startup``) were written first and
+run on the fourth design, which misses all of them (``signoff/pending``).
+Four changes were then tried on the extracted core at tt and ss_hot:
+
+- Cdum returned to VSS with a hold switch: the noise ratio fell from 6.25 to
+  0.99 at tt and the enable step to 1.79 mV, but DUM then lags every ramp of
+  OUT by the slope over the buffer's unity-gain frequency (64 to 67 MHz),
+  and the held DN, windup and sink figures rose to 8.0, 16.0 and 11.1 mV at
+  tt and 18.5, 49.8 and 23.8 mV at ss_hot. A smaller Cdum took the phase
+  margin to 40 deg at 5 pF and 25 deg at 3.3 pF.
+- A feedforward of the slope of OUT into the buffer, with Cdum to VSS: into
+  the fold node it brought the noise ratio to 2.77; through a common-gate leg
+  into the N path alone the function error reached 11.4 % at ss_hot; into
+  both output paths the noise ratio was 1.71 and the windup 31 mV at ss_hot.
+- A servo input pair and mirror four times larger: dum_offset 1.12 mV at tt
+  and 1.43 mV at ss_hot against 3.68 mV, but the slower servo gave 17.9 mV
+  of windup and 2.82 mV of DUM after enable at ss_hot.
+- The fourth design with a transmission gate holding DUM at OUT while EN is
+  low: the enable step fell from 60.4 to 2.88 mV at ss_hot, and nothing else
+  moved. Its review (doc/design_review.rst, section 5) then showed that the
+  switch ties the floating filter to the leakage of the core's dummy side,
+  so OUT fell by 184 to 208 mV in 10 us with EN low at ff_hot against 6 to
+  9 mV without it (case V2), and that OUT still swings by about 0.2 V after
+  enable, because VBN wakes before the buffer's bias (case V1).
+
+The switch was taken out, and the fourth design stands. Every dummy-node
+row stays in ``signoff/pending`` with its best figure. What the figures
+point to is a buffer whose bias is alive before the sources and whose servo
+keeps its state while disabled, and a Cdum that does not couple the
+buffer's noise onto OUT, which in turn needs a buffer fast enough to follow
+OUT at several mV/ns.

@@ -4,11 +4,66 @@ apus-pump is a low-noise charge pump with its second-order loop filter, for the 
 
 Each of the two current sources is steered by a pair of transmission gates either to the output or to a dummy node DUM. A class-AB buffer holds DUM at the control voltage, so the source drains stay put whether a switch is on or off, and no charge is shared at switch-over. A 1:1 replica of both sources, with its switches held on, meets at node REP. A folded-cascode servo with complementary input pairs drives the gate line VBP of every PMOS source until REP equals OUT, so IUP follows IDN at any control voltage. The sources, the mirror and the servo are sized by gm/ID for noise within the headroom left at 1.14 V.
 
-## 1. Datasheet
+## 1. Block diagram
+
+The pump is five blocks and the loop filter, each a hand-written SPICE subcircuit in `cells/`.
+
+```
+  IREF      EN               UP    DN
+   |         |                |     |
+   v         v                v     v
+ +---------+ |          +-------------+
+ | cp_bias |<+--------->|   cp_drv    |
+ +---------+            +-------------+
+   | VBN VCN VCP           | UPN UPD DNO DND
+   | VPB VNB               v
+   |    +--------------------------------------+
+   +--->| cp_core  P and N sources, cascodes,  |--- OUT --+------> to the VCO
+        |          steering pairs, replica     |          |
+        +--------------------------------------+      +-------+
+           ^ VBP       | REP       ^ DUM   | OUT      | cp_lf |
+           |           v           |       v          +-------+
+        +-----------------+     +-----------------+
+        | cp_ota  servo   |     | cp_buf  DUM     |
+        | REP against OUT |     | buffer and Cdum |
+        +-----------------+     +-----------------+
+```
+
+## 2. Results
+
+The table gives each row at the typical corner and its worst over the corners tt, ss_cold, ss_hot and ff_hot, from `signoff run signoff/cp.toml` in the `.ci/run` of commit a7850cd on a clean clone (25 December 2026). The core in those runs is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. The two model rows compare the real-number model, with its tables made from block runs at the same corner, against the transistors. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis. The random mismatch rows take 30 fixed seeds. Rows marked own are the project's own, from the headroom rule of the design and from the reviews. The run's table labels every figure "on the schematic", because the configuration is of kind models, while the core netlist in every bench is the extraction. The datasheet gives every corner.
+
+| Row | Limit | tt | Worst over the corners | Status |
+|---|---|---|---|---|
+| mismatch_systematic | at most 1.5 % | 0.0015 % | 0.0067 % (ff_hot) | met, extracted core |
+| mismatch_random (mean plus 3 sigma, 30 seeds) | at most 4 % | 1.39 % | 1.55 % (ss_cold) | met, extracted core |
+| mismatch_random_stretch | at most 2.5 % | 1.39 % | 1.55 % (ss_cold) | met, extracted core |
+| noise_1mhz (estimate) | at most 25 pA/rtHz | 12.0 pA/rtHz | 12.4 pA/rtHz (ss_hot) | met, extracted core |
+| noise_10khz (estimate) | at most 150 pA/rtHz | 57.3 pA/rtHz | 59.7 pA/rtHz (ss_cold) | met, extracted core |
+| noise_10khz_stretch (estimate) | at most 80 pA/rtHz | 57.3 pA/rtHz | 59.7 pA/rtHz (ss_cold) | met, extracted core |
+| charge_per_cycle | at most 1.5 fC | 0.14 fC | 0.98 fC (ss_cold) | met, extracted core |
+| supply_current | at most 1.0 mA | 0.79 mA | tt only | met, extracted core |
+| function_typical | at most 5 % | 2.43 % | tt only | met, extracted core |
+| function | at most 10 % | 2.43 % | 2.97 % (ff_hot) | met, extracted core |
+| replica_loop_pm | at least 45 deg | 88.6 deg | 83.1 deg (ff_hot) | met, extracted core |
+| buffer_loop_pm | at least 45 deg | 60.4 deg | 57.5 deg (ss_cold) | met, extracted core |
+| startup | at most 10 us | 1.32 us | 1.56 us (ss_cold) | met, extracted core |
+| model_agreement (model against transistors) | at most 0.5 fC | 0.267 fC | 0.307 fC (ff_hot) | met, model against extracted core |
+| stack_margin (own) | at least 30 mV | 35.7 mV | 31.9 mV (ss_cold) | met, extracted core |
+| bias_copy (own) | at most 1 % | 0.48 % | 0.81 % (ss_cold) | met, extracted core |
+| bias_loop_pm (own) | at least 45 deg | 74.7 deg | 73.4 deg (ff_hot) | met, extracted core |
+| dum_tracking (own) | at most 1 mV | 1.69 mV | 2.48 mV (ss_hot) | pending |
+| dum_recovery (own) | at most 1 mV | 0.04 mV | 8.88 mV (ss_hot) | pending |
+| lead_response (own) | at most 10 % | 6.5 % | 18.7 % (ss_hot) | pending |
+| model_charge_per_cycle (own, model) | at most 1.5 fC | 0.195 fC | 1.047 fC (ss_cold) | met, model against extracted core |
+
+The same benches at five crossings of process, supply, temperature and passives are tabled in doc/design_review.rst, section 4. The rows not met and the faults found by the reviews that are not mended are listed in `signoff/pending` with their reasons and best figures.
+
+## 3. Datasheet
 
 The datasheet, `doc/datasheet.rst`, gives the block diagram, the pins, the operating conditions, the results at every corner and at the crossings, the mismatch statistics, the noise spectrum, the real-number model with its agreement and its linearity record, and the layout.
 
-## 2. Blocks and ports
+## 4. Blocks and ports
 
 The IP is built from the blocks below, one hand-written SPICE subcircuit a file in `cells/`.
 
@@ -32,19 +87,19 @@ The top level has these pins.
 | UP, DN | input | phase-detector pulses at 156.25 MHz |
 | OUT | output | control voltage, to cp_lf and the VCO |
 
-### 2.1 Sizing
+### 4.1 Sizing
 
 Sizes follow the gm/ID flow of the lecture slides "Analog design using gm/Id and ft metrics" (gm from the requirement, then L, then gm/ID, then W from the current density), with gamma and the flicker corner taken against gm/ID and L as in "A gm/ID-Based Noise Optimization for CMOS Folded-Cascode Operational Amplifier" (Sections II and IV). `make gmid` sweeps both sg13_lv devices at tt and ss_hot and writes the tables to `build/gmid/`. The sources run at gm/ID of 16 to 18 and the cascodes at 22 to 25 at tt, which, in a DC run of the core and bias with OUT and DUM held at the same voltage and a scratch-only ideal amplifier in place of the servo (doc/design_review.rst, section 2.2), leaves every stack device 31 mV or more above its VDSAT at both window ends and every corner. In the whole pump, with the real servo and buffer, the mismatch bench on the extracted core gives a smallest margin of 31.9 mV at ss_cold (row stack_margin). Matched devices keep the same finger width, because the sg13_lv threshold depends strongly on it.
 
 The servo OTA's noise corner is predicted as the weighted per-device sum of that reference (Section V, eq. 20), with each device's share of the thermal output noise as its weight and its own flicker corner, and compared with `.noise` of the OTA by `make otanoise` (schematic, output held by a source; run on 25 December 2026 at commit 9e0bda4). The prediction is 134.5 kHz against 134.4 kHz from the spectrum at tt, and 124.2 kHz against 124.2 kHz at ss_hot. The two folded-cascode top sources carry 19 % of the OTA's thermal share each and the PMOS input devices 15 % each. The high-side VBP clamp, which carried up to 61 % with the first bias, no longer leads.
 
-### 2.2 Changes against the plan
+### 4.2 Changes against the plan
 
 Cdum is placed inside cp_buf, so the buffer is one block with its own load, and it is tied from DUM to OUT rather than to ground. DUM then rides OUT through every pulse and every ramp of the filter, and the buffer only has to remove the charge of the lead. Below the buffer's bandwidth Cdum carries no signal and does not load the filter. The servo's Cc and Rz stay in cp_top, between REP and VBP, because a probe between REP and the servo input must leave them on the replica side to break every loop. cp_buf has a separate sense input INN, tied to its output in cp_top, so the stability bench can open the buffer loop. In the same way cp_bias has a separate input REFGATE, the gate of its VBN follower, tied to IREF in cp_top for the reference loop. The steering switches are transmission gates, because at 1.14 V neither device type alone conducts across the whole window. A held UP lifts OUT to about 1.05 V at 1.14 V, above the window, so the buffer's input pairs are folded and complementary like the servo's, and its P output is not cascoded and reaches about 1.0 V while sourcing 100 uA.
 
 The bias block copies IREF into every line with one core unit of current. IREF drives the gate line VBN through a follower, which lifts the reference cascode's drain one VGS above VBN, so that cascode is saturated like the core cascode, and every leg that feeds VPB, VNB, VCN and VCP is cascoded from VCN. A small start-up device feeds the VCN leg while VCN is still at 0 V. The VDS of the N sources comes from a unit cascode diode over a triode device (L = 1 um, gate on VCN), which tracks the source VDSAT and does not depend on the resistor corner, and the VSD of the P sources from a triode PMOS in series with 15 squares of rppd. The reference loop (follower, 2.4 pF on IREF, about 6.8 pF of gates on VBN) has a row of its own, bias_loop_pm, and the copy of IREF into a core unit the row bias_copy (1 %).
 
-### 2.3 Core layout
+### 4.3 Core layout
 
 The core is drawn by `layout/cp_core.tcl`, a Magic script that places the kit's sg13_lv device generators and paints the wiring itself. `make layout` writes `build/layout/cp_core.gds`. The block measures 114.0 um by 129.2 um (14729 um2). Every PMOS sits in one n-well inside an n-tap ring, every NMOS inside a p-tap ring, and tie strips run between the rows of each stack.
 
@@ -101,41 +156,11 @@ Every bench of `signoff/cp.toml` simulates the capacitance-only extraction of th
 
 Two of the kit's rules are also measured by the project's own script, `meas/rules.tcl`, which `make rules` runs on the core's GDS inside `make test`: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside a wide line holds the wide-metal limits of Metal1 to Metal5 and TopMetal2. The script also counts the rail contacts of each tie network (a via stack from the network's metal1 up to metal4) and fails on a network without one, prints the density of each layer over the cell outline, and fails on any text below the top cell. The geometry (merging, spacing checks, growing the substrate ties, tracing the stacks) is done in `meas/rules.py` with KLayout's `klayout.db` module run by `$PYTHON_EXE`, because Tcl has no polygon library. On the core as committed it gives a worst LU.b distance of 12.85 um, no wide-line violation (smallest spaces beside wide lines 0.50 um on Metal3 and 0.40 um on Metal4; Metal1 and Metal2 carry no wide line where the rule applies), 20 rail contacts on the p-tap network and 15 on the n-tap network, and no text below the top cell.
 
-### 2.4 Real-number model
+### 4.4 Real-number model
 
-`model/` holds a timed real-number SystemVerilog model of the pump and its filter, run in Icarus. It steers each side's current I(VOUT) to OUT between the instants at which the steering gates switch, adds each pulse's switching charge from a table of whole charge against pulse width, carries DUM - OUT as a state that drains into OUT with the buffer's time constant, and updates R1, C1 and C2 exactly between edges. The command bench `model` of `signoff/cp.toml` (`benches/model.tcl`) makes its tables at each corner from block runs of the circuit (`benches/tables_*.sp`, measured by `meas/tables.tcl`), runs the model, runs the deck of the qnet bench on transistors beside the table runs (one run a window point, four ngspice runs at a time), and prints the worst difference of net charge per cycle (row model_agreement). The tables hold lone pulses of 100, 150, 300 and 600 ps, never the 200 and 240 ps of the comparison. `make model-test` runs the model's self-checking testbench on typed-in tables in `tests/cases/model/`, and `tests/model.test` shows that it fails on two planted bugs (UP and DN swapped, half the current). The planted circuit fault `upd_pulldown_width` narrows one driver device of `cp_drv` and must fail the project's row model_charge_per_cycle through the model's tables.
+`model/` holds a timed real-number SystemVerilog model of the pump and its filter, run in Icarus. It steers each side's current I(VOUT) to OUT between the instants at which the steering gates switch, adds each pulse's switching charge from a table of whole charge against pulse width, carries DUM - OUT as a state that drains into OUT with the buffer's time constant, and updates R1, C1 and C2 exactly between edges. The command bench `model` of `signoff/cp.toml` (`benches/model.tcl`) makes its tables at each corner from block runs of the circuit (`benches/tables_*.sp`, measured by `meas/tables.tcl`), runs the model, runs the deck of the qnet bench on transistors beside the table runs (one deck a tran run, at a 20 ps step in place of the qnet bench's 5 ps), and prints the worst difference of net charge per cycle (row model_agreement). It also prints the model's lead_response and lead_symmetry beside the transistors' (`model_lead_err_pct`, `model_lead_sym_pct` and their `spice_` twins), and the mean plus 3 sigma of the worst IUP - IDN for model seeds 1 to 30 beside that of the 30 table samples. The tables hold lone pulses of 0 to 2200 ps (a row of width 0 with no charge, then 100, 150, 300, 600, 1200 and 2200 ps), never the 200 and 240 ps of the comparison, and currents from 0 V to VDD; every model step whose VOUT lies outside the currents table is counted, and the bench fails a run that counts one. `make model-test` runs the model's self-checking testbench on typed-in tables in `tests/cases/model/`, and `tests/model.test` shows that it fails on five planted bugs (UP and DN swapped, half the current, a pump that never re-reads VOUT, the pump on the filter's V1, a buffer table read at its centre row). The planted circuit fault `upd_pulldown_width` narrows one driver device of `cp_drv` and must fail the project's row model_charge_per_cycle through the model's tables.
 
-## 3. Results
-
-The table gives each row at the typical corner and its worst over the corners tt, ss_cold, ss_hot and ff_hot, from `signoff run signoff/cp.toml` in the `.ci/run` of commit a7850cd on a clean clone (25 December 2026). The core in those runs is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. The two model rows compare the real-number model, with its tables made from block runs at the same corner, against the transistors. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis. The random mismatch rows take 30 fixed seeds. Rows marked own are the project's own, from the headroom rule of the design and from the reviews. The run's table labels every figure "on the schematic", because the configuration is of kind models, while the core netlist in every bench is the extraction. The datasheet gives every corner.
-
-| Row | Limit | tt | Worst over the corners | Status |
-|---|---|---|---|---|
-| mismatch_systematic | at most 1.5 % | 0.0015 % | 0.0067 % (ff_hot) | met, extracted core |
-| mismatch_random (mean plus 3 sigma, 30 seeds) | at most 4 % | 1.39 % | 1.55 % (ss_cold) | met, extracted core |
-| mismatch_random_stretch | at most 2.5 % | 1.39 % | 1.55 % (ss_cold) | met, extracted core |
-| noise_1mhz (estimate) | at most 25 pA/rtHz | 12.0 pA/rtHz | 12.4 pA/rtHz (ss_hot) | met, extracted core |
-| noise_10khz (estimate) | at most 150 pA/rtHz | 57.3 pA/rtHz | 59.7 pA/rtHz (ss_cold) | met, extracted core |
-| noise_10khz_stretch (estimate) | at most 80 pA/rtHz | 57.3 pA/rtHz | 59.7 pA/rtHz (ss_cold) | met, extracted core |
-| charge_per_cycle | at most 1.5 fC | 0.14 fC | 0.98 fC (ss_cold) | met, extracted core |
-| supply_current | at most 1.0 mA | 0.79 mA | tt only | met, extracted core |
-| function_typical | at most 5 % | 2.43 % | tt only | met, extracted core |
-| function | at most 10 % | 2.43 % | 2.97 % (ff_hot) | met, extracted core |
-| replica_loop_pm | at least 45 deg | 88.6 deg | 83.1 deg (ff_hot) | met, extracted core |
-| buffer_loop_pm | at least 45 deg | 60.4 deg | 57.5 deg (ss_cold) | met, extracted core |
-| startup | at most 10 us | 1.32 us | 1.56 us (ss_cold) | met, extracted core |
-| model_agreement (model against transistors) | at most 0.5 fC | 0.267 fC | 0.307 fC (ff_hot) | met, model against extracted core |
-| stack_margin (own) | at least 30 mV | 35.7 mV | 31.9 mV (ss_cold) | met, extracted core |
-| bias_copy (own) | at most 1 % | 0.48 % | 0.81 % (ss_cold) | met, extracted core |
-| bias_loop_pm (own) | at least 45 deg | 74.7 deg | 73.4 deg (ff_hot) | met, extracted core |
-| dum_tracking (own) | at most 1 mV | 1.69 mV | 2.48 mV (ss_hot) | pending |
-| dum_recovery (own) | at most 1 mV | 0.04 mV | 8.88 mV (ss_hot) | pending |
-| lead_response (own) | at most 10 % | 6.5 % | 18.7 % (ss_hot) | pending |
-| model_charge_per_cycle (own, model) | at most 1.5 fC | 0.195 fC | 1.047 fC (ss_cold) | met, model against extracted core |
-
-The same benches at five crossings of process, supply, temperature and passives are tabled in doc/design_review.rst, section 4. The rows not met and the faults found by the reviews that are not mended are listed in `signoff/pending` with their reasons and best figures.
-
-## 4. Set-up
+## 5. Set-up
 
 The project needs ngspice 45, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT`, tclsh 8.6 with tcllib, Icarus Verilog, gnuplot, GNU make and the `signoff` command, which judges every bench against the specification. `.ci/run` installs what is missing from Debian's packages and then runs the tests.
 
