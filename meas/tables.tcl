@@ -338,11 +338,28 @@ proc tables::timing {path} {
 # Charge
 # ------------------------------------------------------------------------------
 
+# Whether the steering pair of a side crossed within the window. A pulse
+# that the drivers swallow leaves the pair uncrossed, and the feedthrough of
+# its half-swung gates may then bring a little charge of either sign (up to
+# 0.23 fC at ss_hot_bcs, 0.70 V, for 100 ps of DN).
+proc tables::switched {data side start stop} {
+    lassign [dict get {up {upn upd} dn {dno dnd}} $side] first second
+    set time [wrdata::scale $data time]
+    set a [wrdata::real $data $first]
+    set b [wrdata::real $data $second]
+    set before [expr {[charge::sample $time $a $start] - [charge::sample $time $b $start]}]
+    foreach t $time x $a y $b {
+        if {$t > $start && $t < $stop && ($x - $y) * $before < 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Lone pulses of one side as {width charge}. Window k of length slot starts at
 # lead + k * slot. Window 0 holds no pulse and gives the baseline, and every
-# pulse must lie alone in a later window. A pulse that the drivers swallow
-# gives a charge within the run's accuracy of zero, which may come out
-# slightly negative and is kept as measured.
+# pulse must lie alone in a later window. A pulse that switched the pump
+# must bring charge of its own sign, within the run's accuracy.
 proc tables::lone {data side lead slot} {
     variable noise
     set path [dict get $data path]
@@ -380,7 +397,7 @@ proc tables::lone {data side lead slot} {
         }
         set start [expr {$lead + $k * $slot}]
         set q [expr {$sign * ([charge::integrate $time $iout $start [expr {$start + $slot}]] - $baseline)}]
-        if {$q < -$noise} {
+        if {$q < -$noise && [switched $data $side $start [expr {$start + $slot}]]} {
             error "$path: $side pulse at $rise gives [format %.4g $q] C, the wrong sign"
         }
         lappend found [list [expr {$fall - $rise}] $q]

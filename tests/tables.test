@@ -269,6 +269,15 @@ test tables-3.4 {a swallowed pulse within the accuracy of zero is kept} -body {
     format %.3f [expr {1e15 * $q}]
 } -result -0.040
 
+test tables-3.4b {a pair that never crosses counts as swallowed} -body {
+    # UP lines cross between 1.1 and 1.3 ns, DN lines come within 0.2 V only
+    set rows {{0.0 1.2 0.0 0.0 1.2} {1.0e-9 1.2 0.0 0.0 1.2} {1.1e-9 0.5 0.7 0.5 0.7}
+              {1.2e-9 0.0 1.2 0.5 0.7} {1.3e-9 1.2 0.0 0.0 1.2} {3.0e-9 1.2 0.0 0.0 1.2}}
+    set path [signals::write [file join $::scratch cross.txt] {time upn upd dno dnd} $rows]
+    set data [wrdata::read $path]
+    list [tables::switched $data up 0.5e-9 2e-9] [tables::switched $data dn 0.5e-9 2e-9]
+} -result {1 0}
+
 test tables-3.5 {an UP pulse that removes charge fails} -body {
     set wrong [lreplace $::ups 2 2 [list [at 3] 300e-12 -31e-15]]
     set path [pulse_run [file join $::scratch sign.txt] $wrong $::downs]
