@@ -22,6 +22,10 @@ vout   out 0 0.55
 .nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
 .option vntol=1e-6 abstol=1e-12
 
+* logic nodes and steering lines of the idle pump
+.nodeset v(upb)={vdd} v(up)=0 v(dnb)={vdd} v(dn)=0 v(enb)=0 v(en)={vdd}
+.nodeset v(xtop.upn)={vdd} v(xtop.upd)=0 v(xtop.dno)=0 v(xtop.dnd)={vdd}
+
 .control
 save v(out) v(xtop.dum)
 dc vout 0.4 0.7 0.05

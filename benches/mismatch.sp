@@ -35,6 +35,14 @@ vout   out 0 0.55
 .nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
 .option vntol=1e-6 abstol=1e-12
 
+* Logic nodes and steering lines from the held inputs, as in the table
+* decks. One tt sample found no operating point without them (trouble with
+* node upb) after the drivers got their input inverters.
+.nodeset v(upb)={vdd*(1-upon)} v(up)={vdd*upon} v(dnb)={vdd*(1-dnon)} v(dn)={vdd*dnon}
+.nodeset v(enb)=0 v(en)={vdd}
+.nodeset v(xtop.upn)={vdd*(1-upon)} v(xtop.upd)={vdd*upon}
+.nodeset v(xtop.dno)={vdd*dnon} v(xtop.dnd)={vdd*(1-dnon)}
+
 * ------------------------------------------------------------------------------
 * VDSAT twins
 * ------------------------------------------------------------------------------

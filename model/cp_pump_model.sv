@@ -199,11 +199,13 @@ module cp_pump_model #(
         for (int side_index = 0; side_index < 2; side_index++)
             for (int p = 0; p < POINTS; p++)
                 lone_count[side_index][p] = 0;
+        // A pulse that the drivers swallow may bring a few tenths of a fC of
+        // the wrong sign through its half-swung gates (0.23 fC at ss_hot_bcs).
         for (int row = 0; row < row_count; row++) begin
             if ($sscanf(row_text(row), "%s %g %g %g %s",
                         side_name, vout_v, width, charge, extra) != 4
                     || !finite(vout_v) || !finite(width) || !finite(charge)
-                    || width < 0.0 || charge < -0.05e-15)
+                    || width < 0.0 || charge < -0.5e-15)
                 bad_row("charge.tbl", row);
             if (side_name == "up")
                 side = UP;

@@ -288,16 +288,16 @@ test model-3.8 {charge row off the window points fails} -body {
     list $status $printed [string match {*charge.tbl row 1 cannot be read*} $output]
 } -result {1 0 1}
 
-test model-3.10 {negative lone charge beyond 0.05 fC fails} -body {
+test model-3.10 {negative lone charge beyond 0.5 fC fails} -body {
     lassign [faulted [tables negative charge.tbl {
-        lset lines 2 [string map {1.000000e-14 -1.000000e-16} [lindex $lines 2]]
+        lset lines 2 [string map {1.000000e-14 -1.000000e-15} [lindex $lines 2]]
     }]] status printed output
     list $status $printed [string match {*charge.tbl row 1 cannot be read*} $output]
 } -result {1 0 1}
 
-test model-3.11 {swallowed pulse a few aC below zero is read} -body {
+test model-3.11 {swallowed pulse 0.23 fC below zero is read} -body {
     lassign [faulted [tables swallowed charge.tbl {
-        lset lines 2 [string map {1.000000e-14 -4.000000e-20} [lindex $lines 2]]
+        lset lines 2 [string map {1.000000e-14 -2.300000e-16} [lindex $lines 2]]
     }]] status printed output
     list $status $printed
 } -result {0 1}
