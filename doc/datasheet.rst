@@ -153,7 +153,10 @@ next table.
 
 The table gives every row of ``signoff/cp.toml`` at each corner, from one
 ``signoff run signoff/cp.toml`` inside ``.ci/run`` on a clean clone of the
-design at commit a7850cd (25 December 2026). The core is extracted in every row, and the
+design at commit a7850cd (25 December 2026), before the drivers got their
+input inverters, the core layout its tie and dummy repairs, and the qnet
+bench its 5 ps step and integrator. The worst figures of the present design
+over the five corners are in the README, section 2. The core is extracted in every row, and the
 model rows come from the real-number model with tables made at the same
 corner. Noise figures are estimates from ``.noise`` on a frozen switch
 state, because ngspice has no periodic noise analysis. Rows marked own are
@@ -877,42 +880,13 @@ extraction, as printed by ``meas/coupling.tcl``.
 8. Open items
 =============
 
-The rows below are not met and stand in ``signoff/pending`` with their
-best figures and reasons. All are the project's own rows or faults found by
-the reviews. Every row of the specification is met. The row figures come
-from the ``.ci/run`` of commit a7850cd (extracted core), and those of the
-review items from the scratch runs that ``signoff/pending`` names.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Item
-     - Best or worst figure
-     - Reason
-   * - dum_tracking (own, at most 1 mV)
-     - 2.48 mV at ss_hot, 1.28 mV at ff_hot
-     - four buffer designs recorded (``doc/failures.rst``, items 8, 9 and 14); the peak follows a change of the lead's sign while OUT still moves
-   * - dum_recovery (own, at most 1 mV)
-     - 8.88 mV at ss_hot, 0.04 mV at tt
-     - three recorded attempts (``doc/failures.rst``, item 14); DUM lags OUT five cycles after a held UP
-   * - lead_response (own, at most 10 %)
-     - 18.7 % at ss_hot, 3.0 % at ff_hot
-     - three driver designs recorded (``doc/failures.rst``, item 7); the kit inverters and driver edges stretch a 40 ps lead at the ss corners
-   * - buffer-held-dn (review U2)
-     - 2.96 mV at ss_hot five cycles after a held DN
-     - no row covers a held DN; not mended
-   * - buffer-windup (review U3, U6)
-     - 1.2 to 1.3 mV for tens of microseconds after a held UP
-     - the frozen servo integrates on its floor; not mended
-   * - buffer-sink (review U4)
-     - DUM 55.9 mV above OUT at 0.40 V, ss_hot_bcs, DN held
-     - two scratch resizings reached 45.8 mV; not mended
-   * - buffer-enable (review U7, U8, U12)
-     - 6192 fC onto the filter at enable, ss_hot
-     - DUM sits near 0 V while disabled; not mended
-   * - buffer-servo-mismatch (review U9)
-     - sigma 1.32 mV of DUM - OUT at ss_hot
-     - the servo's own mismatch; not mended
-
-The buffer items call for a fifth design of ``cp_buf``, with a review of
-its own before it is built.
+The rows and review cases not met stand in ``signoff/pending``, each with
+its best figure and reason, and CI prints that list. They are the project's
+own rows on the dummy node (dum_tracking, dum_recovery, dum_held_dn,
+dum_windup, dum_sink, enable_step, enable_dum, dum_offset and dum_noise),
+the own row lead_response, the time-step check of the qnet charges, the
+seeded qnet record of the buffer's mismatch, the rerun of the crossings
+table, and the open cases of the buffer reviews (U12, V1, V4 to V8). Every
+row of the specification is met in the run that the README names. Five
+buffer designs are recorded in ``doc/failures.rst`` (items 8, 9, 14 and
+22), and four driver designs (items 7 and 19).

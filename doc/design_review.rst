@@ -11,7 +11,9 @@ added cases S1 and S2, and a review of the layout, the model and the
 revisions after the first cut added T1 to T7. The repaired bias had a
 review of its own, given the specification and the change, which added B1
 to B5, and so had the fourth buffer design, which added U1 to U12. The runs
-at the crossings and on the extracted core added C1 to C3. The table gives
+at the crossings and on the extracted core added C1 to C3. The third round
+of the review, the review of the planned work after it and the review of
+the fifth buffer design are in section 5. The table gives
 each failing case, its severity, the fix and the run that covers it. A
 bench named here is a deck in ``benches/`` that ``signoff run
 signoff/cp.toml`` runs at every corner of the configuration unless the row
@@ -872,7 +874,7 @@ the hard macro and is not built yet.
      - None yet. From OUT at 0.26 V every DC stepping method failed at tt.
      - ``signoff/pending``
    * - V7
-     - dum_offset takes mean plus 3 sigma of the largest |offset| over the
+     - dum_offset takes mean plus 3 sigma of the largest magnitude of the offset over the
        window, which reads near 2.6 sigma of a signed offset.
      - minor
      - None yet.

@@ -31,33 +31,11 @@ The pump is five blocks and the loop filter, each a hand-written SPICE subcircui
 
 ## 2. Results
 
-The table gives each row at the typical corner and its worst over the corners tt, ss_cold, ss_hot and ff_hot, from `signoff run signoff/cp.toml` in the `.ci/run` of commit a7850cd on a clean clone (25 December 2026). The core in those runs is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. The two model rows compare the real-number model, with its tables made from block runs at the same corner, against the transistors. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis. The random mismatch rows take 30 fixed seeds. Rows marked own are the project's own, from the headroom rule of the design and from the reviews. The run's table labels every figure "on the schematic", because the configuration is of kind models, while the core netlist in every bench is the extraction. The datasheet gives every corner.
+The table gives each row of `signoff/cp.toml` with its worst figure over the five corners (tt, ss_cold, ss_hot, ff_hot and ss_hot_bcs), from `signoff run signoff/cp.toml` in the `.ci/run` of commit @COMMIT@ on a clean clone (@DATE@). `doc/results.tcl` writes it from that run's `report.json`. The core in those runs is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. The two model rows compare the real-number model, with its tables made from block runs at the same corner, against the transistors. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis, and the random mismatch rows take 30 fixed seeds. The run labels every figure "on the schematic", because the configuration is of kind models, while the core netlist in every bench is the extraction. Rows marked pending stand in `signoff/pending` with their reasons and best figures; every one of them is a row of the project's own or a case of the reviews.
 
-| Row | Limit | tt | Worst over the corners | Status |
-|---|---|---|---|---|
-| mismatch_systematic | at most 1.5 % | 0.0015 % | 0.0067 % (ff_hot) | met, extracted core |
-| mismatch_random (mean plus 3 sigma, 30 seeds) | at most 4 % | 1.39 % | 1.55 % (ss_cold) | met, extracted core |
-| mismatch_random_stretch | at most 2.5 % | 1.39 % | 1.55 % (ss_cold) | met, extracted core |
-| noise_1mhz (estimate) | at most 25 pA/rtHz | 12.0 pA/rtHz | 12.4 pA/rtHz (ss_hot) | met, extracted core |
-| noise_10khz (estimate) | at most 150 pA/rtHz | 57.3 pA/rtHz | 59.7 pA/rtHz (ss_cold) | met, extracted core |
-| noise_10khz_stretch (estimate) | at most 80 pA/rtHz | 57.3 pA/rtHz | 59.7 pA/rtHz (ss_cold) | met, extracted core |
-| charge_per_cycle | at most 1.5 fC | 0.14 fC | 0.98 fC (ss_cold) | met, extracted core |
-| supply_current | at most 1.0 mA | 0.79 mA | tt only | met, extracted core |
-| function_typical | at most 5 % | 2.43 % | tt only | met, extracted core |
-| function | at most 10 % | 2.43 % | 2.97 % (ff_hot) | met, extracted core |
-| replica_loop_pm | at least 45 deg | 88.6 deg | 83.1 deg (ff_hot) | met, extracted core |
-| buffer_loop_pm | at least 45 deg | 60.4 deg | 57.5 deg (ss_cold) | met, extracted core |
-| startup | at most 10 us | 1.32 us | 1.56 us (ss_cold) | met, extracted core |
-| model_agreement (model against transistors) | at most 0.5 fC | 0.267 fC | 0.307 fC (ff_hot) | met, model against extracted core |
-| stack_margin (own) | at least 30 mV | 35.7 mV | 31.9 mV (ss_cold) | met, extracted core |
-| bias_copy (own) | at most 1 % | 0.48 % | 0.81 % (ss_cold) | met, extracted core |
-| bias_loop_pm (own) | at least 45 deg | 74.7 deg | 73.4 deg (ff_hot) | met, extracted core |
-| dum_tracking (own) | at most 1 mV | 1.69 mV | 2.48 mV (ss_hot) | pending |
-| dum_recovery (own) | at most 1 mV | 0.04 mV | 8.88 mV (ss_hot) | pending |
-| lead_response (own) | at most 10 % | 6.5 % | 18.7 % (ss_hot) | pending |
-| model_charge_per_cycle (own, model) | at most 1.5 fC | 0.195 fC | 1.047 fC (ss_cold) | met, model against extracted core |
+@RESULTS@
 
-The same benches at five crossings of process, supply, temperature and passives are tabled in doc/design_review.rst, section 4. The rows not met and the faults found by the reviews that are not mended are listed in `signoff/pending` with their reasons and best figures.
+The rows on the dummy node (dum_tracking to dum_noise) are those of the fourth buffer design. A fifth design was tried and taken out after its review (doc/failures.rst, item 22). The crossings table in doc/design_review.rst, section 4, is from the earlier drivers and has not been rerun.
 
 ## 3. Datasheet
 
@@ -169,4 +147,4 @@ export PDK_ROOT=/opt/pdk
 make test
 ```
 
-`make` runs the main job, the function bench at the typical corner. `make test` draws, checks and extracts the core, runs the Tcl measurement tests and the model's self-checking testbench (`make model-test`), and then `signoff run` on each configuration in `signoff/`. `make layout` draws the core with Magic and writes its centroid table, `make extract` extracts and merges it, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`, and `make otanoise` compares the servo's predicted noise corner with `.noise`. `make records` runs the model bench at every corner and then the model's linearity and ripple records on each corner's tables (`build/model/CORNER/`), and `make plots` adds the noise bench at tt and writes the datasheet's plots into `doc/`. The `.ci/run` of commit a7850cd took 27 minutes (1642 s) on 8 cores. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+`make` runs the main job, the function bench at the typical corner. `make test` draws, checks and extracts the core, runs the Tcl measurement tests and the model's self-checking testbench (`make model-test`), and then `signoff run` on each configuration in `signoff/`. `make layout` draws the core with Magic and writes its centroid table, `make extract` extracts and merges it, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`, and `make otanoise` compares the servo's predicted noise corner with `.noise`. `make records` runs the model bench at every corner and then the model's linearity and ripple records on each corner's tables (`build/model/CORNER/`), and `make plots` adds the noise bench at tt and writes the datasheet's plots into `doc/`. `make step-check` runs the qnet bench's centre runs at 5 ps and at 2.5 ps (`benches/step.toml`, outside CI) and prints the largest difference of a charge and of a lead change. The `.ci/run` of commit a7850cd took 27 minutes (1642 s) on 8 cores. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
