@@ -406,3 +406,14 @@ point to is a buffer whose bias is alive before the sources and whose servo
 keeps its state while disabled, and a Cdum that does not couple the
 buffer's noise onto OUT, which in turn needs a buffer fast enough to follow
 OUT at several mV/ns.
+
+23. Mismatch table sample without an operating point near 0 V
+=============================================================
+
+In the ``.ci/run`` of commit 44ac02b the model bench at ss_hot stopped on
+its mismatch table: sample 20 found no operating point at OUT = 0.05 V
+(trouble with node ``xtop.xbias.pct``), in the part of the sweep from 0.55 V
+down to 0 V that repair M1 added. Gmin and source stepping failed, and the
+transient start stopped on a time step too small. The other four corners
+ran through. Not mended yet: the rows model_agreement and
+model_charge_per_cycle stand in ``signoff/pending`` for ss_hot.
