@@ -31,9 +31,39 @@ The pump is five blocks and the loop filter, each a hand-written SPICE subcircui
 
 ## 2. Results
 
-The table gives each row of `signoff/cp.toml` with its worst figure over the five corners (tt, ss_cold, ss_hot, ff_hot and ss_hot_bcs), from `signoff run signoff/cp.toml` in the `.ci/run` of commit @COMMIT@ on a clean clone (@DATE@). `doc/results.tcl` writes it from that run's `report.json`. The core in those runs is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. The two model rows compare the real-number model, with its tables made from block runs at the same corner, against the transistors. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis, and the random mismatch rows take 30 fixed seeds. The run labels every figure "on the schematic", because the configuration is of kind models, while the core netlist in every bench is the extraction. Rows marked pending stand in `signoff/pending` with their reasons and best figures; every one of them is a row of the project's own or a case of the reviews.
+The table gives each row of `signoff/cp.toml` with its worst figure over the five corners (tt, ss_cold, ss_hot, ff_hot and ss_hot_bcs), from `signoff run signoff/cp.toml --only spec` on this machine at commit 5a61eca (25 December 2026), not on a clean clone. That commit still held the hold switch of the fifth buffer design, since taken out, so the dummy-node rows in it are those of the switch. `doc/results.tcl` writes the table from the run's `report.json`. The core is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis, and the random mismatch rows take 30 fixed seeds. The run labels every figure "on the schematic", because the configuration is of kind models, while the core netlist in every bench is the extraction. Rows marked pending stand in `signoff/pending` with their reasons and best figures.
 
-@RESULTS@
+The `.ci/run` of commit 44ac02b on a clean clone then failed its spec check: one mismatch sample at ss_hot (sample 25) and one sample of the model bench's mismatch table at ss_hot found no operating point, so mismatch_random, model_agreement and model_charge_per_cycle had no value there (doc/failures.rst, item 23). These rows stand in `signoff/pending`. No run has signed the design off.
+
+| Row | Limit | Worst over the corners | Status |
+|---|---|---|---|
+| mismatch_systematic | at most 1.5 % | 0.00681029 % (ff_hot) | met |
+| mismatch_random | | no value at one corner or more | error |
+| noise_1mhz | at most 25 pA/rtHz | 12.4142 pA/rtHz (ss_hot) | met |
+| noise_10khz | at most 150 pA/rtHz | 59.6906 pA/rtHz (ss_cold) | met |
+| charge_per_cycle | at most 1.5 fC | 0.881071 fC (ss_cold) | met |
+| supply_current | at most 1 mA | 0.8233319 mA (tt) | met |
+| function_typical | at most 5 % | 2.66308 % (tt) | met |
+| function | at most 10 % | 3.5751 % (ss_hot_bcs) | met |
+| replica_loop_pm | at least 45 deg | 83.0581 deg (ff_hot) | met |
+| buffer_loop_pm | at least 45 deg | 57.5398 deg (ss_cold) | met |
+| startup | at most 10 us | 1.56359 us (ss_cold) | met |
+| model_agreement | | no value at one corner or more | error |
+| stack_margin | at least 30 mV | 31.8799 mV (ss_cold) | met |
+| bias_copy | at most 1 % | 0.812015 % (ss_cold) | met |
+| bias_loop_pm | at least 45 deg | 73.3833 deg (ff_hot) | met |
+| dum_tracking | at most 1 mV | 3.76801 mV (ss_hot_bcs) | pending |
+| dum_recovery | at most 1 mV | 9.127503 mV (ss_hot) | pending |
+| dum_held_dn | at most 1 mV | 5.676424 mV (ff_hot) | fail |
+| dum_windup | at most 1 mV | 16.76237 mV (ss_hot_bcs) | fail |
+| dum_sink | at most 1 mV | 1.761928 mV (tt) | fail |
+| enable_step | at most 5 mV | 11.5807 mV (ff_hot) | fail |
+| enable_dum | at most 1 mV | 1.79505 mV (ss_hot_bcs) | fail |
+| dum_offset | | no value at one corner or more | error |
+| dum_noise | | no value at one corner or more | error |
+| lead_response | at most 10 % | 11.9215 % (ss_cold) | pending |
+| lead_symmetry | at most 5 % | 4.81612 % (ff_hot) | met |
+| model_charge_per_cycle | | no value at one corner or more | error |
 
 The rows on the dummy node (dum_tracking to dum_noise) are those of the fourth buffer design. A fifth design was tried and taken out after its review (doc/failures.rst, item 22). The crossings table in doc/design_review.rst, section 4, is from the earlier drivers and has not been rerun.
 
