@@ -415,5 +415,7 @@ its mismatch table: sample 20 found no operating point at OUT = 0.05 V
 (trouble with node ``xtop.xbias.pct``), in the part of the sweep from 0.55 V
 down to 0 V that repair M1 added. Gmin and source stepping failed, and the
 transient start stopped on a time step too small. The other four corners
-ran through. Not mended yet: the rows model_agreement and
-model_charge_per_cycle stand in ``signoff/pending`` for ss_hot.
+ran through. In the same run the mismatch bench lost sample 25 at ss_hot
+the same way, although its deck now starts the logic nodes and steering
+lines from the held inputs. Not mended yet: the rows mismatch_random,
+model_agreement and model_charge_per_cycle stand in ``signoff/pending``.

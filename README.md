@@ -177,4 +177,4 @@ export PDK_ROOT=/opt/pdk
 make test
 ```
 
-`make` runs the main job, the function bench at the typical corner. `make test` draws, checks and extracts the core, runs the Tcl measurement tests and the model's self-checking testbench (`make model-test`), and then `signoff run` on each configuration in `signoff/`. `make layout` draws the core with Magic and writes its centroid table, `make extract` extracts and merges it, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`, and `make otanoise` compares the servo's predicted noise corner with `.noise`. `make records` runs the model bench at every corner and then the model's linearity and ripple records on each corner's tables (`build/model/CORNER/`), and `make plots` adds the noise bench at tt and writes the datasheet's plots into `doc/`. `make step-check` runs the qnet bench's centre runs at 5 ps and at 2.5 ps (`benches/step.toml`, outside CI) and prints the largest difference of a charge and of a lead change. The `.ci/run` of commit a7850cd took 27 minutes (1642 s) on 8 cores. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+`make` runs the main job, the function bench at the typical corner. `make test` draws, checks and extracts the core, runs the Tcl measurement tests and the model's self-checking testbench (`make model-test`), and then `signoff run` on each configuration in `signoff/`. `make layout` draws the core with Magic and writes its centroid table, `make extract` extracts and merges it, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`, and `make otanoise` compares the servo's predicted noise corner with `.noise`. `make records` runs the model bench at every corner and then the model's linearity and ripple records on each corner's tables (`build/model/CORNER/`), and `make plots` adds the noise bench at tt and writes the datasheet's plots into `doc/`. `make step-check` runs the qnet bench's centre runs at 5 ps and at 2.5 ps (`benches/step.toml`, outside CI) and prints the largest difference of a charge and of a lead change. The `.ci/run` of commit a7850cd took 27 minutes (1642 s) on 8 cores; that of commit 44ac02b, with the 5 ps qnet step and the fifth corner, was still in its faults check after 65 minutes. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
