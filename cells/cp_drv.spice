@@ -31,16 +31,16 @@
 * input buffer
 XuiN   ui   UP   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1  ; about one kit inv_2 of load
 XuiP   ui   UP   VDD  VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
-XusN   us   ui   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
+XusN   us   ui   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1  ; about 2.7x the input stage
 XusP   us   ui   VDD  VDD  sg13_lv_pmos w=8u   l=0.13u ng=1
 
 * enable gate, held high while EN is low so UPD is low and UPN high
 XugN1  ux   us   um   VSS  sg13_lv_nmos w=8u   l=0.13u ng=1
-XugN2  um   EN   VSS  VSS  sg13_lv_nmos w=8u   l=0.13u ng=1
+XugN2  um   EN   VSS  VSS  sg13_lv_nmos w=8u   l=0.13u ng=1  ; stacked pair as strong as one 4u device
 XugP1  ux   us   VDD  VDD  sg13_lv_pmos w=6u   l=0.13u ng=1
 XugP2  ux   EN   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
 
-XubN   ub   ux   VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=1
+XubN   ub   ux   VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=1  ; drives both branches, about 2x its gate
 XubP   ub   ux   VDD  VDD  sg13_lv_pmos w=12u  l=0.13u ng=1
 
 * pass-gate branch
@@ -81,16 +81,16 @@ XuoCP  UPD  uc   VDD  VDD  sg13_lv_pmos w=24u  l=0.13u ng=6
 * input buffer
 XdiN   di   DN   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1  ; about one kit inv_2 of load
 XdiP   di   DN   VDD  VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
-XdsN   ds   di   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
+XdsN   ds   di   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1  ; about 2.7x the input stage
 XdsP   ds   di   VDD  VDD  sg13_lv_pmos w=8u   l=0.13u ng=1
 
 * enable gate, held high while EN is low so DNO is low and DND high
 XdgN1  dx   ds   dm   VSS  sg13_lv_nmos w=8u   l=0.13u ng=1
-XdgN2  dm   EN   VSS  VSS  sg13_lv_nmos w=8u   l=0.13u ng=1
+XdgN2  dm   EN   VSS  VSS  sg13_lv_nmos w=8u   l=0.13u ng=1  ; stacked pair as strong as one 4u device
 XdgP1  dx   ds   VDD  VDD  sg13_lv_pmos w=6u   l=0.13u ng=1
 XdgP2  dx   EN   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=1
 
-XdbN   db   dx   VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=1
+XdbN   db   dx   VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=1  ; drives both branches, about 2x its gate
 XdbP   db   dx   VDD  VDD  sg13_lv_pmos w=12u  l=0.13u ng=1
 
 * pass-gate branch
