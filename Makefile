@@ -8,7 +8,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all function test unit signoff layout rules extract picture gmid otanoise \
-        model-test linearity ripple records plots step-check clean
+        model-test linearity ripple records plots step-check seeds clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -23,7 +23,16 @@ function: extract
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: layout rules extract unit model-test signoff
+# The unit tests and the model's check bench (about 5 minutes on one core)
+# run beside the sign-off, and their log is printed after it.
+test: layout rules extract
+	@mkdir -p build/logs
+	@status=0; \
+	$(MAKE) -k --no-print-directory unit model-test > build/logs/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$unit || status=1; \
+	echo "== make unit model-test (build/logs/unit.log)"; cat build/logs/unit.log; \
+	exit $$status
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -132,6 +141,11 @@ plots: records picture
 # The qnet centre runs at 5 ps against 2.5 ps, at typical
 step-check: extract
 	$(SIGNOFF) sim benches/step.toml qnet_step --corner tt
+
+# Charge per cycle of the qnet deck's equal pulses over 30 fixed-seed
+# mismatch samples, at typical (review case Z3)
+seeds: extract
+	$(SIGNOFF) sim benches/seeds.toml qnet_seeds --corner tt --samples 30
 
 # ------------------------------------------------------------------------------
 # Sizing charts and noise corner

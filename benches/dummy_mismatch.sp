@@ -17,20 +17,25 @@ xtop   vdda 0 en iref up dn out cp_top
 vout   out 0 0.55
 
 * same start and tolerances as the mismatch bench
-.nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
-.nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
+.include bias_nodesets.spice
 .nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
 .option vntol=1e-6 abstol=1e-12
 
-* logic nodes and steering lines of the idle pump
-.nodeset v(upb)={vdd} v(up)=0 v(dnb)={vdd} v(dn)=0 v(enb)=0 v(en)={vdd}
-.nodeset v(xtop.upn)={vdd} v(xtop.upd)=0 v(xtop.dno)=0 v(xtop.dnd)={vdd}
+* logic nodes, driver chains and steering lines of the idle pump
+.param upon=0 dnon=0
+.include logic_nodesets.spice
 
+* Each sweep starts at 0.55 V, where the nodesets put DUM and REP. From
+* 0.40 V no operating point was found for any sample at ss_cold (gmin and
+* source stepping and the transient start failed), where an operating point
+* at 0.55 V converged at once.
 .control
 save v(out) v(xtop.dum)
-dc vout 0.4 0.7 0.05
-let offset = 1000*abs(v(xtop.dum) - v(out))
-let dum_offset_mv = vecmax(offset)
+dc vout 0.55 0.4 -0.05
+let low = vecmax(1000*abs(v(xtop.dum) - v(out)))
+dc vout 0.55 0.7 0.05
+let high = vecmax(1000*abs(v(xtop.dum) - v(out)))
+let dum_offset_mv = (dc1.low + high + abs(dc1.low - high))/2
 print dum_offset_mv
 .endc
 .end

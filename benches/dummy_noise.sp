@@ -37,9 +37,14 @@ lholda outa vha 10
 vha    vha 0 dc {vset} ac 0
 
 * same start as the noise bench
-.nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
-.nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
+.include bias_nodesets.spice
 .nodeset v(xtop.dum)={vset} v(xtop.rep)={vset}
+
+* Logic nodes, driver chains and steering lines of the idle pump, as in
+* the dummy mismatch bench. Without them no operating point was found at
+* ss_cold (gmin and source stepping and the transient start failed).
+.param upon=0 dnon=0
+.include logic_nodesets.spice
 .option vntol=1e-5 abstol=1e-11
 
 .control

@@ -30,18 +30,12 @@ vout   out 0 0.55
 * default start, so the bias lines start near their values and the solver
 * runs with tighter absolute tolerances. Samples 3 and 4 at ff_hot still
 * failed with vntol=1e-5 and abstol=1e-11 on the extracted core.
-.nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
-.nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
+.include bias_nodesets.spice
 .nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
 .option vntol=1e-6 abstol=1e-12
 
-* Logic nodes and steering lines from the held inputs, as in the table
-* decks. One tt sample found no operating point without them (trouble with
-* node upb) after the drivers got their input inverters.
-.nodeset v(upb)={vdd*(1-upon)} v(up)={vdd*upon} v(dnb)={vdd*(1-dnon)} v(dn)={vdd*dnon}
-.nodeset v(enb)=0 v(en)={vdd}
-.nodeset v(xtop.upn)={vdd*(1-upon)} v(xtop.upd)={vdd*upon}
-.nodeset v(xtop.dno)={vdd*dnon} v(xtop.dnd)={vdd*(1-dnon)}
+* Logic nodes, driver chains and steering lines from the held inputs
+.include logic_nodesets.spice
 
 * ------------------------------------------------------------------------------
 * VDSAT twins

@@ -23,8 +23,11 @@ hout   nout 0 vout 1
 * Without a start near the bias values, the operating point at ss_cold and
 * OUT = 0.70 V failed every stepping method. The same start as in the
 * mismatch bench finds it.
-.nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
-.nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
+.include bias_nodesets.spice
+
+* both sides held on, the frozen switch state of the estimate
+.param upon=1 dnon=1
+.include logic_nodesets.spice
 .nodeset v(xtop.dum)={vset} v(xtop.rep)={vset}
 .option vntol=1e-5 abstol=1e-11
 

@@ -3,7 +3,8 @@ tables dc bench: pump currents and leakage against VOUT
 * tables_dc.sp -- pump currents and leakage against VOUT
 * ==============================================================================
 * UP alone, DN alone, then both sides steered to DUM, each with OUT swept
-* from 0 V to the first 50 mV step at or above VDD.
+* from 0 V to the first 50 mV step at or above VDD, in 10 mV steps of which
+* meas/tables.tcl keeps the 50 mV grid (see tables_mismatch.sp).
 
 .include harness.spice
 .include ../cells/cp_top.spice
@@ -24,51 +25,47 @@ vout   out 0 0.55
 * ss_cold and ff_hot. Each state is swept from 0.55 V down to 0 V and
 * again up to VDD, because at ss_cold no operating point was found at
 * 0.30 or 0.40 V, with DUM and REP set to 0.55 V or to 0.30 V.
-.nodeset v(iref)={0.5*vdd} v(xtop.vbn)={0.22*vdd} v(xtop.vcn)=0.55 v(xtop.vcp)={vdd-0.7}
-.nodeset v(xtop.vbp)={vdd-0.5} v(xtop.vpb)={vdd-0.55} v(xtop.vnb)=0.42
+.include bias_nodesets.spice
 .nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
 .option vntol=1e-6 abstol=1e-12
 
-* The logic nodes are set to follow the held inputs. Without them no
-* operating point was found with UP held at ss_hot once the UPD pull-down of
-* cp_drv was narrowed to 1.2 um, nor without the EN pair with UP held at
-* ff, 105 C and 1.14 V.
-.nodeset v(upb)={vdd*(1-upon)} v(up)={vdd*upon} v(dnb)={vdd*(1-dnon)} v(dn)={vdd*dnon}
-.nodeset v(enb)=0 v(en)={vdd}
-.nodeset v(xtop.upn)={vdd*(1-upon)} v(xtop.upd)={vdd*upon}
-.nodeset v(xtop.dno)={vdd*dnon} v(xtop.dnd)={vdd*(1-dnon)}
+* The logic nodes follow the held inputs. Without them no operating point
+* was found with UP held at ss_hot once the UPD pull-down of cp_drv was
+* narrowed to 1.2 um, nor without the EN pair with UP held at ff, 105 C and
+* 1.14 V.
+.include logic_nodesets.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
-let top = 0.05 * ceil(vtop / 0.05 - 1e-6) + 0.025
+let top = 0.05 * ceil(vtop / 0.05 - 1e-6) + 0.005
 
 * UP alone
-dc vout 0.55 0 -0.05
+dc vout 0.55 0 -0.01
 let iup = i(vout)
-dc vout 0.55 $&top 0.05
+dc vout 0.55 $&top 0.01
 let iup = i(vout)
 
 * DN alone
 alterparam upon=0
 alterparam dnon=1
 reset
-dc vout 0.55 0 -0.05
+dc vout 0.55 0 -0.01
 let idn = -i(vout)
-dc vout 0.55 $&top 0.05
+dc vout 0.55 $&top 0.01
 let idn = -i(vout)
 
 * both sides off, every node kept for the nodesets of the transient decks
 alterparam dnon=0
 reset
-dc vout 0.55 0 -0.05
+dc vout 0.55 0 -0.01
 wrdata tables_dc_nodes_low.txt all
 let vout = v(out)
 let iup = dc1.iup
 let idn = dc3.idn
 let ileak = i(vout)
 wrdata tables_dc_low.txt vout iup idn ileak
-dc vout 0.55 $&top 0.05
+dc vout 0.55 $&top 0.01
 wrdata tables_dc_nodes_high.txt all
 let vout = v(out)
 let iup = dc2.iup

@@ -655,7 +655,12 @@ charge. The model's tables come from the faulty circuit, so its net charge
 moves. In the faults check of the same run the model's worst net
 charge per cycle with equal pulses moved as the next table gives, and the
 own row model_charge_per_cycle failed at every corner. The transistor runs
-of the same faulty bench are given beside it.
+of the same faulty bench are given beside it. Since then the faults check
+runs the model bench with the fault at ss_hot alone (``signoff sim
+signoff/cp.toml model --corner ss_hot`` in the faulty copy, which must
+print the row as missed), because a fault given as a row reran the model
+bench at all five corners; a scratch run of that command on the faulty copy
+gave 13.7 fC at ss_hot.
 
 .. list-table::
    :header-rows: 1

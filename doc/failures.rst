@@ -419,3 +419,56 @@ ran through. In the same run the mismatch bench lost sample 25 at ss_hot
 the same way, although its deck now starts the logic nodes and steering
 lines from the held inputs. Not mended yet: the rows mismatch_random,
 model_agreement and model_charge_per_cycle stand in ``signoff/pending``.
+
+Fix (2026-12-26): the DC decks share two starting files.
+``benches/bias_nodesets.spice`` starts the bias lines and the inner nodes
+of ``cp_bias`` (``pct``, ``pcp``, ``nref`` and the cascode feet) near their
+operating points and the enable logic of the blocks at EN high;
+``benches/logic_nodesets.spice`` starts every node of both driver chains,
+whose two cross-coupled pairs a start from nothing can leave between their
+states, from the held inputs. With them, mismatch sample 25 at ss_hot
+converged (``signoff sim signoff/cp.toml mismatch --corner ss_hot``: 30 of
+30 samples, mismatch_random 1.46 %). The table decks also sweep in 10 mV
+steps (item 24), so no step of a sweep starts far from the last point.
+Sample 20 of the model's mismatch table at ss_hot converged on this machine
+with the earlier deck too, so that failure of the CI run was not reproduced
+here; the model bench at ss_hot, rerun with the new decks, is the run that
+covers it.
+
+24. Table sweeps that stalled above the supply
+==============================================
+
+Timed here at ss_hot, one sample of the model's mismatch table took 102 s,
+of which about 80 s went into the last step of the upper sweep, from 1.10 to
+1.15 V, above the supply of 1.14 V, where the UP current falls steeply. At
+tt, where the last point is the supply itself, a sample took 13 s. Thirty
+samples at four corners, and the same again in the faults check, made the
+model bench the largest part of the CI time after the qnet bench.
+
+Fix: ``benches/tables_dc.sp`` and ``benches/tables_mismatch.sp`` sweep in
+10 mV steps, and ``tables::joined`` in ``meas/tables.tcl`` keeps the points
+of the 50 mV grid (known-answer case tables-6.17). The same sample then took
+10 s, and the model bench at ss_hot 1067 s of processor time on 4 runs at a
+time (``signoff sim signoff/cp.toml model --corner ss_hot``, 276 s), with
+model_agreement 0.154 fC and model_charge_per_cycle 0.461 fC.
+
+25. Dummy-node decks without an operating point at ss_cold
+==========================================================
+
+In the ``.ci/run`` of 209347b every one of the 30 dummy mismatch samples at
+ss_cold and the dummy noise bench at ss_cold (here, its 0.40 V point) found
+no operating point; gmin and source stepping and the transient start failed,
+with the trouble moving between ``upb``, ``xtop.xbias.enb``,
+``xtop.xdrv.ui`` and ``iref`` as nodesets were added (scratch runs of
+sample 1). With the pump idle, an operating point at OUT = 0.40 V failed
+from any start tried, while one at 0.55 V, where the nodesets put DUM and
+REP, converged at once.
+
+Fix: ``benches/dummy_mismatch.sp`` sweeps from 0.55 V down to 0.40 V and
+from 0.55 V up to 0.70 V and takes the larger offset of the two; with the
+starting files of item 23 all 30 samples at ss_cold converged
+(``signoff sim signoff/cp.toml dummy_mismatch --corner ss_cold``;
+dum_offset 4.96 mV, still pending). Not mended: the dummy noise bench runs
+a fresh operating point at each window point, and at ss_cold its 0.40 V
+point still fails, so dum_noise has no value there; the row stands in
+``signoff/pending`` with its figures from the other corners.

@@ -132,8 +132,13 @@ proc tables::sweep {data top} {
 }
 
 # One data set from DC files that sweep parts of the range, each from its own
-# start. Rows are sorted by vout, and a point swept twice is kept once.
+# start. Rows are sorted by vout, a point swept twice is kept once, and only
+# the points on the 0.05 V grid are kept. The decks sweep in 10 mV steps:
+# in 50 mV steps the one from 1.10 to 1.15 V, above a supply of 1.14 V, took
+# about 80 s of Newton iterations, and the sweeps of one mismatch table
+# sample took 102 s against 10 s in 10 mV steps (ss_hot, sample 20).
 proc tables::joined {paths} {
+    variable sweep_step
     if {![llength $paths]} {
         error "no DC files to join"
     }
@@ -162,6 +167,10 @@ proc tables::joined {paths} {
     foreach row [lsort -real -index $position $rows] {
         set v [lindex $row $position]
         if {$last ne "" && abs($v - $last) < 1e-9} {
+            continue
+        }
+        set steps [expr {$v / $sweep_step}]
+        if {abs($steps - round($steps)) * $sweep_step > 1e-6} {
             continue
         }
         lappend kept $row

@@ -2,8 +2,21 @@
 # all.tcl -- runs every test file and sets the exit status
 # ==============================================================================
 
+# With names given (tclsh tests/all.tcl layout.test), only those files run.
 set folder [file dirname [file normalize [info script]]]
-set files [lsort [glob -nocomplain -directory $folder *.test]]
+if {[llength $argv]} {
+    set files {}
+    foreach name $argv {
+        set path [file join $folder [file tail $name]]
+        if {![file isfile $path] || [file extension $path] ne ".test"} {
+            puts stderr "all.tcl: no test file $name in $folder"
+            exit 1
+        }
+        lappend files $path
+    }
+} else {
+    set files [lsort [glob -nocomplain -directory $folder *.test]]
+}
 if {![llength $files]} {
     puts stderr "all.tcl: no test files in $folder"
     exit 1

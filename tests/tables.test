@@ -569,6 +569,33 @@ test tables-6.16 {a point off the sweep fails} -body {
     tables::worst_shares [dc_files dc] [sample_files sample] {0.42}
 } -returnCodes error -match glob -result {*no sweep point at 0.42 V}
 
+# The decks sweep in 10 mV steps, 0.55 V down to 0 V and up to 1.15 V, with
+# IUP of 100 uA + 1 uA per 10 mV above 0 V
+proc fine_files {name} {
+    set low {}
+    for {set k 55} {$k >= 0} {incr k -1} {
+        set v [expr {0.55 - 0.01 * (55 - $k)}]
+        lappend low [list $v $v [expr {100e-6 + 1e-6 * $k}] 99e-6 0.0]
+    }
+    set high {}
+    for {set k 55} {$k <= 115} {incr k} {
+        set v [expr {0.55 + 0.01 * ($k - 55)}]
+        lappend high [list $v $v [expr {100e-6 + 1e-6 * $k}] 99e-6 0.0]
+    }
+    list [signals::write [file join $::scratch ${name}_low.txt] {v-sweep vout iup idn ileak} $low] \
+        [signals::write [file join $::scratch ${name}_high.txt] {v-sweep vout iup idn ileak} $high]
+}
+
+test tables-6.17 {a 10 mV sweep keeps its 50 mV points} -body {
+    set data [tables::joined [fine_files fine]]
+    set points {}
+    foreach v [wrdata::real $data vout] up [wrdata::real $data iup] {
+        lappend points [format %.2f $v] [format %.0f [expr {1e6 * $up}]]
+    }
+    list [dict get $data rows] [lrange $points 0 5] [lrange $points end-1 end] \
+        [llength [tables::sweep $data 1.14]]
+} -result {24 {0.00 100 0.05 105 0.10 110} {1.15 215} 24}
+
 # ------------------------------------------------------------------------------
 # Table files
 # ------------------------------------------------------------------------------

@@ -1,0 +1,35 @@
+* ==============================================================================
+* qnet_circuit.spice -- pump, filter, pulses and charge integrator of the
+* qnet decks
+* ==============================================================================
+* Shared by qnet.sp, qnet_step.sp and qnet_seeds.sp, which include the
+* harness and cp_top themselves. The leading pulse starts early by its lead
+* and both pulses end together; vset, uplead and dnlead are set by
+* alterparam in each deck.
+
+.param period=6.4n edge=40p start=1n width=0.2n
+.param vset=0.55 uplead=0 dnlead=0
+
+vupsrc upsrc 0 pulse(0 {vdd} {start-uplead} {edge} {edge} {width+uplead-edge} {period})
+vdnsrc dnsrc 0 pulse(0 {vdd} {start-dnlead} {edge} {edge} {width+dnlead-edge} {period})
+vensrc ensrc 0 {vdd}
+
+xtop   vdda 0 en iref up dn out cp_top
+xlf    out lfgnd cp_lf
+xvco   out lfgnd cap_cmim w=11.5u l=11.5u
+vlf    lfgnd 0 0
+
+* The filter's ground-return current also charges an integrator, 1 V per fC,
+* and the charge is read from it. A trapezoid sum of the current
+* samples of a gear run was off by up to 0.17 fC at a 5 ps step (tt, 0.55 V),
+* where the integrator agreed with a 2.5 ps run within 0.023 fC.
+fq     0 qfc vlf 1e6
+cq     qfc 0 1n
+rq     qfc 0 1e18
+
+* The bench holds OUT at vset through 10 MEG, as the loop does at DC. With
+* .ic alone the operating point at ss_cold fell back to a transient start,
+* which left the buffer's offset servo frozen with DUM 52 mV below OUT.
+* vlf does not see the hold current.
+vhold  hold 0 {vset}
+rhold  hold out 10meg

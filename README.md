@@ -166,7 +166,7 @@ Two of the kit's rules are also measured by the project's own script, `meas/rule
 
 ### 4.4 Real-number model
 
-`model/` holds a timed real-number SystemVerilog model of the pump and its filter, run in Icarus. It steers each side's current I(VOUT) to OUT between the instants at which the steering gates switch, adds each pulse's switching charge from a table of whole charge against pulse width, carries DUM - OUT as a state that drains into OUT with the buffer's time constant, and updates R1, C1 and C2 exactly between edges. The command bench `model` of `signoff/cp.toml` (`benches/model.tcl`) makes its tables at each corner from block runs of the circuit (`benches/tables_*.sp`, measured by `meas/tables.tcl`), runs the model, runs the deck of the qnet bench on transistors beside the table runs (one deck a tran run, at a 20 ps step in place of the qnet bench's 5 ps), and prints the worst difference of net charge per cycle (row model_agreement). It also prints the model's lead_response and lead_symmetry beside the transistors' (`model_lead_err_pct`, `model_lead_sym_pct` and their `spice_` twins), and the mean plus 3 sigma of the worst IUP - IDN for model seeds 1 to 30 beside that of the 30 table samples. The tables hold lone pulses of 0 to 2200 ps (a row of width 0 with no charge, then 100, 150, 300, 600, 1200 and 2200 ps), never the 200 and 240 ps of the comparison, and currents from 0 V to VDD; every model step whose VOUT lies outside the currents table is counted, and the bench fails a run that counts one. `make model-test` runs the model's self-checking testbench on typed-in tables in `tests/cases/model/`, and `tests/model.test` shows that it fails on five planted bugs (UP and DN swapped, half the current, a pump that never re-reads VOUT, the pump on the filter's V1, a buffer table read at its centre row). The planted circuit fault `upd_pulldown_width` narrows one driver device of `cp_drv` and must fail the project's row model_charge_per_cycle through the model's tables.
+`model/` holds a timed real-number SystemVerilog model of the pump and its filter, run in Icarus. It steers each side's current I(VOUT) to OUT between the instants at which the steering gates switch, adds each pulse's switching charge from a table of whole charge against pulse width, carries DUM - OUT as a state that drains into OUT with the buffer's time constant, and updates R1, C1 and C2 exactly between edges. The command bench `model` of `signoff/cp.toml` (`benches/model.tcl`) makes its tables at each corner from block runs of the circuit (`benches/tables_*.sp`, measured by `meas/tables.tcl`), runs the model, runs the deck of the qnet bench on transistors beside the table runs (one deck a tran run, at a 20 ps step in place of the qnet bench's 5 ps), and prints the worst difference of net charge per cycle (row model_agreement). It also prints the model's lead_response and lead_symmetry beside the transistors' (`model_lead_err_pct`, `model_lead_sym_pct` and their `spice_` twins), and the mean plus 3 sigma of the worst IUP - IDN for model seeds 1 to 30 beside that of the 30 table samples. The tables hold lone pulses of 0 to 2200 ps (a row of width 0 with no charge, then 100, 150, 300, 600, 1200 and 2200 ps), never the 200 and 240 ps of the comparison, and currents from 0 V to VDD; every model step whose VOUT lies outside the currents table is counted, and the bench fails a run that counts one. `make model-test` runs the model's self-checking testbench on typed-in tables in `tests/cases/model/`, and `tests/model.test` shows that it fails on five planted bugs (UP and DN swapped, half the current, a pump that never re-reads VOUT, the pump on the filter's V1, a buffer table read at its centre row). The planted circuit fault `upd_pulldown_width` narrows one driver device of `cp_drv` and must fail the project's row model_charge_per_cycle through the model's tables; its test is the model bench at ss_hot (`signoff sim signoff/cp.toml model --corner ss_hot` in the faulty copy), so that the faults check does not rerun the model bench at all five corners.
 
 ## 5. Set-up
 
