@@ -8,7 +8,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all function test unit signoff layout rules extract picture gmid otanoise \
-        model-test linearity ripple records plots step-check seeds clean
+        model-test linearity ripple records plots step-check seeds crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -141,6 +141,22 @@ plots: records picture
 # The qnet centre runs at 5 ps against 2.5 ps, at typical
 step-check: extract
 	$(SIGNOFF) sim benches/step.toml qnet_step --corner tt
+
+# Every bench at the crossings of benches/crossings.toml, and the table of
+# doc/design_review.rst, section 4, made from that run. signoff sim exits
+# with an error when a row misses, which some rows do at the crossings, so
+# the table is written in any case and shows a run that gave no value.
+CROSSINGS := ss_cold_bcs ff_lowv ff_lowv_wcs ff_hot_wcs
+BENCHES   := function recovery dummy mismatch dummy_mismatch noise dummy_noise qnet idd \
+             stability startup model
+comma     := ,
+empty     :=
+space     := $(empty) $(empty)
+crossings: extract
+	-$(SIGNOFF) sim -j 7 --out build/signoff/crossings benches/crossings.toml $(BENCHES) \
+	    --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0
+	$(TCLSH) doc/crossings.tcl build/signoff/crossings/spec/values.csv $(CROSSINGS) \
+	    > doc/crossings_table.rst
 
 # Charge per cycle of the qnet deck's equal pulses over 30 fixed-seed
 # mismatch samples, at typical (review case Z3)

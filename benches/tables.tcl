@@ -304,16 +304,7 @@ proc tables::make {header netlist dir} {
         lappend pulses [list $vout [file join $dir pulse_[tag $vout] tables_pulse.txt]]
         lappend steps [list $vout [file join $dir buffer_[tag $vout] tables_buffer.txt]]
     }
-    set halves {}
-    foreach half {low high} {
-        lappend halves [file join $dir dc tables_dc_$half.txt]
-    }
-    set spread {}
-    for {set seed 1} {$seed <= $samples} {incr seed} {
-        set folder [file join $dir mismatch [format %02d $seed]]
-        lappend spread [list [file join $folder tables_mismatch_low.txt] \
-                             [file join $folder tables_mismatch_high.txt]]
-    }
+    lassign [dc_files $dir] halves spread
     set rows [dict create \
         currents [currents $halves $spread $top] \
         timing   [timing [file join $dir pulse_[tag $timing] tables_pulse.txt]] \
@@ -342,8 +333,15 @@ proc tables::supply {header} {
 
 # Worst window mismatch of every sample, from the files of make in dir
 proc tables::sample_worst {dir} {
-    variable samples
     variable points
+    lassign [dc_files $dir] halves spread
+    return [worst_shares $halves $spread $points]
+}
+
+# The two halves of the nominal DC sweep, and the two halves of each
+# mismatch sample's sweep, as the runs in dir write them
+proc tables::dc_files {dir} {
+    variable samples
     set halves {}
     foreach half {low high} {
         lappend halves [file join $dir dc tables_dc_$half.txt]
@@ -354,7 +352,7 @@ proc tables::sample_worst {dir} {
         lappend spread [list [file join $folder tables_mismatch_low.txt] \
                              [file join $folder tables_mismatch_high.txt]]
     }
-    return [worst_shares $halves $spread $points]
+    return [list $halves $spread]
 }
 
 # The DC run goes to the head of the queue, because its node voltages seed

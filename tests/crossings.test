@@ -1,0 +1,44 @@
+# ==============================================================================
+# crossings.test -- crossings table generator
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases crossings]
+source [file join $root doc crossings.tcl]
+
+test crossings-1.1 {rows in file order, corners in the order given} -body {
+    crossings::table [file join $cases values.csv] {ff_lowv ss_cold_bcs}
+} -result [join {
+    ".. list-table::"
+    "   :header-rows: 1"
+    ""
+    "   * - Row"
+    "     - ff_lowv"
+    "     - ss_cold_bcs"
+    "   * - lead_response (%)"
+    "     - 4.35"
+    "     - 16.7"
+    "   * - charge_per_cycle (fC)"
+    "     - 0.23"
+    "     - 1.04"
+    "   * - dum_noise (1)"
+    "     - 6.123"
+    "     - no value"
+} \n]
+
+test crossings-1.2 {a corner with no value anywhere fails} -body {
+    crossings::table [file join $cases values.csv] {nokit_corner}
+} -returnCodes error -match glob -result {*no value at any of the corners nokit_corner}
+
+test crossings-1.3 {a value that is not a number fails} -body {
+    crossings::table [file join $cases garbled.csv] {ff_lowv}
+} -returnCodes error -match glob -result {*garbled.csv:2: value 'nan' is not a number}
+
+test crossings-1.4 {a missing file fails} -body {
+    crossings::table [file join $cases gone.csv] {ff_lowv}
+} -returnCodes error -match glob -result {*gone.csv*}
+
+cleanupTests
