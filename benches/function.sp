@@ -42,8 +42,8 @@ save v(out) v(xtop.dum) i(vlf)
 
 * Pump current from the lead charge. The step is held to 20 ps: against the
 * 10 ps that ngspice took by default, IUP and IDN moved by 0.01 and 0.05 uA,
-* the current error from 2.657 to 2.705 % and the dummy-node figures by
-* under 0.001 mV, in 70 % of the time (tt, extracted core).
+* the current error from 2.657 to 2.705 %, vdum_edge_mv by 0.0001 mV and
+* vdum_err_mv by 0.006 mV, in 70 % of the time (tt, extracted core).
 tran 10p 710n 0 20p
 let ilf = i(vlf)
 let vout = v(out)
