@@ -501,18 +501,21 @@ and misses it at the ss corners (doc/failures.rst, item 7).
 4. Crossings
 ============
 
-Each block's shortest bench was run once, outside CI, at the crossings that
-the supply and temperature ranges allow, with the core extracted. The
-corners are kept in ``benches/crossings.toml``, and every figure below comes
-from one run of
+Every bench was run once, outside CI, at the crossings that the supply and
+temperature ranges allow and that ``signoff/cp.toml`` does not hold, with
+the core extracted. The corners are kept in ``benches/crossings.toml``; the
+fifth crossing, ss with best-case passives at 105 C and 1.14 V, became the
+corner ss_hot_bcs of ``signoff/cp.toml`` and is judged in every CI run.
+``make crossings`` runs
 
-``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0``
+``signoff sim -j 7 --out build/signoff/crossings benches/crossings.toml BENCHES --corner ss_cold_bcs,ff_lowv,ff_lowv_wcs,ff_hot_wcs --samples 0``
 
-for each bench and corner, on the design as committed. The qnet figures
-come from the bench with the fix of case C1. The other benches ran before
-the fix of case C2, whose start values do not move a converged operating
-point (the tt figures are the same to five digits), and every crossing
-converged. The table gives the corners.
+with every bench of ``signoff/cp.toml`` (function and model among them,
+the qnet bench at its 5 ps step, the drivers and the fourth buffer design as
+committed), and ``doc/crossings.tcl`` writes the table below from that
+run's ``spec/values.csv``. The rows and their limits are those of
+``signoff/cp.limits.toml`` and ``signoff/cp.toml``; ``--samples 0`` leaves
+out the rows that need mismatch samples (mismatch_random, dum_offset).
 
 .. list-table::
    :header-rows: 1
@@ -526,11 +529,6 @@ converged. The table gives the corners.
      - ss
      - 1.14 V
      - -20 C
-     - bcs
-   * - ss_hot_bcs
-     - ss
-     - 1.14 V
-     - 105 C
      - bcs
    * - ff_lowv
      - ff
@@ -548,111 +546,60 @@ converged. The table gives the corners.
      - 105 C
      - wcs
 
-The benches cover ``cp_bias`` and ``cp_core`` (mismatch), ``cp_ota`` and the
-reference loop (stability), ``cp_buf`` (recovery and stability), ``cp_drv``
-and the steering gates (qnet), the start-up of the whole pump (startup) and
-its supply current (idd). The function bench was not run at the crossings.
-The noise estimates come from ``.noise`` on a frozen switch state. The qnet
-runs used a 10 ps step, before the deck held it to 20 ps (review case T6).
-The table gives the figures.
+.. include:: crossings_table.rst
+
+The run took 2028 s on 7 cores (14298 s of processor time, 26 December
+2026). ``signoff sim`` leaves a row out of ``values.csv`` when one of its
+runs gave no value, so four rows are missing from the table. At
+ss_cold_bcs the noise bench found no operating point at 0.70 V and the
+dummy noise bench none at 0.40 V ("trouble with node iref"), and the model
+bench's DC table failed at OUT = 0.22 V in its sweep down from 0.55 V, so
+noise_1mhz, noise_10khz, dum_noise, model_agreement and
+model_charge_per_cycle have no value there. At the other three crossings
+the same run printed:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (row)
-     - ss_cold_bcs
-     - ss_hot_bcs
      - ff_lowv
      - ff_lowv_wcs
      - ff_hot_wcs
-   * - worst_pct (mismatch_systematic, at most 1.5 %)
-     - 0.0009
-     - 0.0034
-     - 0.0059
-     - 0.0085
-     - 0.0094
-   * - margin_mv (stack_margin, at least 30 mV)
-     - 31.9
-     - 33.5
-     - 37.2
-     - 37.6
-     - 39.7
-   * - copy_pct (bias_copy, at most 1 %)
-     - 0.81
-     - 0.53
-     - 0.78
-     - 0.78
-     - 0.79
-   * - replica_pm_deg (replica_loop_pm, at least 45 deg)
-     - 86.7
-     - 83.6
-     - 83.0
-     - 88.3
-     - 88.5
-   * - buffer_pm_deg (buffer_loop_pm, at least 45 deg)
-     - 61.8
-     - 70.2
-     - 66.1
-     - 62.7
-     - 61.6
-   * - bias_pm_deg (bias_loop_pm, at least 45 deg)
-     - 73.9
-     - 74.1
-     - 73.4
-     - 75.4
-     - 75.4
    * - in_1m_est_pa (noise_1mhz, at most 25 pA/rtHz)
-     - 11.9
-     - 12.3
-     - 12.3
-     - 12.3
-     - 12.3
+     - 12.26
+     - 12.33
+     - 12.33
    * - in_10k_est_pa (noise_10khz, at most 150 pA/rtHz)
-     - 59.6
-     - 56.8
-     - 54.3
-     - 54.3
-     - 54.4
-   * - settle_us (startup, at most 10 us)
-     - 1.32
-     - 1.28
-     - 1.25
-     - 1.47
-     - 1.43
-   * - supply_ma (supply_current, at most 1.0 mA at tt)
-     - 0.745
-     - 0.758
-     - 0.802
-     - 0.804
-     - 0.838
-   * - dum_hold_mv (dum_recovery, at most 1 mV)
-     - 0.56
-     - **8.74**
-     - **4.33**
-     - **5.95**
-     - 0.11
-   * - worst_fc (charge_per_cycle, at most 1.5 fC)
-     - 1.04
-     - 0.64
-     - 0.23
-     - 0.17
-     - 0.28
-   * - lead_err_pct (lead_response, at most 10 %)
-     - **16.7**
-     - **19.0**
-     - 4.35
-     - 4.96
-     - 4.18
+     - 54.26
+     - 54.29
+     - 54.38
+   * - noise_ratio (dum_noise, at most 1.5)
+     - 6.00
+     - 7.23
+     - 7.19
+   * - qnet_err_fc (model_agreement, at most 0.5 fC)
+     - 0.215
+     - 0.181
+     - 0.182
+   * - worst_fc of the model (model_charge_per_cycle, at most 1.5 fC)
+     - 0.407
+     - 0.345
+     - 0.567
 
-Figures in bold miss their row. Every bench gives its figures at every
-crossing, while case U4 shows the buffer short of sinking current at
-ss_hot_bcs in a scratch sweep. The misses are the own rows ``dum_recovery`` and ``lead_response``, which also
-miss at the ss sign-off corners and stand in ``signoff/pending`` with the
-crossing figures. No crossing was added to ``signoff/cp.toml``, because the
-sign-off corners ss_cold and ss_hot already fail the same rows by as much.
-The first qnet run at ss_cold_bcs gave 26.2 fC per cycle, from the same
-operating point fault as case C1. The supply current row holds at tt only,
-and the crossings give it for reference.
+Against the limits, the specification's rows hold at every crossing where
+they have a value: charge per cycle at most 0.93 fC (ss_cold_bcs, 0.70 V),
+pump current error at most 3.43 % (ff_lowv), stack margin at least
+31.9 mV (ss_cold_bcs), start-up within 1.47 us, loop phase margins of at
+least 61.6 deg. The project's lead_response misses at ss_cold_bcs
+(11.65 %) as at the ss sign-off corners, and lead_symmetry holds with
+4.77 % at ff_lowv. Every dummy-node row misses at the crossings as at the
+sign-off corners (the sink at 49.8 mV at ss_cold_bcs, where OUT ends at
+0.38 V); those rows stand in ``signoff/pending``. The three operating-point
+failures at ss_cold_bcs stand there as ``crossings-ss-cold-bcs``: every
+table deck of the model is meant to find its operating point at every corner
+of the specification's ranges (repairs M1 to M5, section 5), and at this
+crossing the DC table does not (doc/failures.rst, item 25, and
+``benches/bias_nodesets.spice`` for the starting values tried).
 
 5. Third round and the planned work
 ===================================

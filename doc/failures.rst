@@ -472,3 +472,18 @@ dum_offset 4.96 mV, still pending). Not mended: the dummy noise bench runs
 a fresh operating point at each window point, and at ss_cold its 0.40 V
 point still fails, so dum_noise has no value there; the row stands in
 ``signoff/pending`` with its figures from the other corners.
+
+The run of every bench at the crossings (``make crossings``) then found
+three more at ss_cold_bcs, each with trouble at node ``iref``: the model
+bench's DC table at OUT = 0.22 V in its sweep down from 0.55 V, the noise
+bench at 0.70 V and the dummy noise bench at 0.40 V. Scratch runs of those
+decks: IREF started at 0.66 V (its operating point is 0.70 V at ss_cold)
+mended the table and the noise point, but sample 25 of the model's mismatch
+table at ss_hot then found no operating point at 0.55 V (IREF 0.55 V
+there); from 0.60 V the table still failed; with no IREF nodeset the table
+and sample 25 failed. A diode clamp from IREF to the supply in the harness, so that the
+reference source cannot drive IREF far above VDD while the loop has not
+found its point, mended the noise point but not the table, and was not
+taken, because it would change the fixture of every bench. IREF starts at
+0.5 VDD as before, and the crossing stands in ``signoff/pending``
+(``crossings-ss-cold-bcs``).

@@ -10,7 +10,7 @@ set cases [file join $root tests cases crossings]
 source [file join $root doc crossings.tcl]
 
 test crossings-1.1 {rows in file order, corners in the order given} -body {
-    crossings::table [file join $cases values.csv] {ff_lowv ss_cold_bcs}
+    crossings::table [list [file join $cases values.csv]] {ff_lowv ss_cold_bcs}
 } -result [join {
     ".. list-table::"
     "   :header-rows: 1"
@@ -30,15 +30,20 @@ test crossings-1.1 {rows in file order, corners in the order given} -body {
 } \n]
 
 test crossings-1.2 {a corner with no value anywhere fails} -body {
-    crossings::table [file join $cases values.csv] {nokit_corner}
+    crossings::table [list [file join $cases values.csv]] {nokit_corner}
 } -returnCodes error -match glob -result {*no value at any of the corners nokit_corner}
 
 test crossings-1.3 {a value that is not a number fails} -body {
-    crossings::table [file join $cases garbled.csv] {ff_lowv}
+    crossings::table [list [file join $cases garbled.csv]] {ff_lowv}
 } -returnCodes error -match glob -result {*garbled.csv:2: value 'nan' is not a number}
 
 test crossings-1.4 {a missing file fails} -body {
-    crossings::table [file join $cases gone.csv] {ff_lowv}
+    crossings::table [list [file join $cases gone.csv]] {ff_lowv}
 } -returnCodes error -match glob -result {*gone.csv*}
+
+test crossings-1.5 {a later file replaces a value and fills a gap} -body {
+    set table [crossings::table [list [file join $cases values.csv] [file join $cases rerun.csv]] {ff_lowv ss_cold_bcs}]
+    lrange [split $table \n] 7 end
+} -result [list "     - 4.5" "     - 16.7" "   * - charge_per_cycle (fC)" "     - 0.23" "     - 1.04" "   * - dum_noise (1)" "     - 6.123" "     - 7.5"]
 
 cleanupTests
