@@ -17,7 +17,7 @@ qnet seeds bench: net charge per cycle of the equal pulses, one sample
 
 .control
 save v(qfc)
-let const.worst = 0
+set worst = 0
 foreach point 0.40 0.55 0.70
   alterparam vset=$point
   alterparam uplead=0
@@ -26,14 +26,14 @@ foreach point 0.40 0.55 0.70
   tran 10p 90n 0 5p
   meas tran qa find v(qfc) at=51.2n
   meas tran qb find v(qfc) at=89.6n
-  let const.q = (qb - qa)/6
-  setplot const
+  let q = (qb - qa)/6
   echo "point $point V: $&q fC per cycle with equal pulses"
-  if abs(q) > worst
-    let worst = abs(q)
+  let aq = abs(q)
+  if aq > $worst
+    set worst = "$&aq"
   end
   destroy all
 end
-echo "worst_fc = $&const.worst"
+echo "worst_fc = $worst"
 .endc
 .end
