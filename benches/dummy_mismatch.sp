@@ -24,6 +24,7 @@ vout   out 0 0.55
 * logic nodes, driver chains and steering lines of the idle pump
 .param upon=0 dnon=0
 .include logic_nodesets.spice
+.include driver_nodesets.spice
 
 * Each sweep starts at 0.55 V, where the nodesets put DUM and REP. From
 * 0.40 V no operating point was found for any sample at ss_cold (gmin and

@@ -45,6 +45,7 @@ vha    vha 0 dc {vset} ac 0
 * ss_cold (gmin and source stepping and the transient start failed).
 .param upon=0 dnon=0
 .include logic_nodesets.spice
+.include driver_nodesets.spice
 .option vntol=1e-5 abstol=1e-11
 
 .control

@@ -34,7 +34,8 @@ vout   out 0 0.55
 .nodeset v(xtop.dum)=0.55 v(xtop.rep)=0.55
 .option vntol=1e-6 abstol=1e-12
 
-* Logic nodes, driver chains and steering lines from the held inputs
+* Logic nodes and steering lines from the held inputs (not the driver
+* chains: see driver_nodesets.spice)
 .include logic_nodesets.spice
 
 * ------------------------------------------------------------------------------

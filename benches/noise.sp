@@ -28,6 +28,7 @@ hout   nout 0 vout 1
 * both sides held on, the frozen switch state of the estimate
 .param upon=1 dnon=1
 .include logic_nodesets.spice
+.include driver_nodesets.spice
 .nodeset v(xtop.dum)={vset} v(xtop.rep)={vset}
 .option vntol=1e-5 abstol=1e-11
 

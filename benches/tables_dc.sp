@@ -34,6 +34,7 @@ vout   out 0 0.55
 * narrowed to 1.2 um, nor without the EN pair with UP held at ff, 105 C and
 * 1.14 V.
 .include logic_nodesets.spice
+.include driver_nodesets.spice
 
 .control
 set wr_singlescale

@@ -30,6 +30,7 @@ vout   out 0 0.55
 * devices at -20 C and 1.14 V found no operating point without it.
 .param upon=1 dnon=1
 .include logic_nodesets.spice
+.include driver_nodesets.spice
 .option vntol=1e-6 abstol=1e-12
 
 .control

@@ -424,11 +424,16 @@ Fix (2026-12-26): the DC decks share two starting files.
 ``benches/bias_nodesets.spice`` starts the bias lines and the inner nodes
 of ``cp_bias`` (``pct``, ``pcp``, ``nref`` and the cascode feet) near their
 operating points and the enable logic of the blocks at EN high;
-``benches/logic_nodesets.spice`` starts every node of both driver chains,
-whose two cross-coupled pairs a start from nothing can leave between their
-states, from the held inputs. With them, mismatch sample 25 at ss_hot
-converged (``signoff sim signoff/cp.toml mismatch --corner ss_hot``: 30 of
-30 samples, mismatch_random 1.46 %). The table decks also sweep in 10 mV
+``benches/logic_nodesets.spice`` starts the harness inverters and the
+steering lines from the held inputs, and ``benches/driver_nodesets.spice``
+every node of both driver chains, whose two cross-coupled pairs a start from
+nothing can leave between their states. With them, mismatch sample 25 at
+ss_hot converged (``signoff sim signoff/cp.toml mismatch --corner ss_hot``:
+30 of 30 samples, mismatch_random 1.46 %), but sample 22 at ss_cold, which
+had converged before, then found no operating point (trouble with node
+iref). In scratch runs of that sample, leaving out either the driver chains
+or the inner bias nodes mended it, so the mismatch bench leaves out the
+driver chains; the other DC decks keep them. The table decks also sweep in 10 mV
 steps (item 24), so no step of a sweep starts far from the last point.
 Sample 20 of the model's mismatch table at ss_hot converged on this machine
 with the earlier deck too, so that failure of the CI run was not reproduced
