@@ -747,9 +747,15 @@ the hard macro and is not built yet.
        cycle, so the buffer's own mismatch reaches qnet.
      - serious
      - None yet. The buffer's offset is judged from a DC deck of the idle
-       pump (row ``dum_offset``, pending); the seeded qnet record is not
-       built and stands in ``signoff/pending``.
-     - dummy_mismatch bench, row ``dum_offset``
+       pump (row ``dum_offset``, pending). The seeded record ``make seeds``
+       (``benches/seeds.toml``, the qnet deck's equal-pulse runs at its
+       5 ps step for 30 fixed-seed samples at tt, run on 26 December 2026
+       on the extracted core) gave a worst |net charge| per cycle of 0.12
+       to 2.61 fC over the samples (sigma 0.69 fC), mean plus 3 sigma
+       3.22 fC, against 0.38 fC without mismatch; its own row, held to the
+       1.5 fC of charge_per_cycle, misses. The record stands in
+       ``signoff/pending`` as ``qnet-buffer-seeds``.
+     - dummy_mismatch bench, row ``dum_offset``; ``make seeds``
    * - P1
      - 30 seeds of the qnet deck at five corners would cost about an hour
        of CI, and the fifth corner adds a quarter to every bench.

@@ -65,7 +65,7 @@ The `.ci/run` of commit 44ac02b on a clean clone then failed its spec check: one
 | lead_symmetry | at most 5 % | 4.81612 % (ff_hot) | met |
 | model_charge_per_cycle | | no value at one corner or more | error |
 
-The rows on the dummy node (dum_tracking to dum_noise) are those of the fourth buffer design. A fifth design was tried and taken out after its review (doc/failures.rst, item 22). The crossings table in doc/design_review.rst, section 4, is from the earlier drivers and has not been rerun.
+The rows on the dummy node (dum_tracking to dum_noise) are those of the fourth buffer design. A fifth design was tried and taken out after its review (doc/failures.rst, item 22). The crossings table in doc/design_review.rst, section 4, comes from `make crossings` on 26 December 2026 (every bench at the four crossings, design as committed); at ss_cold_bcs three decks found no operating point, listed in `signoff/pending`.
 
 ## 3. Datasheet
 
