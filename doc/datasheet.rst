@@ -313,12 +313,14 @@ corner. The plot comes from ``make plots`` on commit a7850cd.
 5.3 Crossings
 -------------
 
-Each block's shortest bench was run once, outside CI, at five crossings of
-process, supply, temperature and passives (``benches/crossings.toml``:
-ss_cold_bcs, ss_hot_bcs, ff_lowv, ff_lowv_wcs and ff_hot_wcs), with the
-core extracted, before commit a7850cd. The full table is in
-``doc/design_review.rst``, section 4.
-The next table gives the worst crossing of each row.
+Every bench was run once, outside CI, at the four crossings of process,
+supply, temperature and passives that ``signoff/cp.toml`` does not hold
+(``benches/crossings.toml``: ss_cold_bcs, ff_lowv, ff_lowv_wcs and
+ff_hot_wcs), with the core extracted, by ``make crossings`` on 26 December
+2026 on the design as committed; the fifth crossing, ss_hot_bcs, is a corner
+of every CI run. The full table is in ``doc/design_review.rst``, section 4.
+The next table gives the worst crossing of each row that has a value at all
+four.
 
 .. list-table::
    :header-rows: 1
@@ -329,63 +331,91 @@ The next table gives the worst crossing of each row.
      - Crossing
    * - mismatch_systematic
      - at most 1.5 %
-     - 0.0094 %
-     - ff_hot_wcs
-   * - stack_margin (own)
-     - at least 30 mV
-     - 31.9 mV
-     - ss_cold_bcs
-   * - bias_copy (own)
-     - at most 1 %
-     - 0.81 %
-     - ss_cold_bcs
-   * - replica_loop_pm
-     - at least 45 deg
-     - 83.0 deg
-     - ff_lowv
-   * - buffer_loop_pm
-     - at least 45 deg
-     - 61.6 deg
-     - ff_hot_wcs
-   * - bias_loop_pm (own)
-     - at least 45 deg
-     - 73.4 deg
-     - ff_lowv
-   * - noise_1mhz (estimate)
-     - at most 25 pA/rtHz
-     - 12.3 pA/rtHz
-     - four crossings
-   * - noise_10khz (estimate)
-     - at most 150 pA/rtHz
-     - 59.6 pA/rtHz
-     - ss_cold_bcs
-   * - startup
-     - at most 10 us
-     - 1.47 us
-     - ff_lowv_wcs
-   * - supply_current (tt only, for reference)
-     - at most 1.0 mA
-     - 0.838 mA
+     - 0.009449 %
      - ff_hot_wcs
    * - charge_per_cycle
      - at most 1.5 fC
-     - 1.04 fC
+     - 0.9327 fC
+     - ss_cold_bcs
+   * - supply_current
+     - at most 1.0 mA (tt only)
+     - 0.8787 mA
+     - ff_hot_wcs
+   * - function
+     - at most 10 %
+     - 3.427 %
+     - ff_lowv
+   * - replica_loop_pm
+     - at least 45 deg
+     - 82.98 deg
+     - ff_lowv
+   * - buffer_loop_pm
+     - at least 45 deg
+     - 61.56 deg
+     - ff_hot_wcs
+   * - startup
+     - at most 10 us
+     - 1.466 us
+     - ff_lowv_wcs
+   * - stack_margin (own)
+     - at least 30 mV
+     - 31.87 mV
+     - ss_cold_bcs
+   * - bias_copy (own)
+     - at most 1 %
+     - 0.812 %
+     - ss_cold_bcs
+   * - bias_loop_pm (own)
+     - at least 45 deg
+     - 73.41 deg
+     - ff_lowv
+   * - dum_tracking (own)
+     - at most 1 mV
+     - **1.769 mV**
      - ss_cold_bcs
    * - dum_recovery (own)
      - at most 1 mV
-     - **8.74 mV**
-     - ss_hot_bcs
+     - **6.133 mV**
+     - ff_lowv_wcs
+   * - dum_held_dn (own)
+     - at most 1 mV
+     - **5.492 mV**
+     - ff_lowv
+   * - dum_windup (own)
+     - at most 1 mV
+     - **6.45 mV**
+     - ff_lowv_wcs
+   * - dum_sink (own)
+     - at most 1 mV
+     - **49.85 mV**
+     - ss_cold_bcs
+   * - enable_step (own)
+     - at most 5 mV
+     - **61.51 mV**
+     - ff_lowv
+   * - enable_dum (own)
+     - at most 1 mV
+     - **1.277 mV**
+     - ff_lowv
    * - lead_response (own)
      - at most 10 %
-     - **19.0 %**
-     - ss_hot_bcs
+     - **11.65 %**
+     - ss_cold_bcs
+   * - lead_symmetry (own)
+     - at most 5 %
+     - 4.767 %
+     - ff_lowv
 
-Figures in bold miss their row. Both misses also occur at the ss sign-off
-corners and stand in ``signoff/pending``.
+Figures in bold miss their row; each also misses at a sign-off corner and
+stands in ``signoff/pending``. At ss_cold_bcs the noise bench (at 0.70 V),
+the dummy noise bench (at 0.40 V) and the model bench's DC table (at
+OUT = 0.22 V) found no operating point, so noise_1mhz, noise_10khz,
+dum_noise, model_agreement and model_charge_per_cycle have no value there;
+at the other three crossings the noise estimates were at most 12.33 and
+54.38 pA/rtHz, the dummy noise ratio at most 7.23, the model agreement at
+most 0.215 fC and the model's charge per cycle at most 0.567 fC. That
+crossing stands in ``signoff/pending`` as ``crossings-ss-cold-bcs``.
 
-The function bench and the model bench were not run at the crossings. The
-crossing runs were made before the qnet deck held its step to 20 ps, so
-their charge_per_cycle and lead_response figures come from a 10 ps step.
 
 5.4 Mismatch
 ------------
