@@ -920,8 +920,10 @@ its best figure and reason, and CI prints that list. They are the project's
 own rows on the dummy node (dum_tracking, dum_recovery, dum_held_dn,
 dum_windup, dum_sink, enable_step, enable_dum, dum_offset and dum_noise),
 the own row lead_response, the time-step check of the qnet charges, the
-seeded qnet record of the buffer's mismatch, the rerun of the crossings
-table, and the open cases of the buffer reviews (U12, V1, V4 to V8). Every
-row of the specification is met in the run that the README names. Five
+seeded qnet record of the mismatch (made, and over the 1.5 fC of
+charge_per_cycle in mean plus 3 sigma), the operating points that the
+crossing ss_cold_bcs does not find, the CI time, and the open cases of the
+buffer reviews (U12, V1, V4 to V8). Every row of the specification is met
+in the run that the README names (the ``.ci/run`` of commit ca7427e). Five
 buffer designs are recorded in ``doc/failures.rst`` (items 8, 9, 14 and
 22), and four driver designs (items 7 and 19).
