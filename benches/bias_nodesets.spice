@@ -25,8 +25,10 @@
 .nodeset v(xtop.xbias.ncn)=0.18 v(xtop.xbias.ncm1)=0.055 v(xtop.xbias.ncm2)=0.055
 
 * Enable logic with EN high: the blocks' own EN inverters low, and the OTA's
-* enable-preset timer run out (timer high, preset low). Every dummy mismatch
-* sample at ss_cold found no operating point ("trouble with node
-* xtop.xbias.enb") before these were set.
+* enable-preset timer run out (timer high, preset low). These were set while
+* every dummy mismatch sample at ss_cold found no operating point ("trouble
+* with node xtop.xbias.enb"); the trouble then moved to other nodes, and
+* what mended those samples was the sweep start at 0.55 V of
+* dummy_mismatch.sp. No run has shown these lines needed on their own.
 .nodeset v(xtop.xbias.enb)=0 v(xtop.xbuf.enb)=0 v(xtop.xota.enb)=0
 .nodeset v(xtop.xota.timer)={vdd} v(xtop.xota.preset)=0 v(xtop.xota.presetb)={vdd}

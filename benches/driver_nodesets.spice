@@ -3,9 +3,11 @@
 * ==============================================================================
 * Included after logic_nodesets.spice, with upon and dnon as there. Each
 * chain holds two cross-coupled pairs (ut2/uc2 and ut/uc on the UP side), so
-* a start from nothing can sit between their states: every dummy mismatch
-* sample at ss_cold found no operating point at node xtop.xdrv.ui before
-* these were set. Both chains invert in the same order: input inverter,
+* a start from nothing can sit between their states. They were set while
+* every dummy mismatch sample at ss_cold found no operating point (trouble
+* at node xtop.xdrv.ui, then at iref); what mended those samples was the
+* sweep start at 0.55 V of dummy_mismatch.sp, and no run has shown these
+* lines needed on their own. Both chains invert in the same order: input inverter,
 * buffer, enable gate, ub, then the true (t) and complementary (c) branches
 * of three stages each. The mismatch bench does not include this file:
 * with it, its sample 22 at ss_cold found no operating point (trouble with

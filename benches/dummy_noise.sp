@@ -41,8 +41,8 @@ vha    vha 0 dc {vset} ac 0
 .nodeset v(xtop.dum)={vset} v(xtop.rep)={vset}
 
 * Logic nodes, driver chains and steering lines of the idle pump, as in
-* the dummy mismatch bench. Without them no operating point was found at
-* ss_cold (gmin and source stepping and the transient start failed).
+* the dummy mismatch bench. With and without them the 0.40 V point at
+* ss_cold finds no operating point (doc/failures.rst, item 25).
 .param upon=0 dnon=0
 .include logic_nodesets.spice
 .include driver_nodesets.spice
