@@ -73,7 +73,7 @@ The top level ``cp_top`` has the pins below.
      - 1.14 to 1.26 V
    * - EN
      - input
-     - high enables; low leaves OUT floating and draws no current
+     - high enables; low turns the pump off and leaves OUT floating, and IREF still sinks the reference current
    * - IREF
      - input
      - 10 uA reference current, sunk by the pump

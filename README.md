@@ -90,7 +90,7 @@ The top level has these pins.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V |
-| EN | input | high enables; low leaves OUT floating and draws no current |
+| EN | input | high enables; low turns the pump off and leaves OUT floating, and IREF still sinks the reference current |
 | IREF | input | 10 uA reference current, sunk by the pump |
 | UP, DN | input | phase-detector pulses at 156.25 MHz |
 | OUT | output | control voltage, to cp_lf and the VCO |
