@@ -11,6 +11,10 @@ qnet bench: net charge per cycle with equal and leading pulses
 * At the centre four more runs lead by 10 and 20 ps, so the charge against
 * phase can be read on both sides of zero.
 *
+* Every run also writes OUT. meas/qnet.tcl averages it over the measured
+* cycles, and row out_hold of signoff/cp.toml fails when a run's OUT lies
+* more than 1 mV from its window point.
+*
 * The step is held to 5 ps. At 20 ps each charge term was off by up to
 * 0.042 fC, so a lead against the equal pulses was off by up to 0.17 fC.
 
@@ -22,7 +26,7 @@ qnet bench: net charge per cycle with equal and leading pulses
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vlf) v(qfc)
+save i(vlf) v(qfc) v(out)
 
 * ------------------------------------------------------------------------------
 * OUT at 0.40 V
@@ -34,20 +38,23 @@ reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_eq_0p40.txt ilf qfc
+let vout = v(out)
+wrdata qnet_eq_0p40.txt ilf qfc vout
 alterparam uplead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_up_0p40.txt ilf qfc
+let vout = v(out)
+wrdata qnet_up_0p40.txt ilf qfc vout
 alterparam uplead=0
 alterparam dnlead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_dn_0p40.txt ilf qfc
+let vout = v(out)
+wrdata qnet_dn_0p40.txt ilf qfc vout
 
 * ------------------------------------------------------------------------------
 * OUT at 0.55 V
@@ -59,20 +66,23 @@ reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_eq_0p55.txt ilf qfc
+let vout = v(out)
+wrdata qnet_eq_0p55.txt ilf qfc vout
 alterparam uplead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_up_0p55.txt ilf qfc
+let vout = v(out)
+wrdata qnet_up_0p55.txt ilf qfc vout
 alterparam uplead=0
 alterparam dnlead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_dn_0p55.txt ilf qfc
+let vout = v(out)
+wrdata qnet_dn_0p55.txt ilf qfc vout
 
 * short leads
 alterparam dnlead=0
@@ -81,28 +91,32 @@ reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_up10_0p55.txt ilf qfc
+let vout = v(out)
+wrdata qnet_up10_0p55.txt ilf qfc vout
 alterparam uplead=0
 alterparam dnlead=10p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_dn10_0p55.txt ilf qfc
+let vout = v(out)
+wrdata qnet_dn10_0p55.txt ilf qfc vout
 alterparam dnlead=0
 alterparam uplead=20p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_up20_0p55.txt ilf qfc
+let vout = v(out)
+wrdata qnet_up20_0p55.txt ilf qfc vout
 alterparam uplead=0
 alterparam dnlead=20p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_dn20_0p55.txt ilf qfc
+let vout = v(out)
+wrdata qnet_dn20_0p55.txt ilf qfc vout
 
 * ------------------------------------------------------------------------------
 * OUT at 0.70 V
@@ -114,19 +128,22 @@ reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_eq_0p70.txt ilf qfc
+let vout = v(out)
+wrdata qnet_eq_0p70.txt ilf qfc vout
 alterparam uplead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_up_0p70.txt ilf qfc
+let vout = v(out)
+wrdata qnet_up_0p70.txt ilf qfc vout
 alterparam uplead=0
 alterparam dnlead=40p
 reset
 tran 10p 90n 0 5p
 let ilf = i(vlf)
 let qfc = v(qfc)
-wrdata qnet_dn_0p70.txt ilf qfc
+let vout = v(out)
+wrdata qnet_dn_0p70.txt ilf qfc vout
 .endc
 .end

@@ -16,9 +16,8 @@ namespace eval qnet {
     variable lead_fc 4.0
 }
 
-# Net charge per cycle in fC for every kind and point, as a dict keyed
-# "kind point"
-proc qnet::measure {folder period start cycles} {
+# The thirteen runs of the deck, as {kind point} pairs
+proc qnet::runs {} {
     variable points
     variable kinds
     variable centre
@@ -26,19 +25,65 @@ proc qnet::measure {folder period start cycles} {
     set runs {}
     foreach point $points {
         foreach kind $kinds {
-            lappend runs $kind $point
+            lappend runs [list $kind $point]
         }
     }
     foreach {kind lead} $short {
-        lappend runs $kind $centre
+        lappend runs [list $kind $centre]
     }
+    return $runs
+}
+
+# Net charge per cycle in fC for every kind and point, as a dict keyed
+# "kind point"
+proc qnet::measure {folder period start cycles} {
     set charges {}
-    foreach {kind point} $runs {
+    foreach run [runs] {
+        lassign $run kind point
         set path [file join $folder qnet_${kind}_$point.txt]
         dict set charges "$kind $point" \
             [charge::integral_per_cycle_fc $path qfc $period $start $cycles]
     }
     return $charges
+}
+
+# OUT averaged over the measured cycles in V, for every kind and point, as a
+# dict keyed "kind point"
+proc qnet::levels {folder period start cycles} {
+    charge::check_window $period $start $cycles
+    set end [expr {$start + $cycles * $period}]
+    set levels {}
+    foreach run [runs] {
+        lassign $run kind point
+        set data [wrdata::read [file join $folder qnet_${kind}_$point.txt]]
+        set time [wrdata::scale $data time]
+        set vout [wrdata::real $data vout]
+        dict set levels $run \
+            [expr {[charge::integrate $time $vout $start $end] / ($end - $start)}]
+    }
+    return $levels
+}
+
+# Window point in V from its name, 0p40 for 0.40 V
+proc qnet::volts {point} {
+    return [string map {p .} $point]
+}
+
+# OUT at each point with equal pulses, and the largest distance of OUT from
+# its point over every run, in mV
+proc qnet::level_figures {levels} {
+    variable points
+    set figures {}
+    foreach point $points {
+        lappend figures out_${point}_v [dict get $levels "eq $point"]
+    }
+    set worst -1.0
+    dict for {run level} $levels {
+        set point [lindex $run 1]
+        set worst [expr {max($worst, abs($level - [volts $point]) * 1e3)}]
+    }
+    lappend figures out_err_mv $worst
+    return $figures
 }
 
 proc qnet::worst_fc {charges} {
@@ -117,8 +162,9 @@ proc qnet::main {argv} {
     }
     dict with options {
         set charges [measure $dir $period $start $cycles]
+        set levels [levels $dir $period $start $cycles]
     }
-    charge::report [figures $charges]
+    charge::report [concat [level_figures $levels] [figures $charges]]
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

@@ -15,29 +15,32 @@ proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
 }
 
-# Pump file with a net charge of q fC a cycle (100 uA, 10 ps per fC)
-proc pump_fc {path q} {
+# Pump file with a net charge of q fC a cycle (100 uA, 10 ps per fC), OUT at
+# level over the window
+proc pump_fc {path q {level 0.55}} {
     if {$q >= 0} {
-        signals::pump $path [expr {200e-12 + $q * 10e-12}] 200e-12
+        signals::pump $path [expr {200e-12 + $q * 10e-12}] 200e-12 6.4e-9 64e-9 10 $level
     } else {
-        signals::pump $path 200e-12 [expr {200e-12 - $q * 10e-12}]
+        signals::pump $path 200e-12 [expr {200e-12 - $q * 10e-12}] 6.4e-9 64e-9 10 $level
     }
 }
 
 # Writes the thirteen bench files into a new folder. eq, up and dn are lists
 # of charges in fC at 0p40, 0p55 and 0p70, short the changes of the 10 and
-# 20 ps leads at 0p55 against its equal pulses.
-proc bench {name eq up dn {short {1.0 -1.0 2.0 -2.0}}} {
+# 20 ps leads at 0p55 against its equal pulses. levels holds OUT in V at the
+# three points, for every run there.
+proc bench {name eq up dn {short {1.0 -1.0 2.0 -2.0}} {levels {0.40 0.55 0.70}}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     foreach kind {eq up dn} {
-        foreach point {0p40 0p55 0p70} q [set $kind] {
-            pump_fc [file join $folder qnet_${kind}_$point.txt] $q
+        foreach point {0p40 0p55 0p70} q [set $kind] level $levels {
+            pump_fc [file join $folder qnet_${kind}_$point.txt] $q $level
         }
     }
     set centre [lindex $eq 1]
+    set middle [lindex $levels 1]
     foreach kind {up10 dn10 up20 dn20} dq $short {
-        pump_fc [file join $folder qnet_${kind}_0p55.txt] [expr {$centre + $dq}]
+        pump_fc [file join $folder qnet_${kind}_0p55.txt] [expr {$centre + $dq}] $middle
     }
     return $folder
 }
@@ -137,8 +140,8 @@ proc ramp_charge {path fc} {
     close $f
     set out [list [lindex $lines 0]]
     foreach line [lrange $lines 1 end] {
-        lassign $line t i q
-        lappend out [format "%.12e %.12e %.12e" $t $i [expr {$q + $fc * $t / 6.4e-9}]]
+        lassign $line t i q v
+        lappend out [format "%.12e %.12e %.12e %.12e" $t $i [expr {$q + $fc * $t / 6.4e-9}] $v]
     }
     set f [open $path w]
     puts $f [join $out \n]
@@ -193,6 +196,52 @@ test qnet-2.5 {window past the data fails} -body {
 } -returnCodes error -match glob -result {*outside the data*}
 
 # ------------------------------------------------------------------------------
+# OUT at the window points
+# ------------------------------------------------------------------------------
+
+proc levels {folder {start 64e-9} {cycles 10}} {
+    return [qnet::level_figures [qnet::levels $folder 6.4e-9 $start $cycles]]
+}
+
+# OUT where a fixed source behind 10 MEG left it at ss_cold
+set low [bench low {0.9 4.9 -3.1} {4.9 8.9 0.9} {-3.1 0.9 -7.1} {1.0 -1.0 2.0 -2.0} \
+    {0.389 0.535 0.681}]
+
+test qnet-4.1 {OUT at the points with equal pulses, and no distance} -body {
+    set got [levels $first]
+    list [near [dict get $got out_0p40_v] 0.40 1e-9] [near [dict get $got out_0p55_v] 0.55 1e-9] \
+        [near [dict get $got out_0p70_v] 0.70 1e-9] [near [dict get $got out_err_mv] 0.0 1e-6]
+} -result {1 1 1 1}
+
+test qnet-4.2 {OUT held 11 to 19 mV low: the worst distance is 19 mV at 0p70} -body {
+    set got [levels $low]
+    list [near [dict get $got out_0p40_v] 0.389 1e-9] [near [dict get $got out_0p70_v] 0.681 1e-9] \
+        [near [dict get $got out_err_mv] 19.0 1e-6]
+} -result {1 1 1}
+
+test qnet-4.3 {a lead run away from its point counts, not only the equal pulses} -body {
+    set folder [file join $scratch leadoff]
+    file copy -force $first $folder
+    pump_fc [file join $folder qnet_dn20_0p55.txt] -2.9 0.5515
+    set got [levels $folder]
+    list [near [dict get $got out_0p55_v] 0.55 1e-9] [near [dict get $got out_err_mv] 1.5 1e-6]
+} -result {1 1}
+
+test qnet-4.4 {OUT is averaged over the measured cycles only} -body {
+    # the window 70.4 to 128 ns has its middle 3.2 ns after the ramp's
+    set got [levels $first 70.4e-9 9]
+    list [near [dict get $got out_0p40_v] 0.40032 1e-9] [near [dict get $got out_err_mv] 0.32 1e-6]
+} -result {1 1}
+
+test qnet-4.5 {a run without OUT fails} -body {
+    set folder [file join $scratch noout]
+    file copy -force $first $folder
+    set path [file join $folder qnet_up_0p70.txt]
+    signals::rename_column $path $path vout v
+    qnet::levels $folder 6.4e-9 64e-9 10
+} -returnCodes error -match glob -result {*qnet_up_0p70.txt: no column 'vout'*}
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -206,6 +255,11 @@ test qnet-3.2 {command line with a folder and window} -body {
         --dir $first --start 70.4e-9 --cycles 9] status output errors
     list $status [lsearch -inline [split $output \n] worst_fc*]
 } -result {0 {worst_fc = 0.9}}
+
+test qnet-3.4 {command line prints OUT at the points and its worst distance} -body {
+    lassign [signals::run [file join $root meas qnet.tcl] $scratch --dir $low] status output errors
+    list $status [lsearch -all -inline [split $output \n] out_*]
+} -result {0 {{out_0p40_v = 0.389} {out_0p55_v = 0.535} {out_0p70_v = 0.681} {out_err_mv = 19}}}
 
 test qnet-3.3 {command line fails on a missing file and prints no figure} -body {
     lassign [signals::run [file join $root meas qnet.tcl] $scratch] status output errors

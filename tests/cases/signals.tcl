@@ -173,8 +173,9 @@ proc signals::columns {times args} {
 # per cycle is 100 uA * (up - dn). The file also holds its running charge in
 # fC as column qfc. Pulses of -600 and +500 fC are placed in
 # the settling time and one of +800 fC after the window, to show that they are
-# left out.
-proc signals::pump {path up dn {period 6.4e-9} {start 64e-9} {cycles 10}} {
+# left out. Column vout ramps at 0.1 mV/ns through level at the middle of the
+# window, so its mean over the window is level.
+proc signals::pump {path up dn {period 6.4e-9} {start 64e-9} {cycles 10} {level 0.55}} {
     set points {}
     pulse points 10e-9 2e-9 -300e-6
     pulse points 30e-9 1e-9 500e-6
@@ -186,7 +187,13 @@ proc signals::pump {path up dn {period 6.4e-9} {start 64e-9} {cycles 10}} {
     set after [expr {$start + $cycles * $period}]
     pulse points [expr {$after + 1e-9}] 2e-9 400e-6
     lassign [sample $points [expr {$after + $period}]] times values
-    return [write $path {time ilf qfc} [columns $times $values [running_fc $times $values]]]
+    set middle [expr {($start + $after) / 2.0}]
+    set vout {}
+    foreach t $times {
+        lappend vout [expr {$level + 1e5 * ($t - $middle)}]
+    }
+    return [write $path {time ilf qfc vout} \
+        [columns $times $values [running_fc $times $values] $vout]]
 }
 
 # Running trapezoid integral of a current in fC, as the integrator of the
