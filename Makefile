@@ -8,7 +8,8 @@ CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all function test unit signoff layout rules extract picture gmid otanoise \
-        model-test linearity ripple records plots step-check seeds crossings clean
+        model-test linearity ripple records plots step-check settle-check seeds crossings \
+        clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pump at typical
@@ -141,6 +142,11 @@ plots: records picture
 # The qnet centre runs at 5 ps against 2.5 ps, at typical
 step-check: extract
 	$(SIGNOFF) sim benches/step.toml qnet_step --corner tt
+
+# The qnet deck's runs for 26 cycles, cycles 9 to 14 against 21 to 26, at the
+# slow cold corner
+settle-check: extract
+	$(SIGNOFF) sim benches/settle.toml qnet_settle --corner ss_cold
 
 # Every bench at the crossings of benches/crossings.toml, and the table of
 # doc/design_review.rst, section 4, made from that run. signoff sim exits

@@ -5,15 +5,17 @@ qnet bench: net charge per cycle with equal and leading pulses
 * At each window point three runs: equal 200 ps pulses, UP leading by 40 ps
 * and DN leading by 40 ps. The leading pulse starts early and both end
 * together. Eight cycles settle, and meas/qnet.tcl measures the next six.
-* Cycles 9 to 14 gave the figures of cycles 11 to 20 within 0.008 fC at tt
-* (schematic), in 70 % of the time.
+* At ss_cold (extracted core) the charges of cycles 9 to 14 lay within
+* 0.012 fC, and the 40 ps lead changes within 0.014 fC, of those of cycles
+* 21 to 26 (make settle-check).
 *
 * At the centre four more runs lead by 10 and 20 ps, so the charge against
 * phase can be read on both sides of zero.
 *
 * Every run also writes OUT. meas/qnet.tcl averages it over the measured
-* cycles, and row out_hold of signoff/cp.toml fails when a run's OUT lies
-* more than 1 mV from its window point.
+* cycles, and row out_hold of signoff/cp.toml fails when OUT of the equal
+* pulses lies more than 1 mV from its window point. A 40 ps lead lifts or
+* lowers OUT by about 3 mV, its net current through R1, as in the loop.
 *
 * The step is held to 5 ps. At 20 ps each charge term was off by up to
 * 0.042 fC, so a lead against the equal pulses was off by up to 0.17 fC.

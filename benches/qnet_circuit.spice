@@ -30,6 +30,14 @@ rq     qfc 0 1e18
 * The bench holds OUT at vset through 10 MEG, as the loop does at DC. With
 * .ic alone the operating point at ss_cold fell back to a transient start,
 * which left the buffer's offset servo frozen with DUM 52 mV below OUT.
-* vlf does not see the hold current.
-vhold  hold 0 {vset}
+* The idle pump draws 1 to 2 nA from OUT at ss_cold, 10 to 20 mV across the
+* 10 MEG, so a slow servo sets the source behind it: gsrv charges 1 F at
+* 10 uA/V of error, against 10 GOhm and the 10 GOhm rshunt. At the operating
+* point OUT sits within 0.03 mV of vset; over a 90 ns run the source moves by
+* less than 1e-15 V per mV of error. vlf does not see the hold current.
+vset   setp 0 {vset}
+gsrv   0 hsrv setp out 10u
+csrv   hsrv 0 1
+rsrv   hsrv 0 10g
+ehold  hold 0 hsrv 0 1
 rhold  hold out 10meg

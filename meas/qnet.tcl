@@ -69,17 +69,16 @@ proc qnet::volts {point} {
     return [string map {p .} $point]
 }
 
-# OUT at each point with equal pulses, and the largest distance of OUT from
-# its point over every run, in mV
+# OUT at each point with equal pulses, and its largest distance from the
+# point, in mV. A lead run is not judged: its net current of about 0.6 uA
+# flows through R1 and lifts or lowers OUT by about 3 mV, as in the loop.
 proc qnet::level_figures {levels} {
     variable points
     set figures {}
-    foreach point $points {
-        lappend figures out_${point}_v [dict get $levels "eq $point"]
-    }
     set worst -1.0
-    dict for {run level} $levels {
-        set point [lindex $run 1]
+    foreach point $points {
+        set level [dict get $levels "eq $point"]
+        lappend figures out_${point}_v $level
         set worst [expr {max($worst, abs($level - [volts $point]) * 1e3)}]
     }
     lappend figures out_err_mv $worst

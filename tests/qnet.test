@@ -219,13 +219,20 @@ test qnet-4.2 {OUT held 11 to 19 mV low: the worst distance is 19 mV at 0p70} -b
         [near [dict get $got out_err_mv] 19.0 1e-6]
 } -result {1 1 1}
 
-test qnet-4.3 {a lead run away from its point counts, not only the equal pulses} -body {
+test qnet-4.3 {a lead run lifted off its point by the current through R1 is not judged} -body {
     set folder [file join $scratch leadoff]
     file copy -force $first $folder
-    pump_fc [file join $folder qnet_dn20_0p55.txt] -2.9 0.5515
+    pump_fc [file join $folder qnet_up_0p55.txt] 3.1 0.553
     set got [levels $folder]
-    list [near [dict get $got out_0p55_v] 0.55 1e-9] [near [dict get $got out_err_mv] 1.5 1e-6]
+    list [near [dict get $got out_0p55_v] 0.55 1e-9] [near [dict get $got out_err_mv] 0.0 1e-6]
 } -result {1 1}
+
+test qnet-4.6 {equal pulses 1.5 mV off at the centre give 1.5 mV} -body {
+    set folder [file join $scratch eqoff]
+    file copy -force $first $folder
+    pump_fc [file join $folder qnet_eq_0p55.txt] -0.9 0.5485
+    near [dict get [levels $folder] out_err_mv] 1.5 1e-6
+} -result 1
 
 test qnet-4.4 {OUT is averaged over the measured cycles only} -body {
     # the window 70.4 to 128 ns has its middle 3.2 ns after the ramp's
