@@ -137,7 +137,7 @@ test agreement-5.1 {the qnet deck gives one deck for each of its 13 runs} -body 
 
 test agreement-5.2 {a short-lead deck carries every parameter set before it} -body {
     settings [dict get [model::split_qnet $qnet_lines] qnet_dn10_0p55]
-} -result {{alterparam vset=0.55} {alterparam uplead=0} {alterparam dnlead=10p} reset {tran 10p 90n 0 20p} {wrdata qnet_dn10_0p55.txt ilf qfc}}
+} -result {{alterparam vset=0.55} {alterparam uplead=0} {alterparam dnlead=10p} reset {tran 10p 90n 0 20p} {wrdata qnet_dn10_0p55.txt ilf qfc vout}}
 
 test agreement-5.3 {an unknown line in .control fails} -body {
     set lines [linsert $qnet_lines [lsearch $qnet_lines {reset}] {op}]
