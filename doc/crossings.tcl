@@ -1,13 +1,20 @@
 # ==============================================================================
-# crossings.tcl -- crossings table of doc/design_review.rst from a sim run
+# crossings.tcl -- table of rows against corners from a sim or run
 # ==============================================================================
-# Reads the spec/values.csv that `signoff sim` leaves (row,where,value,unit,
-# netlist) and writes an reStructuredText list-table with a line for each
-# row, in the order of the files, and a column for each corner named on the
-# command line. A row with no value at a corner shows "no value". Where
-# several files are given, a value of a later file replaces that of an
-# earlier one (a bench rerun at one corner).
-#   tclsh doc/crossings.tcl VALUES.CSV... CORNER... > doc/crossings_table.rst
+# Reads the spec/values.csv that `signoff sim` or `signoff run` leaves (row,
+# where,value,unit,netlist) and writes an reStructuredText list-table with a
+# line for each row, in the order of the files, and a column for each corner
+# named on the command line. A row with no value at a corner shows "no
+# value". A row judged over mismatch samples has two values at a corner,
+# where "CORNER, 3sigma of N samples": the mean minus and plus 3 sigma, shown
+# as "LOW to HIGH (3 sigma about the mean, N samples)". Where several files
+# are given, the values of a later file replace those of an earlier one (a
+# bench rerun at one corner). Used for the crossings table of
+# doc/design_review.rst, section 4, and the corners table of the datasheet,
+# section 5.1.
+#   tclsh doc/crossings.tcl VALUES.CSV... CORNER... > TABLE.rst
+
+package require csv
 
 namespace eval crossings {}
 
@@ -24,7 +31,7 @@ proc crossings::read_values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             error "$path:$number: [llength $fields] fields, expected 5"
         }
@@ -35,10 +42,39 @@ proc crossings::read_values {path} {
         if {$row ni $rows} {
             lappend rows $row
         }
-        dict set values $row $where $value
+        # a cell is {samples values}, samples 0 for a single value
+        if {[regexp {^([^,]+), 3sigma of ([0-9]+) samples$} $where -> corner samples]} {
+            if {[dict exists $values $row $corner]} {
+                lassign [dict get $values $row $corner] known list
+                if {$known != $samples || [llength $list] != 1} {
+                    error "$path:$number: a third value or a second count for $row at $corner"
+                }
+                dict set values $row $corner [list $samples [concat $list $value]]
+            } else {
+                dict set values $row $corner [list $samples [list $value]]
+            }
+        } elseif {[string match *,* $where]} {
+            error "$path:$number: where '$where' is neither a corner nor a 3 sigma entry"
+        } elseif {[dict exists $values $row $where]} {
+            error "$path:$number: a second value for $row at $where"
+        } else {
+            dict set values $row $where [list 0 [list $value]]
+        }
         dict set units $row $unit
     }
     return [list $rows $values $units]
+}
+
+proc crossings::cell {entry} {
+    lassign $entry samples list
+    if {!$samples} {
+        return [format %.4g [lindex $list 0]]
+    }
+    if {[llength $list] != 2} {
+        error "a 3 sigma entry with [llength $list] values, expected 2"
+    }
+    lassign [lsort -real $list] low high
+    return [format "%.4g to %.4g (3 sigma about the mean, %d samples)" $low $high $samples]
 }
 
 proc crossings::table {paths corners} {
@@ -70,7 +106,7 @@ proc crossings::table {paths corners} {
         lappend out "   * - $row ([dict get $units $row])"
         foreach corner $corners {
             if {[dict exists $values $row $corner]} {
-                lappend out "     - [format %.4g [dict get $values $row $corner]]"
+                lappend out "     - [cell [dict get $values $row $corner]]"
                 incr found
             } else {
                 lappend out "     - no value"

@@ -151,155 +151,27 @@ next table.
 5.1 Results at every corner
 ---------------------------
 
-The table gives every row of ``signoff/cp.toml`` at each corner, from one
-``signoff run signoff/cp.toml`` inside ``.ci/run`` on a clean clone of the
-design at commit a7850cd (25 December 2026), before the drivers got their
-input inverters, the core layout its tie and dummy repairs, and the qnet
-bench its 5 ps step and integrator. The worst figures of the present design
-over the five corners are in the README, section 2. The core is extracted in every row, and the
-model rows come from the real-number model with tables made at the same
-corner. Noise figures are estimates from ``.noise`` on a frozen switch
-state, because ngspice has no periodic noise analysis. Rows marked own are
-the project's own. Figures in bold miss their row.
+The table gives every row of ``signoff/cp.toml`` at each corner, from the
+``signoff run signoff/cp.toml`` inside the ``.ci/run`` of commit 799e3df
+on a clean clone with an empty HOME (26 December 2026); ``doc/crossings.tcl``
+writes it from that run's ``spec/values.csv`` (``tclsh doc/crossings.tcl
+build/signoff/cp/spec/values.csv tt ss_cold ss_hot ff_hot ss_hot_bcs >
+doc/corners_table.rst`` after ``make test``). The core is its extracted
+layout in every row, and the model rows come from the real-number model
+with tables made at the same corner. Noise figures are estimates from
+``.noise`` on a frozen switch state, because ngspice has no periodic noise
+analysis. A row over mismatch samples shows the mean minus and plus
+3 sigma of its 30 fixed-seed samples; those rows run at the four corners
+that they name, so they have no value at ss_hot_bcs. dum_noise is missing,
+because its 0.40 V point found no operating point at ss_cold
+(doc/failures.rst, item 25) and ``signoff`` then leaves the row out. The
+limits are in the README, section 2, beside the worst corner of each row;
+the rows that miss stand in ``signoff/pending``.
 
-.. list-table::
-   :header-rows: 1
+.. include:: corners_table.rst
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - mismatch_systematic
-     - at most 1.5 %
-     - 0.0015
-     - 0.0016
-     - 0.0041
-     - 0.0067
-   * - mismatch_random (mean plus 3 sigma, 30 seeds)
-     - at most 4 %
-     - 1.39
-     - 1.55
-     - 1.17
-     - 1.19
-   * - mismatch_random_stretch
-     - at most 2.5 %
-     - 1.39
-     - 1.55
-     - 1.17
-     - 1.19
-   * - noise_1mhz (estimate)
-     - at most 25 pA/rtHz
-     - 12.0
-     - 11.9
-     - 12.4
-     - 12.3
-   * - noise_10khz (estimate)
-     - at most 150 pA/rtHz
-     - 57.3
-     - 59.7
-     - 56.9
-     - 54.3
-   * - noise_10khz_stretch (estimate)
-     - at most 80 pA/rtHz
-     - 57.3
-     - 59.7
-     - 56.9
-     - 54.3
-   * - charge_per_cycle
-     - at most 1.5 fC
-     - 0.14
-     - 0.98
-     - 0.52
-     - 0.31
-   * - supply_current
-     - at most 1 mA
-     - 0.79
-     - not judged
-     - not judged
-     - not judged
-   * - function_typical
-     - at most 5 %
-     - 2.43
-     - not judged
-     - not judged
-     - not judged
-   * - function
-     - at most 10 %
-     - 2.43
-     - 2.30
-     - 2.32
-     - 2.97
-   * - replica_loop_pm
-     - at least 45 deg
-     - 88.6
-     - 91.8
-     - 88.3
-     - 83.1
-   * - buffer_loop_pm
-     - at least 45 deg
-     - 60.4
-     - 57.5
-     - 66.6
-     - 64.8
-   * - startup
-     - at most 10 us
-     - 1.32
-     - 1.56
-     - 1.51
-     - 1.23
-   * - model_agreement (model against transistors)
-     - at most 0.5 fC
-     - 0.267
-     - 0.178
-     - 0.185
-     - 0.307
-   * - stack_margin (own)
-     - at least 30 mV
-     - 35.7
-     - 31.9
-     - 34.1
-     - 39.4
-   * - bias_copy (own)
-     - at most 1 %
-     - 0.48
-     - 0.81
-     - 0.53
-     - 0.79
-   * - bias_loop_pm (own)
-     - at least 45 deg
-     - 74.7
-     - 75.8
-     - 76.0
-     - 73.4
-   * - dum_tracking (own)
-     - at most 1 mV
-     - **1.69**
-     - **1.86**
-     - **2.48**
-     - **1.28**
-   * - dum_recovery (own)
-     - at most 1 mV
-     - 0.04
-     - **2.29**
-     - **8.88**
-     - 0.78
-   * - lead_response (own)
-     - at most 10 %
-     - 6.5
-     - **16.2**
-     - **18.7**
-     - 3.0
-   * - model_charge_per_cycle (own, model)
-     - at most 1.5 fC
-     - 0.195
-     - 1.047
-     - 0.511
-     - 0.170
-
-The supply current row holds at tt only, and the random mismatch rows take
-30 fixed seeds at each corner.
+The rows supply_current and function_typical are judged at tt only, so
+they have no value at the other corners.
 
 5.2 Source currents
 -------------------
@@ -316,8 +188,8 @@ corner. The plot comes from ``make plots`` on commit a7850cd.
 Every bench was run once, outside CI, at the four crossings of process,
 supply, temperature and passives that ``signoff/cp.toml`` does not hold
 (``benches/crossings.toml``: ss_cold_bcs, ff_lowv, ff_lowv_wcs and
-ff_hot_wcs), with the core extracted, by ``make crossings`` on 26 December
-2026 on the design as committed; the fifth crossing, ss_hot_bcs, is a corner
+ff_hot_wcs), with the core extracted, by ``make crossings`` on the design and benches of commit
+51c54ce on 26 December 2026; the fifth crossing, ss_hot_bcs, is a corner
 of every CI run. The full table is in ``doc/design_review.rst``, section 4.
 The next table gives the worst crossing of each row that has a value at all
 four.
@@ -329,13 +201,9 @@ four.
      - Limit
      - Worst figure
      - Crossing
-   * - mismatch_systematic
-     - at most 1.5 %
-     - 0.009449 %
-     - ff_hot_wcs
    * - charge_per_cycle
      - at most 1.5 fC
-     - 0.9327 fC
+     - 1.125 fC
      - ss_cold_bcs
    * - supply_current
      - at most 1.0 mA (tt only)
@@ -343,7 +211,7 @@ four.
      - ff_hot_wcs
    * - function
      - at most 10 %
-     - 3.427 %
+     - 3.509 %
      - ff_lowv
    * - replica_loop_pm
      - at least 45 deg
@@ -357,14 +225,6 @@ four.
      - at most 10 us
      - 1.466 us
      - ff_lowv_wcs
-   * - stack_margin (own)
-     - at least 30 mV
-     - 31.87 mV
-     - ss_cold_bcs
-   * - bias_copy (own)
-     - at most 1 %
-     - 0.812 %
-     - ss_cold_bcs
    * - bias_loop_pm (own)
      - at least 45 deg
      - 73.41 deg
@@ -399,12 +259,16 @@ four.
      - ff_lowv
    * - lead_response (own)
      - at most 10 %
-     - **11.65 %**
+     - 7.320 %
      - ss_cold_bcs
    * - lead_symmetry (own)
      - at most 5 %
-     - 4.767 %
+     - 4.811 %
      - ff_lowv
+   * - out_hold (own)
+     - at most 1 mV
+     - 0.7216 mV
+     - ss_cold_bcs
 
 Figures in bold miss their row; each also misses at a sign-off corner and
 stands in ``signoff/pending``. At ss_cold_bcs the noise bench (at 0.70 V),
@@ -413,8 +277,12 @@ OUT = 0.22 V) found no operating point, so noise_1mhz, noise_10khz,
 dum_noise, model_agreement and model_charge_per_cycle have no value there;
 at the other three crossings the noise estimates were at most 12.33 and
 54.38 pA/rtHz, the dummy noise ratio at most 7.23, the model agreement at
-most 0.215 fC and the model's charge per cycle at most 0.567 fC. That
-crossing stands in ``signoff/pending`` as ``crossings-ss-cold-bcs``.
+most 0.226 fC and the model's charge per cycle at most 0.567 fC. At ff_lowv
+the mismatch bench found no operating point, so mismatch_systematic,
+stack_margin and bias_copy have no value there; at the other three
+crossings they were at most 0.0094 %, at least 31.87 mV and at most
+0.812 %. Both crossings stand in ``signoff/pending``
+(``crossings-ss-cold-bcs``, ``crossings-ff-lowv``).
 
 
 5.4 Mismatch
@@ -621,7 +489,10 @@ the qnet bench on transistors, with equal 200 ps pulses and with UP and
 then DN leading by 40 ps, at 0.40, 0.55 and 0.70 V. Both count the net
 charge per cycle over cycles 9 to 14. The table gives the worst difference
 (row model_agreement) and the model's own worst net charge with equal
-pulses (own row model_charge_per_cycle), from the ``.ci/run`` of commit a7850cd on a clean clone, 25 December 2026. The transistor column comes from the same bench's own qnet runs.
+pulses (own row model_charge_per_cycle), from the ``.ci/run`` of commit
+799e3df on a clean clone, 26 December 2026. The transistor columns come
+from the same bench's own runs of the qnet deck, at its 20 ps step, with
+OUT held at the window points by the deck's servo.
 
 .. list-table::
    :header-rows: 1
@@ -631,26 +502,37 @@ pulses (own row model_charge_per_cycle), from the ``.ci/run`` of commit a7850cd 
      - Model, worst net charge
      - Transistors, worst net charge
      - Model, lead error
+     - Transistors, lead error
    * - tt
-     - 0.267 fC
-     - 0.195 fC
-     - 0.144 fC
-     - 4.8 %
+     - 0.201 fC
+     - 0.276 fC
+     - 0.393 fC
+     - 3.6 %
+     - 4.1 %
    * - ss_cold
-     - 0.178 fC
-     - 1.047 fC
-     - 0.983 fC
-     - 12.8 %
+     - 0.150 fC
+     - 1.063 fC
+     - 1.056 fC
+     - 9.9 %
+     - 8.6 %
    * - ss_hot
-     - 0.185 fC
-     - 0.511 fC
-     - 0.522 fC
-     - 19.5 %
+     - 0.146 fC
+     - 0.459 fC
+     - 0.423 fC
+     - 14.0 %
+     - 12.6 %
    * - ff_hot
-     - 0.307 fC
-     - 0.170 fC
-     - 0.315 fC
-     - 2.2 %
+     - 0.214 fC
+     - 0.628 fC
+     - 0.702 fC
+     - 2.0 %
+     - 2.7 %
+   * - ss_hot_bcs
+     - 0.186 fC
+     - 0.563 fC
+     - 0.523 fC
+     - 13.8 %
+     - 11.7 %
 
 The next table gives every case at tt, from the same run.
 
@@ -662,17 +544,17 @@ The next table gives every case at tt, from the same run.
      - UP leading, model / transistors
      - DN leading, model / transistors
    * - 0.40 V
-     - -0.195 / -0.072 fC
-     - 3.863 / 3.942 fC
-     - -4.258 / -4.035 fC
+     - 0.276 / 0.393 fC
+     - 4.316 / 4.369 fC
+     - -3.756 / -3.558 fC
    * - 0.55 V
-     - -0.145 / -0.039 fC
-     - 4.031 / 4.220 fC
-     - -4.276 / -4.009 fC
+     - 0.012 / 0.121 fC
+     - 4.151 / 4.267 fC
+     - -4.081 / -3.880 fC
    * - 0.70 V
-     - 0.131 / 0.144 fC
-     - 4.312 / 4.327 fC
-     - -4.060 / -3.939 fC
+     - 0.175 / 0.196 fC
+     - 4.311 / 4.361 fC
+     - -3.968 / -3.826 fC
 
 6.4 Planted circuit fault
 -------------------------
@@ -682,7 +564,8 @@ writes the NMOS pull-down of the UPD output stage in ``cp_drv`` with a
 width of 1.2 um in place of 12 um. UPD then falls late at the end of every
 UP pulse, and the NMOS half of the UP steering pair keeps delivering
 charge. The model's tables come from the faulty circuit, so its net charge
-moves. In the faults check of the same run the model's worst net
+moves. In the faults check of the ``.ci/run`` of commit a7850cd (25
+December 2026) the model's worst net
 charge per cycle with equal pulses moved as the next table gives, and the
 own row model_charge_per_cycle failed at every corner. The transistor runs
 of the same faulty bench are given beside it. Since then the faults check
@@ -728,7 +611,8 @@ table gives the slope on each side of zero from a line fit over 0.2 to 2 ns
 and the worst departure from a line through zero with the nominal 100 uA.
 Plot and table come from ``make records`` and ``make plots`` on commit
 a7850cd (model, tables from the extracted core; points from the extracted
-core).
+core, with the qnet deck's fixed source behind the 10 MEG hold, before
+51c54ce; not remade since).
 
 .. image:: linearity.png
 
@@ -921,9 +805,11 @@ own rows on the dummy node (dum_tracking, dum_recovery, dum_held_dn,
 dum_windup, dum_sink, enable_step, enable_dum, dum_offset and dum_noise),
 the own row lead_response, the time-step check of the qnet charges, the
 seeded qnet record of the mismatch (made, and over the 1.5 fC of
-charge_per_cycle in mean plus 3 sigma), the operating points that the
-crossing ss_cold_bcs does not find, the CI time, and the open cases of the
-buffer reviews (U12, V1, V4 to V8). Every row of the specification is met
-in the run that the README names (the ``.ci/run`` of commit ca7427e). Five
+charge_per_cycle in mean plus 3 sigma; both records were run before the
+qnet deck held OUT at the window points), the operating points that the
+crossings ss_cold_bcs and ff_lowv do not find, the CI time, and the open
+cases of the buffer reviews (U12, V1, V4 to V8). Every row of the
+specification is met in the run that the README names (the ``.ci/run`` of
+commit 799e3df). Five
 buffer designs are recorded in ``doc/failures.rst`` (items 8, 9, 14 and
 22), and four driver designs (items 7 and 19).

@@ -319,8 +319,9 @@ says otherwise.
        ``.ic``, fell back to a transient start that left the buffer servo
        frozen, and the bench gave -30 fC per cycle.
      - serious
-     - The bench holds OUT through 10 MEG from a source (doc/failures.rst,
-       item 15). 1.00 fC at ss_cold.
+     - The bench holds OUT through 10 MEG from a source that a slow servo
+       sets to the window point (doc/failures.rst, items 15 and 26).
+       1.08 fC at ss_cold (``.ci/run`` of 799e3df, extracted core).
      - qnet bench, row ``charge_per_cycle``
    * - C2
      - At ss_cold and OUT = 0.70 V the noise bench found no operating
@@ -336,6 +337,12 @@ says otherwise.
        Every sample then converges at the four corners, and the nominal
        figures do not move.
      - mismatch bench with 30 seeds at every corner
+   * - C5
+     - A fixed source behind the 10 MEG left OUT up to 19 mV below the
+       window points at ss_cold; neither end of the window was measured.
+     - serious
+     - A slow servo sets the source (doc/failures.rst, item 26).
+     - qnet bench, row ``out_hold``
 
 2. First runs
 =============
@@ -548,57 +555,83 @@ out the rows that need mismatch samples (mismatch_random, dum_offset).
 
 .. include:: crossings_table.rst
 
-The run took 2028 s on 7 cores (14298 s of processor time, 26 December
-2026). ``signoff sim`` leaves a row out of ``values.csv`` when one of its
-runs gave no value, so four rows are missing from the table. At
-ss_cold_bcs the noise bench found no operating point at 0.70 V and the
-dummy noise bench none at 0.40 V ("trouble with node iref"), and the model
-bench's DC table failed at OUT = 0.22 V in its sweep down from 0.55 V, so
-noise_1mhz, noise_10khz, dum_noise, model_agreement and
-model_charge_per_cycle have no value there. At the other three crossings
-the same run printed:
+The run was made on the design and benches of commit 51c54ce on 26 December 2026 (15:17 to
+15:42, 7 jobs, with two other benches running beside it). ``signoff sim``
+leaves a row out of ``values.csv`` when one of its runs gave no value, so
+nine rows are missing from the table. At ss_cold_bcs the noise bench found
+no operating point at 0.70 V and the dummy noise bench none at 0.40 V
+("trouble with node iref"), and the model bench's DC table failed at
+OUT = 0.22 V in its sweep down from 0.55 V, so noise_1mhz, noise_10khz,
+noise_10khz_stretch, dum_noise, model_agreement and model_charge_per_cycle
+have no value there. At ff_lowv the mismatch bench found no operating point
+at 0.40 V (trouble with node ``xtop.xdrv.us``), so mismatch_systematic,
+stack_margin and bias_copy have none there; the run of e9e61ea had given
+them values, before 7fe1159 took the driver-chain nodesets out of that
+bench. At the other crossings the same run printed:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (row)
+     - ss_cold_bcs
      - ff_lowv
      - ff_lowv_wcs
      - ff_hot_wcs
+   * - worst_pct (mismatch_systematic, at most 1.5 %)
+     - 0.00086
+     - no value
+     - 0.0085
+     - 0.0094
+   * - margin_mv (stack_margin, at least 30 mV)
+     - 31.87
+     - no value
+     - 37.57
+     - 39.68
+   * - copy_pct (bias_copy, at most 1 %)
+     - 0.812
+     - no value
+     - 0.779
+     - 0.791
    * - in_1m_est_pa (noise_1mhz, at most 25 pA/rtHz)
+     - no value
      - 12.26
      - 12.33
      - 12.33
    * - in_10k_est_pa (noise_10khz, at most 150 pA/rtHz)
+     - no value
      - 54.26
      - 54.29
      - 54.38
    * - noise_ratio (dum_noise, at most 1.5)
+     - no value
      - 6.00
      - 7.23
      - 7.19
    * - qnet_err_fc (model_agreement, at most 0.5 fC)
-     - 0.215
-     - 0.181
-     - 0.182
+     - no value
+     - 0.226
+     - 0.197
+     - 0.183
    * - worst_fc of the model (model_charge_per_cycle, at most 1.5 fC)
+     - no value
      - 0.407
      - 0.345
      - 0.567
 
 Against the limits, the specification's rows hold at every crossing where
-they have a value: charge per cycle at most 0.93 fC (ss_cold_bcs, 0.70 V),
-pump current error at most 3.43 % (ff_lowv), stack margin at least
-31.9 mV (ss_cold_bcs), start-up within 1.47 us, loop phase margins of at
-least 61.6 deg. The project's lead_response misses at ss_cold_bcs
-(11.65 %) as at the ss sign-off corners, and lead_symmetry holds with
-4.77 % at ff_lowv. Every dummy-node row misses at the crossings as at the
+they have a value: charge per cycle at most 1.125 fC (ss_cold_bcs, 0.70 V,
+with OUT held at 0.7007 V over the measured cycles), pump current error at
+most 3.51 % (ff_lowv), stack margin at least 31.9 mV (ss_cold_bcs),
+start-up within 1.47 us, loop phase margins of at least 61.6 deg. The
+project's lead_response holds at every crossing (at most 7.32 %,
+ss_cold_bcs), lead_symmetry with 4.81 % at ff_lowv, and out_hold with at
+most 0.72 mV. Every dummy-node row misses at the crossings as at the
 sign-off corners (the sink at 49.8 mV at ss_cold_bcs, where OUT ends at
-0.38 V); those rows stand in ``signoff/pending``. The three operating-point
-failures at ss_cold_bcs stand there as ``crossings-ss-cold-bcs``: every
-table deck of the model is meant to find its operating point at every corner
-of the specification's ranges (repairs M1 to M5, section 5), and at this
-crossing the DC table does not (doc/failures.rst, item 25, and
+0.38 V); those rows stand in ``signoff/pending``. The operating-point
+failures stand there as ``crossings-ss-cold-bcs`` and ``crossings-ff-lowv``:
+every deck is meant to find its operating point at every corner of the
+specification's ranges (repairs M1 to M5, section 5), and at these
+crossings some do not (doc/failures.rst, item 25, and
 ``benches/bias_nodesets.spice`` for the starting values tried).
 
 5. Third round and the planned work
@@ -732,7 +765,8 @@ the hard macro and is not built yet.
        leads at 0.55 V. The drivers got two small inverters before the
        enable gate (item 19). UP and DN sides now agree within 4.8 % of
        4 fC at every corner (row ``lead_symmetry``), and the gain error at
-       40 ps is 10.7 to 11.9 % at the ss corners, against 16 to 19 %.
+       40 ps is 7.5 to 11.7 % at the ss corners (``.ci/run`` of 799e3df),
+       against 16 to 19 %.
      - qnet bench, rows ``lead_response`` (pending) and ``lead_symmetry``;
        ``make step-check``
    * - Z2
@@ -750,7 +784,8 @@ the hard macro and is not built yet.
        pump (row ``dum_offset``, pending). The seeded record ``make seeds``
        (``benches/seeds.toml``, the qnet deck's equal-pulse runs at its
        5 ps step for 30 fixed-seed samples at tt, run on 26 December 2026
-       on the extracted core) gave a worst |net charge| per cycle of 0.12
+       on the extracted core, before the deck held OUT at the window
+       points, not rerun) gave a worst |net charge| per cycle of 0.12
        to 2.61 fC over the samples (sigma 0.69 fC), mean plus 3 sigma
        3.22 fC, against 0.38 fC without mismatch; its own row, held to the
        1.5 fC of charge_per_cycle, misses. The record stands in

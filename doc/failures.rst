@@ -492,3 +492,29 @@ found its point, mended the noise point but not the table, and was not
 taken, because it would change the fixture of every bench. IREF starts at
 0.5 VDD as before, and the crossing stands in ``signoff/pending``
 (``crossings-ss-cold-bcs``).
+
+26. Charge bench measured below the window points
+=================================================
+
+The qnet deck held OUT through 10 MEG from a fixed source at each window
+point (item 15). At ss_cold the idle pump draws 1 to 2 nA from OUT, so OUT
+sat at 0.389, 0.535 and 0.681 V and neither end of the window was
+measured; no bench printed OUT. The charge per cycle rises steeply toward
+the top of the window at the slow cold corners, so charge_per_cycle read
+0.885 fC at ss_cold, where OUT at 0.70 V gives 1.08 fC, and lead_response
+read 11.97 %, where it is 7.47 %. The same deck fed the transistor runs of
+the model bench, ``make step-check``, ``make seeds`` and ``make crossings``.
+
+Fix: every run of the qnet bench writes OUT, ``meas/qnet.tcl`` averages it
+over the measured cycles, and the project row ``out_hold`` fails when OUT
+of the equal pulses lies more than 1 mV from its point. On the deck with
+the fixed source it missed at ss_cold (``signoff sim signoff/cp.toml qnet
+--corner ss_cold`` at 101f283: 22.03 mV over all thirteen runs; 19.10 mV
+over the equal pulses, from the same files). A servo now sets the source
+behind the 10 MEG (``benches/qnet_circuit.spice``), so OUT sits at the point
+at the operating point and the source stays put over a run; the same run at
+51c54ce gave 0.70 mV, charge_per_cycle 1.0817 fC and lead_response
+7.47 %. A 40 ps lead puts about 0.6 uA through R1 and moves OUT by about
+3 mV, as it does in the loop, so the row judges the equal pulses only.
+``make settle-check`` at ss_cold: the charges of cycles 9 to 14 lie within
+0.012 fC of those of cycles 21 to 26, and the lead changes within 0.014 fC.
