@@ -31,13 +31,18 @@ rq     qfc 0 1e18
 * .ic alone the operating point at ss_cold fell back to a transient start,
 * which left the buffer's offset servo frozen with DUM 52 mV below OUT.
 * The idle pump draws 1 to 2 nA from OUT at ss_cold, 10 to 20 mV across the
-* 10 MEG, so a slow servo sets the source behind it: gsrv charges 1 F at
-* 10 uA/V of error, against 10 GOhm and the 10 GOhm rshunt. At the operating
-* point OUT sits within 0.03 mV of vset; over a 90 ns run the source moves by
-* less than 1e-15 V per mV of error. vlf does not see the hold current.
+* 10 MEG, so a slow servo adds hsrv to vset behind it: gsrv charges 1 F at
+* 200 nA/V of error, against 10 GOhm and the 10 GOhm rshunt, a DC gain of
+* about 1000. At the operating point OUT sits within 0.03 mV of vset; over
+* a 90 ns run the source moves by less than 1e-16 V per mV of error. hsrv
+* starts from 0 V, so the solver starts from the fixed hold at vset. In
+* make seeds a servo that set the source alone lost the operating point of
+* mismatch sample 7 at 0.40 V, and one of 10 uA/V that of sample 25; in a
+* scratch run a nodeset of hsrv lost the nominal ss_cold point at 0.40 V
+* (doc/failures.rst, item 26). vlf does not see the hold current.
 vset   setp 0 {vset}
-gsrv   0 hsrv setp out 10u
+gsrv   0 hsrv setp out 200n
 csrv   hsrv 0 1
 rsrv   hsrv 0 10g
-ehold  hold 0 hsrv 0 1
+ehold  hold setp hsrv 0 1
 rhold  hold out 10meg

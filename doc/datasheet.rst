@@ -805,8 +805,7 @@ own rows on the dummy node (dum_tracking, dum_recovery, dum_held_dn,
 dum_windup, dum_sink, enable_step, enable_dum, dum_offset and dum_noise),
 the own row lead_response, the time-step check of the qnet charges, the
 seeded qnet record of the mismatch (made, and over the 1.5 fC of
-charge_per_cycle in mean plus 3 sigma; both records were run before the
-qnet deck held OUT at the window points), the operating points that the
+charge_per_cycle in mean plus 3 sigma), the operating points that the
 crossings ss_cold_bcs and ff_lowv do not find, the CI time, and the open
 cases of the buffer reviews (U12, V1, V4 to V8). Every row of the
 specification is met in the run that the README names (the ``.ci/run`` of

@@ -783,13 +783,13 @@ the hard macro and is not built yet.
      - None yet. The buffer's offset is judged from a DC deck of the idle
        pump (row ``dum_offset``, pending). The seeded record ``make seeds``
        (``benches/seeds.toml``, the qnet deck's equal-pulse runs at its
-       5 ps step for 30 fixed-seed samples at tt, run on 26 December 2026
-       on the extracted core, before the deck held OUT at the window
-       points, not rerun) gave a worst |net charge| per cycle of 0.12
-       to 2.61 fC over the samples (sigma 0.69 fC), mean plus 3 sigma
-       3.22 fC, against 0.38 fC without mismatch; its own row, held to the
-       1.5 fC of charge_per_cycle, misses. The record stands in
-       ``signoff/pending`` as ``qnet-buffer-seeds``.
+       5 ps step for 30 fixed-seed samples at tt, with OUT held at the
+       window points by the deck's servo, run on 26 December 2026 on the
+       extracted core) gave a worst |net charge| per cycle of 0.13 to
+       2.60 fC over the samples (sigma 0.69 fC), mean plus 3 sigma
+       3.19 fC, against 0.37 fC without mismatch (qnet bench at tt); its
+       own row, held to the 1.5 fC of charge_per_cycle, misses. The record
+       stands in ``signoff/pending`` as ``qnet-buffer-seeds``.
      - dummy_mismatch bench, row ``dum_offset``; ``make seeds``
    * - P1
      - 30 seeds of the qnet deck at five corners would cost about an hour
@@ -803,9 +803,10 @@ the hard macro and is not built yet.
      - At a 20 ps step the bench could not resolve lead_symmetry.
      - serious
      - 5 ps step and the deck's integrator; the centre runs at 5 ps agree
-       with 2.5 ps within 0.004 fC on the lead changes and 0.022 fC on the
-       charges (``make step-check``, tt, extracted core). The second misses
-       the 0.02 fC asked and stands in ``signoff/pending``.
+       with 2.5 ps within 0.008 fC on the lead changes and 0.025 fC on the
+       charges (``make step-check``, tt, extracted core, OUT held at the
+       window points). The second misses the 0.02 fC asked and stands in
+       ``signoff/pending``.
      - ``make step-check``
    * - P3
      - Enable within 2 us contradicted dum_tracking.

@@ -518,3 +518,17 @@ at the operating point and the source stays put over a run; the same run at
 3 mV, as it does in the loop, so the row judges the equal pulses only.
 ``make settle-check`` at ss_cold: the charges of cycles 9 to 14 lie within
 0.012 fC of those of cycles 21 to 26, and the lead changes within 0.014 fC.
+
+The first form of the servo set the source by its own node alone, so the
+solver started from a hold at 0 V. The CI run of 799e3df and the crossings
+run found every operating point of the qnet deck, but ``make seeds`` on
+that form lost mismatch sample 7 at tt and 0.40 V: gmin and source stepping
+failed, and the transient start gave -32.6 fC per cycle. With the source at
+vset plus the servo's node, which starts from 0 V, sample 7 converged by
+gmin stepping (2.24 fC, against 2.25 fC with the fixed source), but the
+next ``make seeds`` lost sample 25 at 0.40 V in the same way (-40.9 fC). In
+scratch runs of that sample's deck, the servo's gain cut from 10 to
+0.2 uA/V (a DC gain of about 1000) or a nodeset of the servo's node at 0 V
+mended it; the nodeset lost the nominal ss_cold point at 0.40 V, and the
+lower gain did not (OUT 0.39998 and 0.70069 V, charge 0.0021 and
+1.0818 fC). The deck keeps the lower gain.
