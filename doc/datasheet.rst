@@ -152,7 +152,7 @@ next table.
 ---------------------------
 
 The table gives every row of ``signoff/cp.toml`` at each corner, from the
-``signoff run signoff/cp.toml`` inside the ``.ci/run`` of commit 799e3df
+``signoff run signoff/cp.toml`` inside the ``.ci/run`` of commit 3433939
 on a clean clone with an empty HOME (26 December 2026); ``doc/crossings.tcl``
 writes it from that run's ``spec/values.csv`` (``tclsh doc/crossings.tcl
 build/signoff/cp/spec/values.csv tt ss_cold ss_hot ff_hot ss_hot_bcs >
@@ -188,9 +188,10 @@ corner. The plot comes from ``make plots`` on commit a7850cd.
 Every bench was run once, outside CI, at the four crossings of process,
 supply, temperature and passives that ``signoff/cp.toml`` does not hold
 (``benches/crossings.toml``: ss_cold_bcs, ff_lowv, ff_lowv_wcs and
-ff_hot_wcs), with the core extracted, by ``make crossings`` on the design and benches of commit
-51c54ce on 26 December 2026; the fifth crossing, ss_hot_bcs, is a corner
-of every CI run. The full table is in ``doc/design_review.rst``, section 4.
+ff_hot_wcs), with the core extracted, by ``make crossings`` on the design
+and benches of commit 51c54ce on 26 December 2026, with the first form of
+the qnet deck's servo (doc/failures.rst, item 26); the fifth crossing,
+ss_hot_bcs, is a corner of every CI run. The full table is in ``doc/design_review.rst``, section 4.
 The next table gives the worst crossing of each row that has a value at all
 four.
 
@@ -490,7 +491,7 @@ then DN leading by 40 ps, at 0.40, 0.55 and 0.70 V. Both count the net
 charge per cycle over cycles 9 to 14. The table gives the worst difference
 (row model_agreement) and the model's own worst net charge with equal
 pulses (own row model_charge_per_cycle), from the ``.ci/run`` of commit
-799e3df on a clean clone, 26 December 2026. The transistor columns come
+3433939 on a clean clone, 26 December 2026. The transistor columns come
 from the same bench's own runs of the qnet deck, at its 20 ps step, with
 OUT held at the window points by the deck's servo.
 
@@ -506,7 +507,7 @@ OUT held at the window points by the deck's servo.
    * - tt
      - 0.201 fC
      - 0.276 fC
-     - 0.393 fC
+     - 0.390 fC
      - 3.6 %
      - 4.1 %
    * - ss_cold
@@ -514,13 +515,13 @@ OUT held at the window points by the deck's servo.
      - 1.063 fC
      - 1.056 fC
      - 9.9 %
-     - 8.6 %
+     - 8.5 %
    * - ss_hot
      - 0.146 fC
      - 0.459 fC
-     - 0.423 fC
+     - 0.426 fC
      - 14.0 %
-     - 12.6 %
+     - 12.5 %
    * - ff_hot
      - 0.214 fC
      - 0.628 fC
@@ -532,7 +533,7 @@ OUT held at the window points by the deck's servo.
      - 0.563 fC
      - 0.523 fC
      - 13.8 %
-     - 11.7 %
+     - 11.6 %
 
 The next table gives every case at tt, from the same run.
 
@@ -544,15 +545,15 @@ The next table gives every case at tt, from the same run.
      - UP leading, model / transistors
      - DN leading, model / transistors
    * - 0.40 V
-     - 0.276 / 0.393 fC
+     - 0.276 / 0.390 fC
      - 4.316 / 4.369 fC
      - -3.756 / -3.558 fC
    * - 0.55 V
-     - 0.012 / 0.121 fC
+     - 0.012 / 0.118 fC
      - 4.151 / 4.267 fC
      - -4.081 / -3.880 fC
    * - 0.70 V
-     - 0.175 / 0.196 fC
+     - 0.175 / 0.195 fC
      - 4.311 / 4.361 fC
      - -3.968 / -3.826 fC
 
@@ -809,6 +810,6 @@ charge_per_cycle in mean plus 3 sigma), the operating points that the
 crossings ss_cold_bcs and ff_lowv do not find, the CI time, and the open
 cases of the buffer reviews (U12, V1, V4 to V8). Every row of the
 specification is met in the run that the README names (the ``.ci/run`` of
-commit 799e3df). Five
+commit 3433939). Five
 buffer designs are recorded in ``doc/failures.rst`` (items 8, 9, 14 and
 22), and four driver designs (items 7 and 19).

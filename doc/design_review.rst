@@ -319,9 +319,9 @@ says otherwise.
        ``.ic``, fell back to a transient start that left the buffer servo
        frozen, and the bench gave -30 fC per cycle.
      - serious
-     - The bench holds OUT through 10 MEG from a source that a slow servo
-       sets to the window point (doc/failures.rst, items 15 and 26).
-       1.08 fC at ss_cold (``.ci/run`` of 799e3df, extracted core).
+     - The bench holds OUT through 10 MEG from a source at the window point
+       plus a slow servo's correction (doc/failures.rst, items 15 and 26).
+       1.08 fC at ss_cold (``.ci/run`` of 3433939, extracted core).
      - qnet bench, row ``charge_per_cycle``
    * - C2
      - At ss_cold and OUT = 0.70 V the noise bench found no operating
@@ -555,8 +555,10 @@ out the rows that need mismatch samples (mismatch_random, dum_offset).
 
 .. include:: crossings_table.rst
 
-The run was made on the design and benches of commit 51c54ce on 26 December 2026 (15:17 to
-15:42, 7 jobs, with two other benches running beside it). ``signoff sim``
+The run was made on the design and benches of commit 51c54ce on 26
+December 2026 (15:17 to 15:42, 7 jobs, with two other benches running
+beside it), with the first form of the qnet deck's servo (doc/failures.rst,
+item 26), which found every operating point of the qnet deck there. ``signoff sim``
 leaves a row out of ``values.csv`` when one of its runs gave no value, so
 nine rows are missing from the table. At ss_cold_bcs the noise bench found
 no operating point at 0.70 V and the dummy noise bench none at 0.40 V
@@ -765,7 +767,7 @@ the hard macro and is not built yet.
        leads at 0.55 V. The drivers got two small inverters before the
        enable gate (item 19). UP and DN sides now agree within 4.8 % of
        4 fC at every corner (row ``lead_symmetry``), and the gain error at
-       40 ps is 7.5 to 11.7 % at the ss corners (``.ci/run`` of 799e3df),
+       40 ps is 7.5 to 11.7 % at the ss corners (``.ci/run`` of 3433939),
        against 16 to 19 %.
      - qnet bench, rows ``lead_response`` (pending) and ``lead_symmetry``;
        ``make step-check``

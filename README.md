@@ -31,7 +31,7 @@ The pump is five blocks and the loop filter, each a hand-written SPICE subcircui
 
 ## 2. Results
 
-The table gives each row of `signoff/cp.toml` with its worst figure over the five corners (tt, ss_cold, ss_hot, ff_hot and ss_hot_bcs), from the `.ci/run` of commit 799e3df on a clean clone with an empty HOME on this machine (26 December 2026, 2332 s on 8 cores); `doc/results.tcl` writes the table from that run's `report.json`. The core is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis, and the random mismatch rows take 30 fixed seeds. The run labels every figure "on the schematic", because the configuration is of kind models, while the core netlist in every bench is the extraction. Rows marked pending stand in `signoff/pending` with their reasons and best figures; dum_noise, marked error, is pending too: its 0.40 V point at ss_cold finds no operating point (doc/failures.rst, item 25), and it misses at the other corners.
+The table gives each row of `signoff/cp.toml` with its worst figure over the five corners (tt, ss_cold, ss_hot, ff_hot and ss_hot_bcs), from the `.ci/run` of commit 3433939 on a clean clone with an empty HOME on this machine (26 December 2026, 2458 s on 8 cores); `doc/results.tcl` writes the table from that run's `report.json`. The core is its extracted layout (capacitance only, `make extract`), and the other blocks are schematics with estimated wire loads. The noise figures are estimates from `.noise` on a frozen switch state, because ngspice has no periodic noise analysis, and the random mismatch rows take 30 fixed seeds. The run labels every figure "on the schematic", because the configuration is of kind models, while the core netlist in every bench is the extraction. Rows marked pending stand in `signoff/pending` with their reasons and best figures; dum_noise, marked error, is pending too: its 0.40 V point at ss_cold finds no operating point (doc/failures.rst, item 25), and it misses at the other corners.
 
 That run ended SIGNOFF OPEN for `signoff/cp.toml` (every failing row is pending; the planted faults were caught) and SIGNOFF PASS for `signoff/cp_core.toml`. No run has signed the whole design off.
 
@@ -41,14 +41,14 @@ That run ended SIGNOFF OPEN for `signoff/cp.toml` (every failing row is pending;
 | mismatch_random | at most 4 % | 1.981885 % (ss_cold) | met |
 | noise_1mhz | at most 25 pA/rtHz | 12.4142 pA/rtHz (ss_hot) | met |
 | noise_10khz | at most 150 pA/rtHz | 59.6906 pA/rtHz (ss_cold) | met |
-| charge_per_cycle | at most 1.5 fC | 1.08171 fC (ss_cold) | met |
+| charge_per_cycle | at most 1.5 fC | 1.08177 fC (ss_cold) | met |
 | supply_current | at most 1 mA | 0.8233324 mA (tt) | met |
 | function_typical | at most 5 % | 2.70511 % (tt) | met |
 | function | at most 10 % | 3.60249 % (ss_hot_bcs) | met |
 | replica_loop_pm | at least 45 deg | 83.0581 deg (ff_hot) | met |
 | buffer_loop_pm | at least 45 deg | 57.5338 deg (ss_cold) | met |
 | startup | at most 10 us | 1.56357 us (ss_cold) | met |
-| model_agreement | at most 0.5 fC | 0.21373 fC (ff_hot) | met |
+| model_agreement | at most 0.5 fC | 0.21378 fC (ff_hot) | met |
 | stack_margin | at least 30 mV | 31.8799 mV (ss_cold) | met |
 | bias_copy | at most 1 % | 0.812015 % (ss_cold) | met |
 | bias_loop_pm | at least 45 deg | 73.3833 deg (ff_hot) | met |
@@ -61,12 +61,12 @@ That run ended SIGNOFF OPEN for `signoff/cp.toml` (every failing row is pending;
 | enable_dum | at most 1 mV | 1.76133 mV (ss_hot_bcs) | pending |
 | dum_offset | at most 1 mV | 4.955516 mV (ss_cold) | pending |
 | dum_noise | | no value at one corner or more | error |
-| lead_response | at most 10 % | 11.6685 % (ss_hot) | pending |
-| lead_symmetry | at most 5 % | 4.79675 % (ff_hot) | met |
-| out_hold | at most 1 mV | 0.699269 mV (ss_cold) | met |
+| lead_response | at most 10 % | 11.6686 % (ss_hot) | pending |
+| lead_symmetry | at most 5 % | 4.79686 % (ff_hot) | met |
+| out_hold | at most 1 mV | 0.693472 mV (ss_cold) | met |
 | model_charge_per_cycle | at most 1.5 fC | 1.06295 fC (ss_cold) | met |
 
-The rows on the dummy node (dum_tracking to dum_noise) are those of the fourth buffer design. A fifth design was tried and taken out after its review (doc/failures.rst, item 22). The qnet rows (charge_per_cycle, lead_response, lead_symmetry, out_hold) are read with OUT at the window points: the qnet deck holds OUT through 10 MEG from a source that a slow servo sets, and row out_hold judges OUT of the equal pulses, averaged over the measured cycles. The crossings table in doc/design_review.rst, section 4, comes from `make crossings` on the design and benches of commit 51c54ce (26 December 2026, every bench at the four crossings); at ss_cold_bcs three decks and at ff_lowv the mismatch bench found no operating point, listed in `signoff/pending`.
+The rows on the dummy node (dum_tracking to dum_noise) are those of the fourth buffer design. A fifth design was tried and taken out after its review (doc/failures.rst, item 22). The qnet rows (charge_per_cycle, lead_response, lead_symmetry, out_hold) are read with OUT at the window points: the qnet deck holds OUT through 10 MEG from a source at the window point plus the correction of a slow servo, and row out_hold judges OUT of the equal pulses, averaged over the measured cycles. The crossings table in doc/design_review.rst, section 4, comes from `make crossings` on the design and benches of commit 51c54ce (26 December 2026, every bench at the four crossings, with the first form of the qnet deck's servo); at ss_cold_bcs three decks and at ff_lowv the mismatch bench found no operating point, listed in `signoff/pending`.
 
 ## 3. Datasheet
 
@@ -178,4 +178,4 @@ export PDK_ROOT=/opt/pdk
 make test
 ```
 
-`make` runs the main job, the function bench at the typical corner. `make test` draws, checks and extracts the core, and then runs `signoff run` on each configuration in `signoff/`, with the Tcl measurement tests and the model's self-checking testbench (`make unit model-test`) beside it on one core; their log is printed after the sign-off. `make layout` draws the core with Magic and writes its centroid table, `make extract` extracts and merges it, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`, and `make otanoise` compares the servo's predicted noise corner with `.noise`. `make records` runs the model bench at every corner and then the model's linearity and ripple records on each corner's tables (`build/model/CORNER/`), and `make plots` adds the noise bench at tt and writes the datasheet's plots into `doc/`. `make step-check` runs the qnet bench's centre runs at 5 ps and at 2.5 ps (`benches/step.toml`, outside CI) and prints the largest difference of a charge and of a lead change. `make settle-check` runs the qnet deck's equal and 40 ps lead runs for 26 cycles at ss_cold (`benches/settle.toml`, outside CI) and prints the charge per cycle over cycles 9 to 14, which the qnet bench measures, beside that over cycles 21 to 26. `make seeds` runs the qnet deck's equal-pulse runs over 30 fixed-seed mismatch samples at tt (`benches/seeds.toml`), the record of review case Z3, and `make crossings` runs every bench at the four crossings of `benches/crossings.toml` and writes the table of `doc/design_review.rst`, section 4 (`doc/crossings_table.rst`, generated by `doc/crossings.tcl`). The `.ci/run` of commit a7850cd took 27 minutes (1642 s) on 8 cores; that of commit 44ac02b, with the 5 ps qnet step and the fifth corner, was still in its faults check after 65 minutes; that of commit ca7427e took 3452 s (spec check 2904 s, faults 538 s), and that of commit 799e3df 2332 s (spec check 1979 s, faults 340 s) with nothing else running on the machine, against the 45 minutes asked; the platform CI of the landing before this work took 3618 s, so the CI time stands in `signoff/pending`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+`make` runs the main job, the function bench at the typical corner. `make test` draws, checks and extracts the core, and then runs `signoff run` on each configuration in `signoff/`, with the Tcl measurement tests and the model's self-checking testbench (`make unit model-test`) beside it on one core; their log is printed after the sign-off. `make layout` draws the core with Magic and writes its centroid table, `make extract` extracts and merges it, and `make picture` renders `doc/cp_core_layout.png` with KLayout's Python module. `make gmid` writes the gm/ID sizing tables to `build/gmid/`, and `make otanoise` compares the servo's predicted noise corner with `.noise`. `make records` runs the model bench at every corner and then the model's linearity and ripple records on each corner's tables (`build/model/CORNER/`), and `make plots` adds the noise bench at tt and writes the datasheet's plots into `doc/`. `make step-check` runs the qnet bench's centre runs at 5 ps and at 2.5 ps (`benches/step.toml`, outside CI) and prints the largest difference of a charge and of a lead change. `make settle-check` runs the qnet deck's equal and 40 ps lead runs for 26 cycles at ss_cold (`benches/settle.toml`, outside CI) and prints the charge per cycle over cycles 9 to 14, which the qnet bench measures, beside that over cycles 21 to 26. `make seeds` runs the qnet deck's equal-pulse runs over 30 fixed-seed mismatch samples at tt (`benches/seeds.toml`), the record of review case Z3, and `make crossings` runs every bench at the four crossings of `benches/crossings.toml` and writes the table of `doc/design_review.rst`, section 4 (`doc/crossings_table.rst`, generated by `doc/crossings.tcl`). The `.ci/run` of commit a7850cd took 27 minutes (1642 s) on 8 cores; that of commit 44ac02b, with the 5 ps qnet step and the fifth corner, was still in its faults check after 65 minutes; that of commit ca7427e took 3452 s (spec check 2904 s, faults 538 s); those of commits 799e3df and 3433939, each with nothing else running on the machine, took 2332 s and 2458 s (spec checks 1979 and 2050 s, faults 340 and 400 s), against the 45 minutes asked; the platform CI of the landing before this work took 3618 s, so the CI time stands in `signoff/pending`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
