@@ -25,109 +25,60 @@ set leaddrift = 0
 set outshift = 0
 foreach point 40 55 70
   alterparam vset=0.$point
-
-  * equal pulses
-  alterparam uplead=0
-  alterparam dnlead=0
-  reset
-  tran 10p 170n 0 5p
-  meas tran q1 find v(qfc) at=51.2n
-  meas tran q2 find v(qfc) at=89.6n
-  meas tran q3 find v(qfc) at=128n
-  meas tran q4 find v(qfc) at=166.4n
-  meas tran v1 avg v(out) from=51.2n to=89.6n
-  meas tran v2 avg v(out) from=128n to=166.4n
-  let early = (q2 - q1)/6
-  let late = (q4 - q3)/6
-  echo "fc_early_eq_0p$point = $&early"
-  echo "fc_late_eq_0p$point = $&late"
-  echo "out_early_eq_0p$point = $&v1"
-  echo "out_late_eq_0p$point = $&v2"
-  set eqearly = "$&early"
-  set eqlate = "$&late"
-  let d = abs(late - early)
-  if d > $drift
-    set drift = "$&d"
+  * lead 0: equal pulses; 1: UP leading by 40 ps; 2: DN leading by 40 ps
+  foreach lead 0 1 2
+    if $lead = 0
+      set tag = "eq_0p$point"
+      alterparam uplead=0
+      alterparam dnlead=0
+    end
+    if $lead = 1
+      set tag = "up_0p$point"
+      alterparam uplead=40p
+      alterparam dnlead=0
+    end
+    if $lead = 2
+      set tag = "dn_0p$point"
+      alterparam uplead=0
+      alterparam dnlead=40p
+    end
+    reset
+    tran 10p 170n 0 5p
+    meas tran q1 find v(qfc) at=51.2n
+    meas tran q2 find v(qfc) at=89.6n
+    meas tran q3 find v(qfc) at=128n
+    meas tran q4 find v(qfc) at=166.4n
+    meas tran v1 avg v(out) from=51.2n to=89.6n
+    meas tran v2 avg v(out) from=128n to=166.4n
+    let early = (q2 - q1)/6
+    let late = (q4 - q3)/6
+    echo "fc_early_$tag = $&early"
+    echo "fc_late_$tag = $&late"
+    echo "out_early_$tag = $&v1"
+    echo "out_late_$tag = $&v2"
+    let d = abs(late - early)
+    if d > $drift
+      set drift = "$&d"
+    end
+    if $lead = 0
+      set eqearly = "$&early"
+      set eqlate = "$&late"
+    else
+      let dl = abs((late - $eqlate) - (early - $eqearly))
+      if dl > $leaddrift
+        set leaddrift = "$&dl"
+      end
+    end
+    let e = 1000*abs(v1 - 0.$point)
+    if e > $outshift
+      set outshift = "$&e"
+    end
+    let e = 1000*abs(v2 - 0.$point)
+    if e > $outshift
+      set outshift = "$&e"
+    end
+    destroy all
   end
-  let e = 1000*abs(v1 - 0.$point)
-  if e > $outshift
-    set outshift = "$&e"
-  end
-  let e = 1000*abs(v2 - 0.$point)
-  if e > $outshift
-    set outshift = "$&e"
-  end
-  destroy all
-
-  * UP leading by 40 ps
-  alterparam uplead=40p
-  alterparam dnlead=0
-  reset
-  tran 10p 170n 0 5p
-  meas tran q1 find v(qfc) at=51.2n
-  meas tran q2 find v(qfc) at=89.6n
-  meas tran q3 find v(qfc) at=128n
-  meas tran q4 find v(qfc) at=166.4n
-  meas tran v1 avg v(out) from=51.2n to=89.6n
-  meas tran v2 avg v(out) from=128n to=166.4n
-  let early = (q2 - q1)/6
-  let late = (q4 - q3)/6
-  echo "fc_early_up_0p$point = $&early"
-  echo "fc_late_up_0p$point = $&late"
-  echo "out_early_up_0p$point = $&v1"
-  echo "out_late_up_0p$point = $&v2"
-  let d = abs(late - early)
-  if d > $drift
-    set drift = "$&d"
-  end
-  let dl = abs((late - $eqlate) - (early - $eqearly))
-  if dl > $leaddrift
-    set leaddrift = "$&dl"
-  end
-  let e = 1000*abs(v1 - 0.$point)
-  if e > $outshift
-    set outshift = "$&e"
-  end
-  let e = 1000*abs(v2 - 0.$point)
-  if e > $outshift
-    set outshift = "$&e"
-  end
-  destroy all
-
-  * DN leading by 40 ps
-  alterparam uplead=0
-  alterparam dnlead=40p
-  reset
-  tran 10p 170n 0 5p
-  meas tran q1 find v(qfc) at=51.2n
-  meas tran q2 find v(qfc) at=89.6n
-  meas tran q3 find v(qfc) at=128n
-  meas tran q4 find v(qfc) at=166.4n
-  meas tran v1 avg v(out) from=51.2n to=89.6n
-  meas tran v2 avg v(out) from=128n to=166.4n
-  let early = (q2 - q1)/6
-  let late = (q4 - q3)/6
-  echo "fc_early_dn_0p$point = $&early"
-  echo "fc_late_dn_0p$point = $&late"
-  echo "out_early_dn_0p$point = $&v1"
-  echo "out_late_dn_0p$point = $&v2"
-  let d = abs(late - early)
-  if d > $drift
-    set drift = "$&d"
-  end
-  let dl = abs((late - $eqlate) - (early - $eqearly))
-  if dl > $leaddrift
-    set leaddrift = "$&dl"
-  end
-  let e = 1000*abs(v1 - 0.$point)
-  if e > $outshift
-    set outshift = "$&e"
-  end
-  let e = 1000*abs(v2 - 0.$point)
-  if e > $outshift
-    set outshift = "$&e"
-  end
-  destroy all
 end
 echo "drift_fc = $drift"
 echo "lead_drift_fc = $leaddrift"
